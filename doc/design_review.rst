@@ -1,0 +1,187 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the ninramp plan, made
+before any design work. Each row gives the failing case worked through the
+plan, how the design changed or why it did not, and the test or run that
+covers it. T1 was found while the plan was written, and R1 to R13 by the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The specification's trim row asks for at least +/-20% of range with no
+       step above 1.2%. A 5-bit trim has 31 steps of at most 1.2%, which span
+       at most 1.012^31 = 1.45 in frequency, while +/-20% around any code
+       needs 1.2/0.8 = 1.5.
+     - Serious
+     - The trim has six binary bits with x = Cu/C0 = 1.05% and default code 25.
+       This gives 26% up, 24% down and a largest step of 1.04% (at code 0).
+     - Not yet. Added with the core and the whole clock on the schematic (the
+       trim sweep bench over all 64 codes at the three locked corners).
+   * - R1
+     - cmp(1) rises at 0.65 T and starts the discharge of C1, while cmp(3),
+       the set input of the output latch, stays high for a further 2.5 to 5 ns
+       (M3, then a 4 uA comparator slewing). With set and reset high together,
+       one CLK edge followed the discharge loop, and the duty cycle was about
+       46.5% at tt, 45% at ss and 0 C and 43% at 15 MHz.
+     - Serious
+     - The latch is set by dis(3) and reset by dis(1). These never overlap
+       (dis(3) is high from 0.075 T to 0.325 T and dis(1) from 0.575 T to
+       0.825 T), and each rises at a VREF2 crossing through equal paths, so
+       the duty cycle is set by matching.
+     - Not yet. Added with the core and the whole clock on the schematic
+       (duty_pct of the clock bench at the three locked corners and in 30
+       mismatch samples).
+   * - R2
+     - From C1 to C4 at 0.30, 0.50, 0.35 and 0.45 V every dis(i) stays low and
+       all four capacitors rise to about 0.9 V. This follows from about one
+       random start in six, and from a single missed discharge pulse. The
+       recovery of the all-low state also let go of C4 once it passed VREF2,
+       0.15 V short of VREF1, so stage 1 passed a few percent of its current
+       and took up to 3 us to start.
+     - Serious
+     - The ring counts as stuck when all four comparators are equal. The
+       enable preset is then held until C1 to C3 are below VREF2 and C4 is
+       above VREF1.
+     - Not yet. Added with the core and the whole clock on the schematic (the
+       recovery bench, started with EN high from the all-low, all-high and
+       two-ramp states and 20 fixed-seed random states, each within 2 us).
+   * - R3
+     - With VREF2 = 0.6 VREF1 the release came only 0.1 T = 6.7 ns before the
+       ramp at 15 MHz. That is shorter than half of Tswitch (4 to 5 ns) plus
+       the release delay (3 to 4 ns). M3 then clamped the start of every ramp,
+       f fell 0.7 to 1.7% at 15 MHz only, and the linearity fit lost 0.4 to
+       1.0% of the specification's 1%.
+     - Serious
+     - r = VREF2/VREF1 is now 0.3 (VREF2 = 0.12 V from a 30-unit string).
+       At 15 MHz this leaves 11.7 ns of release lead and 8.5 ns of ramp after
+       each VREF1 crossing.
+     - Not yet. Added with the sizing in Tcl (its operating-point checks of
+       the release lead and the stop margin at ss and 0 C).
+   * - R4
+     - The 64-code sweep ran 16 times (three corners, ten mismatch samples and
+       three fault corners). That is about 860 us of transient and 2,500 s of
+       CPU on the schematic and three times as much extracted, which does not
+       fit the 60-minute CI run on two cores.
+     - Serious
+     - The full sweep runs at the three corners only, and a carry bench of
+       about 18 codes serves the mismatch rows. The trim search computes its
+       code from 1/(C0 + k Cu) in a few transients, jitter runs at tt only in
+       CI, and every bench records its CPU time. The long runs go to
+       ``make mc`` and ``make long``.
+     - Not yet. Added with the core and the whole clock on the schematic,
+       where every bench starts to record its CPU time (the CI budget
+       records). The budget is complete once the extracted core and the
+       jitter bench run in CI.
+   * - R5
+     - The mismatch rows had 10 samples, where the specification asks for 30
+       in CI and 200 in ``make mc``.
+     - Moderate
+     - The rows of the clock bench (frequency, duty cycle, start-up) take 30
+       samples in CI and the carry rows take 10. ``make mc`` runs 200 samples
+       of both with a new seed before a release.
+     - Not yet. The 30 and 10 samples are added with the core and the whole
+       clock on the schematic (its mismatch runs), and the 200 samples with
+       ``make mc`` among the runs outside CI.
+   * - R6
+     - With two units of reference current above one M1 unit, the reference
+       saw 0.21 V where the tails saw 0.28 V. Each tail then gave 0.7%, 2.3%
+       and 3.8% more than Icontrol/2 at 5, 10 and 15 MHz, and the linearity
+       fit lost 0.5% at tt and 0.9% at ss and 0 C.
+     - Serious
+     - The replica under the reference is two M1 units, so the reference
+       works at the tails' drain voltage and current density. Headroom is
+       checked at the largest tail current, about 36 uA.
+     - Not yet. Added with the sizing in Tcl (its operating-point check of the
+       headroom at the largest tail current, about 36 uA at ss and 0 C).
+   * - R7
+     - Whether the discharge switch at a tenth of its width failed linearity
+       depended on an M3 size that the plan did not state. With a 150 Ohm M3
+       the faulty switch still leaves 8.8 RC in the 15 MHz window and the
+       fault is missed. At the old 1 kOhm bound the faulty ring locks at ss
+       and 0 C, the measurement fails and the run is void, which catches
+       nothing.
+     - Serious
+     - M3 is sized near 600 Ohm at ss and 0 C, so the faulty switch (about
+       6 kOhm) leaves 2.2 RC in the 16.7 ns window. The linearity bench
+       scales Icontrol per corner to reach 15 MHz, and a stopped ring prints
+       a failing figure.
+     - Not yet. Added with the core laid out whole (the discharge-switch
+       fault, which must fail the linearity row at 15 MHz).
+   * - R8
+     - A trim short planted on the TRIM[3] and TRIM[4] inputs puts two ideal
+       bench sources in parallel, and ngspice stops on a singular matrix. The
+       run is void instead of failing the row.
+     - Moderate
+     - The fault shorts the bottom plates of trim bits 3 and 4 in layout. The
+       step from code 15 to 16 then reverses, and both lvs and
+       trim_monotonic fail.
+     - Not yet. Added with the core laid out whole with the trim array (the
+       trim-short fault, which must fail lvs and trim_monotonic).
+   * - R9
+     - netgen adds parallel fingers before it applies its 1% width tolerance.
+       One 4 um finger made 2% wider changes a 16 um device by only 0.5%, and
+       the off-centroid pair passes LVS.
+     - Moderate
+     - The patch changes the merged W of the moved device by at least 3% at
+       the largest size.
+     - The planted fault pair_off_centroid
+       (``tests/faults/pair_off_centroid.patch``), run by
+       ``signoff run signoff/primitives.toml``, which must fail LVS on the
+       largest pair, ``nr_pair_l``.
+   * - R10
+     - In the stretch jitter row, with Tswitch = C/gm0, eq. (19) of A Coupled
+       Sawtooth Oscillator Combining Low Jitter With High Control Linearity,
+       Section V, gives about 80 ppm for the pair instead of 30 ppm. The 4 uA
+       comparators that time CLK add about 180 ppm, and the jitter bench had
+       no noise source there.
+     - Moderate
+     - Each comparator takes 10 uA, and trnoise is placed at the inputs of
+       cmp(1) and cmp(3). The budget is about 260 ppm against the
+       specification's 300 ppm.
+     - Not yet. Added with the jitter bench and its trnoise sizing check
+       (trnoise at the inputs of cmp(1) and cmp(3), each amplitude held to
+       .noise at a static bias).
+   * - R11
+     - In the stretch supply-sensitivity row, an Icontrol made from VDD by a
+       resistor, I = (VDD - \|Vgs\|)/R, rises about 170%/V against the 83%/V
+       of VREF1. The frequency stays far from the specification's 2%/V.
+     - Moderate
+     - The claim is dropped. The row is printed as unmet for the block alone,
+       and an internal bias with Icontrol = VREF1/R is left to a later study.
+     - Not yet. Added with the core and the whole clock on the schematic (the
+       supply sensitivity bench at 1.14, 1.2 and 1.26 V with Icontrol fixed,
+       printed as unmet).
+   * - R12
+     - MIM mismatch might be missing from the Monte Carlo, because the kit's
+       plain capacitor library sets mm_ok=0.
+     - Doubt, not a fault
+     - No change. The mismatch library that signoff loads for samples
+       (cap_typ_mismatch) defaults cap_cmim to mm_ok=1, with a sigma of 1%
+       over the square root of the area in um2. That is about 0.4% for a
+       10 fF unit.
+     - Not yet. Added with the core and the whole clock on the schematic (the
+       carry bench, which sees the trim array's own cap_cmim mismatch in
+       every sample).
+   * - R13
+     - The 31 to 32 carry has about half an LSB of room. The off-state
+       junction of each bit's switch and its bottom-plate wiring sit in series
+       with the bit, and unless they scale with its weight the step grows past
+       the specification's 1.2%.
+     - Moderate
+     - Each bit's switch and bottom-plate wiring scale with the bit's weight,
+       and the carry bench measures that step in every sample.
+     - Not yet. Added with the core laid out whole with the trim array (the
+       carry bench on the extracted array, with the 31 to 32 step in every
+       mismatch sample).
+
+We keep this table up to date as tests land. A row marked "Not yet" names the
+step of the plan (Order of work) that adds its test, and once that test exists
+the row names it instead.

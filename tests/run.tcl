@@ -1,0 +1,82 @@
+# Runs every tests/test_*.tcl and ends with 'N passed, N failed'
+#
+# A test named in tests/misses is a known miss: it is run and reported, and
+# it fails CI only once it starts to pass, so that the list stays true.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::nr_root $root
+
+source $root/layout/lib/nr.tcl
+source $root/layout/lib/mos_array.tcl
+source $root/layout/primitives/nr_pair.tcl
+source $root/layout/primitives/nr_mirror.tcl
+source $root/checks/centroid.tcl
+
+namespace eval nr::test {
+    variable passed 0
+    variable failed 0
+    variable missed 0
+    variable misses {}
+}
+
+proc nr::test::read_misses {path} {
+    set misses {}
+    if {![file exists $path]} {
+        return $misses
+    }
+    set handle [open $path r]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} continue
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+    return $misses
+}
+
+proc test {name body} {
+    upvar 0 nr::test::passed passed nr::test::failed failed nr::test::missed missed
+    set known [dict exists $nr::test::misses $name]
+    set status [catch {uplevel 1 $body} message]
+    if {$status == 0 && !$known} {
+        incr passed
+    } elseif {$status == 0} {
+        incr failed
+        puts "FAIL $name: listed in tests/misses but passes now"
+    } elseif {$known} {
+        incr missed
+        puts "MISS $name: $message"
+    } else {
+        incr failed
+        puts "FAIL $name: $message"
+    }
+}
+
+# The script must raise an error whose message matches the pattern
+proc expect_error {pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, expected one matching '$pattern'"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+proc expect_equal {expected actual {what value}} {
+    if {$expected ne $actual} {
+        error "$what is '$actual', expected '$expected'"
+    }
+}
+
+set nr::test::misses [nr::test::read_misses $root/tests/misses]
+
+foreach file [lsort [glob -directory $root/tests test_*.tcl]] {
+    if {[catch {source $file} message]} {
+        incr nr::test::failed
+        puts "FAIL [file tail $file]: could not run: $message"
+    }
+}
+
+puts "$nr::test::missed listed misses"
+puts "$nr::test::passed passed, $nr::test::failed failed"
+exit [expr {$nr::test::failed > 0}]

@@ -1,0 +1,63 @@
+# ninramp
+
+ninramp is a library of Magic Tcl layout generators for the 1.2 V core devices of IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd). Its first product is a 10 MHz trimmed clock, a four-stage coupled-sawtooth oscillator with its own output driver, built only from those generators. The clock is meant for microcontroller and sensor teams that need a trimmable on-chip clock.
+
+## Getting started
+
+On a fresh machine two commands do all the set-up:
+
+```
+make        # builds every layout and netlist into build/ and runs the sign-off
+make test   # installs what is missing, runs our tests and the sign-off, prints the open items
+```
+
+`make test` starts with `sh tools/setup.sh`, which installs tcllib, rsync and make where Debian reports them missing, checks the other tools below by name and version, and checks that tclsh finds tcllib and that the PDK is in place. It goes through all of them and then fails with a list of every tool that is missing or does not answer. If make itself is missing, run `sh tools/setup.sh` first. CI runs `.ci/run`, which runs the set-up and then `make test` and prints signoff/pending at the end, also when a step has failed.
+
+Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml`. It leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
+
+## Tools
+
+| Tool | Used for | Comes from |
+|---|---|---|
+| magic | layout generators, the kit's device cells, parasitic extraction | installed on the machine |
+| netgen | LVS | installed on the machine |
+| klayout | the kit's DRC deck | installed on the machine |
+| ngspice | testbenches and the operating points behind the sizing | installed on the machine |
+| xschem | schematics, symbols and testbench netlists | installed on the machine |
+| openvaf | compiling the Verilog-A model for ngspice | installed on the machine |
+| signoff | the project's sign-off command, which runs DRC, LVS, extraction and the benches and holds every figure against the locked limits | installed on the machine (`signoff help`) |
+| tclsh with tcllib | sizing, our own checks and their tests | Debian package tcllib |
+| make | the build | Debian package make |
+| rsync | refreshing the copies of the locked files | Debian package rsync |
+
+The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is not set. signoff judges what we have built and builds nothing itself, so every layout, netlist and bench is ours.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| layout/lib | Magic Tcl procedures shared by the generators |
+| layout/primitives | one generator per primitive, each with its own netlist |
+| bench/ | ngspice testbenches that the sign-off runs |
+| checks/ | our own checks, such as the common-centroid check of a generator's placement |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+| tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
+| tools/ | machine set-up |
+| .ci/ | the CI entry point |
+
+The other folders of the plan (sizing/, layout/blocks, xschem/, model/ and views/) arrive with the blocks that need them.
+
+## Open items
+
+signoff/pending is the one list of what is not met yet. Each row carries a key and the reason, for example:
+
+```
+clock:spec:trim_step          not built yet: the trim array and the trim sweep bench
+```
+
+signoff still runs and prints every item under a row, and a row under which nothing fails must be removed. CI prints the list at the end of every run, and no release is cut while it holds a row.
+
+## Locked limits
+
+The files under signoff/ named *.limits.toml are copies of the project's locked limits. They hold the kind, the kit and the corners, and the clock's file also holds the rows of the specification. Each configuration includes the limits file of the same name. They are never edited. A configuration can tighten a bar in its own [limits] but never loosen one. `signoff lock` compares the copies with the locked originals.
