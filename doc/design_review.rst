@@ -131,11 +131,13 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
        the off-centroid pair passes LVS.
      - Moderate
      - The patch changes the merged W of the moved device by at least 3% at
-       the largest size.
+       the largest size. It draws the first row of nr_pair_l as ABBAA, so
+       device A has 40 um in the layout against 32 um in the netlist.
      - The planted fault pair_off_centroid
        (``tests/faults/pair_off_centroid.patch``), run by
-       ``signoff run signoff/primitives.toml``, which must fail LVS on the
-       largest pair, ``nr_pair_l``.
+       ``signoff run signoff/primitives.toml``, which must fail LVS on
+       ``nr_pair_l`` and does (W=40 against W=32). The centroid test of our
+       own tests applies the same patch and finds A and B apart.
    * - R10
      - In the stretch jitter row, with Tswitch = C/gm0, eq. (19) of A Coupled
        Sawtooth Oscillator Combining Low Jitter With High Control Linearity,

@@ -2,7 +2,7 @@
 # Install what ninramp needs from Debian and check the tools
 set -eu
 
-packages="tcllib rsync make"
+packages="tcllib rsync make patch"
 pdk_root=${PDK_ROOT:-/opt/pdk}
 problems=
 

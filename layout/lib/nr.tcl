@@ -43,8 +43,9 @@ proc nr::nm {um} {
     if {![string is double -strict $um]} {
         nr::fail "'$um' is not a number"
     }
-    set value [expr {round($um * 1000.0)}]
-    if {$value % $grid != 0} {
+    set exact [expr {$um * 1000.0}]
+    set value [expr {round($exact)}]
+    if {abs($exact - $value) > 1e-6 || $value % $grid != 0} {
         nr::fail "$um um is off the $grid nm grid"
     }
     return $value

@@ -11,7 +11,7 @@ make        # builds every layout and netlist into build/ and runs the sign-off
 make test   # installs what is missing, runs our tests and the sign-off, prints the open items
 ```
 
-`make test` starts with `sh tools/setup.sh`, which installs tcllib, rsync and make where Debian reports them missing, checks the other tools below by name and version, and checks that tclsh finds tcllib and that the PDK is in place. It goes through all of them and then fails with a list of every tool that is missing or does not answer. If make itself is missing, run `sh tools/setup.sh` first. CI runs `.ci/run`, which runs the set-up and then `make test` and prints signoff/pending at the end, also when a step has failed.
+`make test` starts with `sh tools/setup.sh`, which installs tcllib, rsync, make and patch where Debian reports them missing, checks the other tools below by name and version, and checks that tclsh finds tcllib and that the PDK is in place. It goes through all of them and then fails with a list of every tool that is missing or does not answer. If make itself is missing, run `sh tools/setup.sh` first. CI runs `.ci/run`, which runs the set-up and then `make test` and prints signoff/pending at the end, also when a step has failed.
 
 Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml`. It leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
 
@@ -29,6 +29,7 @@ Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/pr
 | tclsh with tcllib | sizing, our own checks and their tests | Debian package tcllib |
 | make | the build | Debian package make |
 | rsync | refreshing the copies of the locked files | Debian package rsync |
+| patch | applying the planted faults in tests/faults to a copy | Debian package patch |
 
 The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is not set. signoff judges what we have built and builds nothing itself, so every layout, netlist and bench is ours.
 
