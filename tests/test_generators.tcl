@@ -2,6 +2,14 @@
 
 set cases $::nr_root/tests/cases
 
+# Check, netlist and layout of a refused cell all stop with the same message
+proc expect_refused {generator file cell pattern} {
+    set params [dict get [nr::read_params $file] $cell]
+    expect_error $pattern [list nr::${generator}::check $params]
+    expect_error $pattern [list nr::${generator}::netlist $cell $params]
+    expect_error $pattern [list nr::${generator}::build $params]
+}
+
 foreach {cell pattern} {
     nr_pair_short_l       "*L = 0.125 um is under the kit's minimum of 0.130 um*"
     nr_pair_narrow_finger "*finger width 0.140 um is under the kit's minimum W of 0.150 um*"
@@ -18,12 +26,7 @@ foreach {cell pattern} {
     nr_pair_text_w        "*'sixteen' is not a number*"
     nr_pair_off_grid      "*0.5015 um is off the 5 nm grid*"
 } {
-    test refuse_$cell [list apply {{file cell pattern} {
-        set params [dict get [nr::read_params $file] $cell]
-        expect_error $pattern [list nr::pair::check $params]
-        expect_error $pattern [list nr::pair::netlist $cell $params]
-        expect_error $pattern [list nr::pair::build $params]
-    }} $cases/bad_pair.params $cell $pattern]
+    test refuse_$cell [list expect_refused pair $cases/bad_pair.params $cell $pattern]
 }
 
 foreach {cell pattern} {
@@ -36,12 +39,7 @@ foreach {cell pattern} {
     nr_mirror_no_w          "*missing parameter 'w'*"
     nr_mirror_pattern       "*unknown parameter 'pattern'*"
 } {
-    test refuse_$cell [list apply {{file cell pattern} {
-        set params [dict get [nr::read_params $file] $cell]
-        expect_error $pattern [list nr::mirror::check $params]
-        expect_error $pattern [list nr::mirror::netlist $cell $params]
-        expect_error $pattern [list nr::mirror::build $params]
-    }} $cases/bad_mirror.params $cell $pattern]
+    test refuse_$cell [list expect_refused mirror $cases/bad_mirror.params $cell $pattern]
 }
 
 # Just inside each limit

@@ -25,6 +25,7 @@ namespace eval nr::array {
     variable spine_clear 800
     variable ring_clear 600
     variable ring_width 500
+    # n-well beyond the n+ ring (NW.e 0.24 um), p+ ring beyond the well (NW.f 0.24 um)
     variable well_margin 300
     variable sub_gap 300
 }
@@ -76,7 +77,7 @@ proc nr::array::frame {spec} {
     set tracks [dict get $spec tracks]
 
     # column half height: the diffusion contact, or the tracks with their vias
-    set track_span [expr {([llength $tracks] - 1) * $track_pitch / 2 + 145}]
+    set track_span [expr {([llength $tracks] - 1) * $track_pitch / 2 + [nr::array::via_reach]}]
     set column_half [expr {max($wf / 2 - 20, $track_span)}]
     set column_half [nr::snap_up $column_half]
 
@@ -101,12 +102,13 @@ proc nr::array::frame {spec} {
         }
         set diff_x1 [expr {$x - $sd_width + $sd_end}]
 
+        set edge_column [expr {$::nr::rule(cont_gate) + $::nr::rule(cont) / 2}]
         set column_x {}
-        lappend column_x [expr {$sd_end - 190}]
+        lappend column_x [expr {$sd_end - $edge_column}]
         for {set i 1} {$i < [llength $columns] - 1} {incr i} {
             lappend column_x [expr {[lindex $gate_x [expr {$i - 1}]] + $l + $sd_width / 2}]
         }
-        lappend column_x [expr {$diff_x1 - $sd_end + 190}]
+        lappend column_x [expr {$diff_x1 - $sd_end + $edge_column}]
 
         set i 0
         foreach gate $gates {
@@ -125,6 +127,11 @@ proc nr::array::frame {spec} {
     }
     return [dict create rows $rows placement $placement column_half $column_half \
                 pad_offset $pad_offset row_half $row_half]
+}
+
+# Half the Metal pad of a via, with its enclosure
+proc nr::array::via_reach {} {
+    return [expr {$::nr::rule(via) / 2 + $::nr::rule(via_m_dir)}]
 }
 
 # Every shape, pin and the placement of a matched array
@@ -155,6 +162,7 @@ proc nr::array::build {spec} {
     set column_half [dict get $frame column_half]
     set pad_offset [dict get $frame pad_offset]
 
+    set reach [nr::array::via_reach]
     set shapes {}
     set strap_ends {}
     set track_ends {}
@@ -252,8 +260,8 @@ proc nr::array::build {spec} {
     # tracks run to their spines, or span their own columns
     dict for {key xs} $track_ends {
         lassign $key net track_y
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 145}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 145}]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
             if {$sx < $x0} {set x0 [expr {$sx - $spine_width / 2}]}
@@ -273,14 +281,14 @@ proc nr::array::build {spec} {
         }
         set sx [dict get $spine_x $net]
         if {$sx < $x0} {
-            set vx [expr {$x0 + 145}]
+            set vx [expr {$x0 + $reach}]
             lappend shapes {*}[nr::via m1 $vx $pad_y]
             lappend shapes [nr::rect m2 [expr {$sx - $spine_width / 2}] [expr {$pad_y - $strap_height / 2}] \
-                                [expr {$vx + 145}] [expr {$pad_y + $strap_height / 2}]]
+                                [expr {$vx + $reach}] [expr {$pad_y + $strap_height / 2}]]
         } else {
-            set vx [expr {$x1 - 145}]
+            set vx [expr {$x1 - $reach}]
             lappend shapes {*}[nr::via m1 $vx $pad_y]
-            lappend shapes [nr::rect m2 [expr {$vx - 145}] [expr {$pad_y - $strap_height / 2}] \
+            lappend shapes [nr::rect m2 [expr {$vx - $reach}] [expr {$pad_y - $strap_height / 2}] \
                                 [expr {$sx + $spine_width / 2}] [expr {$pad_y + $strap_height / 2}]]
         }
         lappend shapes {*}[nr::via m2 $sx $pad_y]
@@ -327,8 +335,8 @@ proc nr::array::build {spec} {
             lassign $span x0 x1 track_y
             set left [expr {$rx0 - $ring_width / 2}]
             set right [expr {$rx1 + $ring_width / 2}]
-            lappend shapes [nr::rect m2 [expr {$left - 145}] [expr {$track_y - $track_width / 2}] \
-                                [expr {$right + 145}] [expr {$track_y + $track_width / 2}]]
+            lappend shapes [nr::rect m2 [expr {$left - $reach}] [expr {$track_y - $track_width / 2}] \
+                                [expr {$right + $reach}] [expr {$track_y + $track_width / 2}]]
             lappend shapes {*}[nr::via m1 $left $track_y] {*}[nr::via m1 $right $track_y]
         }
     }

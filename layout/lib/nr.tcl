@@ -10,21 +10,10 @@ namespace eval nr {
         cont          160
         cont_gate     110
         cont_diff      70
-        cont_m1        50
-        diff_space    210
         poly_ext      180
         poly_cont      70
-        poly_space    180
-        m1_width      160
-        m1_space      180
         via           200
-        via_m_all       5
         via_m_dir      45
-        m2_space      210
-        nwell_pdiff   310
-        nwell_ntap    240
-        ptap_nwell    240
-        pfet_tap      330
         w_min         150
         l_min         130
     }
