@@ -20,7 +20,7 @@ all: layout signoff
 
 layout: $(LAYOUTS)
 
-# one Magic run writes the layout, the netlist and the placement of a cell
+# one Magic run writes the layout, the LEF and the netlist of a cell
 $(PAIR_CELLS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/primitives/nr_pair.tcl layout/primitives/nr_pair.params $(LIBRARY)
 	NR_GENERATOR=pair NR_CELL=$* NR_OUT=$(BUILD) $(MAGIC) layout/build.tcl </dev/null >$(BUILD)/$*.magic.log 2>&1 \
 		|| { tail -n 5 $(BUILD)/$*.magic.log; exit 1; }

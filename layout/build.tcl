@@ -51,12 +51,6 @@ proc nr_build {} {
     set handle [open $netlist_dir/$cell.spice w]
     puts -nonewline $handle $netlist
     close $handle
-
-    set handle [open $layout_dir/$cell.placement w]
-    foreach unit [dict get $geometry placement] {
-        puts $handle $unit
-    }
-    close $handle
 }
 
 if {[catch nr_build message]} {

@@ -61,7 +61,7 @@ test driver_writes_accepted_cell {
         error "the driver failed: [lrange [split $output \n] end-2 end]"
     }
     foreach file {layout/nr_pair_min_finger.gds netlist/nr_pair_min_finger.spice
-                  lef/nr_pair_min_finger.lef layout/nr_pair_min_finger.placement} {
+                  lef/nr_pair_min_finger.lef} {
         if {![file size $out/$file]} {
             error "no $file"
         }
