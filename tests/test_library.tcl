@@ -45,7 +45,7 @@ test library_tap_ring_closed {
     }
     # the sides tile the ring exactly, with no gap and no overlap
     expect_equal [expr {5000 * 4000 - 4000 * 3000}] $area "diffusion area"
-    expect_error "*" {nr::tap_ring wrongkind 0 0 1 1 500}
+    expect_error "*kind must be ntap or ptap, not 'nokind'*" {nr::tap_ring nokind 0 0 1 1 500}
 }
 
 test library_layer_order {

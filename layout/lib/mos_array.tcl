@@ -77,7 +77,7 @@ proc nr::array::frame {spec} {
     set tracks [dict get $spec tracks]
 
     # column half height: the diffusion contact, or the tracks with their vias
-    set track_span [expr {([llength $tracks] - 1) * $track_pitch / 2 + [nr::array::via_reach]}]
+    set track_span [expr {([llength $tracks] - 1) * $track_pitch / 2 + [nr::via_reach]}]
     set column_half [expr {max($wf / 2 - 20, $track_span)}]
     set column_half [nr::snap_up $column_half]
 
@@ -85,6 +85,9 @@ proc nr::array::frame {spec} {
     set pad_offset [expr {$column_half + $strap_gap + $strap_height / 2}]
     set row_half [expr {$pad_offset + $pad_height / 2}]
     set row_pitch [expr {2 * $row_half + $row_gap}]
+
+    # outer contact column, one contact-to-gate space off the end gate
+    set edge_column [expr {$::nr::rule(cont_gate) + $::nr::rule(cont) / 2}]
 
     set rows {}
     set placement {}
@@ -102,7 +105,6 @@ proc nr::array::frame {spec} {
         }
         set diff_x1 [expr {$x - $sd_width + $sd_end}]
 
-        set edge_column [expr {$::nr::rule(cont_gate) + $::nr::rule(cont) / 2}]
         set column_x {}
         lappend column_x [expr {$sd_end - $edge_column}]
         for {set i 1} {$i < [llength $columns] - 1} {incr i} {
@@ -127,11 +129,6 @@ proc nr::array::frame {spec} {
     }
     return [dict create rows $rows placement $placement column_half $column_half \
                 pad_offset $pad_offset row_half $row_half]
-}
-
-# Half the Metal pad of a via, with its enclosure
-proc nr::array::via_reach {} {
-    return [expr {$::nr::rule(via) / 2 + $::nr::rule(via_m_dir)}]
 }
 
 # Every shape, pin and the placement of a matched array
@@ -162,7 +159,7 @@ proc nr::array::build {spec} {
     set column_half [dict get $frame column_half]
     set pad_offset [dict get $frame pad_offset]
 
-    set reach [nr::array::via_reach]
+    set reach [nr::via_reach]
     set shapes {}
     set strap_ends {}
     set track_ends {}

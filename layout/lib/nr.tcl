@@ -158,13 +158,19 @@ proc nr::shift {shapes dx dy} {
 proc nr::via {lower x y} {
     variable rule
     set half [expr {$rule(via) / 2}]
-    set pad [expr {$half + $rule(via_m_dir)}]
+    set pad [nr::via_reach]
     set upper [dict get {m1 m2 m2 m3 m3 m4 m4 m5} $lower]
     set cut [dict get {m1 via1 m2 via2 m3 via3 m4 via4} $lower]
     return [list \
         [nr::rect $lower [expr {$x - $pad}] [expr {$y - $half - 30}] [expr {$x + $pad}] [expr {$y + $half + 30}]] \
         [nr::rect $upper [expr {$x - $pad}] [expr {$y - $half - 30}] [expr {$x + $pad}] [expr {$y + $half + 30}]] \
         [nr::rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
+}
+
+# Half width of a via's metal pads, enclosure included
+proc nr::via_reach {} {
+    variable rule
+    return [expr {$rule(via) / 2 + $rule(via_m_dir)}]
 }
 
 # Stack of vias from one metal up to another at (x, y)
@@ -186,7 +192,11 @@ proc nr::via_stack {from to x y} {
 # contact strip and first metal over it. kind is ntap (n+ in n-well) or ptap.
 proc nr::tap_ring {kind x0 y0 x1 y1 width} {
     variable rule
-    lassign [dict get {ntap {nsd nsc} ptap {psd psc}} $kind] diff cont
+    set layers {ntap {nsd nsc} ptap {psd psc}}
+    if {![dict exists $layers $kind]} {
+        nr::fail "tap ring: kind must be ntap or ptap, not '$kind'"
+    }
+    lassign [dict get $layers $kind] diff cont
     set inset $rule(cont_diff)
     set shapes {}
     set sides [list \
