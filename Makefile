@@ -13,10 +13,13 @@ LAYOUTS := $(PRIMITIVES:%=$(BUILD)/layout/%.gds)
 
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all layout signoff check test setup clean
+SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
+	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
+
+.PHONY: all layout sizing sizing-doc sizing-doc-check signoff check test setup clean
 .DELETE_ON_ERROR:
 
-all: layout signoff
+all: layout sizing signoff
 
 layout: $(LAYOUTS)
 
@@ -34,6 +37,21 @@ $(LAYOUTS): | $(BUILD)
 $(BUILD):
 	mkdir -p $(BUILD)
 
+# the sizing run fails on a negative margin or an operating point out of tolerance
+sizing: $(BUILD)/sizing/sizes.tcl
+
+$(BUILD)/sizing/sizes.tcl: $(SIZING_SOURCES) | $(BUILD)
+	tclsh sizing/run.tcl $(BUILD)/sizing
+
+# doc/sizing.md is the committed copy of the table that the run writes
+sizing-doc: sizing
+	cp $(BUILD)/sizing/sizing.md doc/sizing.md
+
+sizing-doc-check: sizing
+	@sed 1,3d $(BUILD)/sizing/sizing.md > $(BUILD)/sizing/sizing.body
+	@sed 1,3d doc/sizing.md | cmp -s - $(BUILD)/sizing/sizing.body \
+		|| { echo "doc/sizing.md differs from $(BUILD)/sizing/sizing.md: run make sizing-doc"; exit 1; }
+
 signoff: layout
 	signoff run signoff/primitives.toml
 
@@ -45,6 +63,8 @@ setup:
 
 test: setup
 	$(MAKE) layout
+	$(MAKE) sizing
+	$(MAKE) sizing-doc-check
 	$(MAKE) check
 	$(MAKE) signoff
 	@echo "Open items (signoff/pending):"

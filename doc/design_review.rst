@@ -63,8 +63,10 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
      - r = VREF2/VREF1 is now 0.3 (VREF2 = 0.12 V from a 30-unit string).
        At 15 MHz this leaves 11.7 ns of release lead and 8.5 ns of ramp after
        each VREF1 crossing.
-     - Not yet. Added with the sizing in Tcl (its operating-point checks of
-       the release lead and the stop margin at ss and 0 C).
+     - ``make sizing`` checks the release lead and the ramp after each VREF1
+       crossing at 5, 10 and 15 MHz at the three locked corners (doc/sizing.md,
+       Checks). At 15 MHz the least margins are 3.3 ns on the lead and 3.6 ns
+       on the ramp, both at ff and 85 C.
    * - R4
      - The 64-code sweep ran 16 times (three corners, ten mismatch samples and
        three fault corners). That is about 860 us of transient and 2,500 s of
@@ -99,8 +101,10 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
      - The replica under the reference is two M1 units, so the reference
        works at the tails' drain voltage and current density. Headroom is
        checked at the largest tail current, about 36 uA.
-     - Not yet. Added with the sizing in Tcl (its operating-point check of the
-       headroom at the largest tail current, about 36 uA at ss and 0 C).
+     - ``make sizing`` checks the headroom of the tail and of M1 at the largest
+       tail current at each corner (36 uA at ss and 0 C), and its stage deck
+       holds the tail current to Icontrol/2 within 2% at 5, 10 and 15 MHz
+       (doc/sizing.md). See also S2.
    * - R7
      - Whether the discharge switch at a tenth of its width failed linearity
        depended on an M3 size that the plan did not state. With a 150 Ohm M3
@@ -183,6 +187,51 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
      - Not yet. Added with the core laid out whole with the trim array (the
        carry bench on the extracted array, with the 31 to 32 step in every
        mismatch sample).
+
+The sizing run found two more cases in the plan's numbers. Both are
+worked with the EKV fits of the same run and held to its ngspice operating
+point (doc/sizing.md, made by ``make sizing``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The plan puts gm0 near 150 uS at 20 uA, so Tswitch = C/gm0 near 8 ns.
+       A 16/0.5 um pair device at 10 uA sits in moderate inversion (IC near
+       2), and gm0 comes out at 86 uS at tt, so Tswitch is 14.5 ns. Eq. (10)
+       still holds, but Tswitch/2 eats into the release lead at 15 MHz.
+     - Minor
+     - No change of its own. The larger pair of S2 gives gm0 = 105 uS and
+       Tswitch = 11.9 ns at tt and 10 MHz, and 8.3 to 9.8 ns at 15 MHz.
+     - The Tswitch, release-lead and stop checks of ``make sizing``, and its
+       ngspice gm0 within 10% at every corner and current.
+   * - S2
+     - With the plan's 16/0.5 um pair and 20/1 um tail, the tail has 196 mV
+       across it at 36 uA at ss and 0 C against a saturation voltage of
+       275 mV, and 249 mV against 280 mV at 33 uA at tt. The replica keeps
+       the ratio during the ramp, but a tail in its knee gives more current
+       at balance, where the pair's source sits lower, than during the ramp,
+       and that breaks the symmetry that linearity rests on. A scratch
+       operating point of the plan's sizes (not a project run) gave 3.8% more
+       at balance at 36 uA at ss and 0 C.
+     - Serious
+     - The sizing picks the library pair and tail unit of least gate area that
+       leave headroom at every corner: nr_pair_l (32/0.5 um) and the 40/1 um
+       unit of nr_mirror1_l, with a reference of 80/1 um and a replica of
+       64/0.5 um. The least margins are 19 mV (tail, ss and 0 C) and 13 mV
+       (M1 at the ramp's peak, ff and 85 C), and the tail gives 0.8 to 1.0%
+       more at balance than during the ramp. The node gains 30 fF, which C0
+       absorbs, and the charge-current jitter term grows to 243 ppm.
+     - The headroom checks of ``make sizing``, with the largest tail current
+       taken 10% above eq. (23) for the delays and loads it leaves out, and
+       its stage deck, which holds the tail current at balance and during the
+       ramp to Icontrol/2 within 2% at that current.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

@@ -1,0 +1,202 @@
+# Device facts at one corner: an EKV fit of every candidate pair and tail
+# device, the discharge switch at two lengths, one string unit and the
+# stage node's own capacitance. The deck is typed out here.
+
+namespace eval nr::characterise {
+    variable diode_currents {1e-6 2e-6 5e-6 10e-6 20e-6 40e-6}
+    variable follower_currents {5e-6 10e-6 20e-6 40e-6}
+    variable switch_current 10e-6
+    variable node_points 4
+}
+
+proc nr::characterise::pmos {name drain gate source device} {
+    return "X$name $drain $gate $source vdd sg13_lv_pmos w=[dict get $device w]u l=[dict get $device l]u ng=[dict get $device nf]"
+}
+
+# One device of each candidate cell, as the stage uses it
+proc nr::characterise::devices {cells} {
+    set devices {}
+    dict for {cell params} $cells {
+        dict set devices $cell [dict create w [dict get $params w] l [dict get $params l] nf [dict get $params nf]]
+    }
+    return $devices
+}
+
+proc nr::characterise::deck {plan pairs tails unit_length} {
+    variable diode_currents
+    variable follower_currents
+    variable switch_current
+    variable node_points
+
+    set string [dict get $plan string]
+    set vref1 [expr {double([dict get $string vref1_units]) / [dict get $string units]}]
+    set itail [expr {[dict get $plan icontrol] / 2}]
+    set switch [dict get $plan switch]
+
+    set lines [list \
+        "ninramp sizing: device characterisation at one corner" \
+        ".include corner.spice" \
+        "VDD vdd 0 {vdd}" \
+        "VREF1 vref1 0 {vdd*$vref1}"]
+    set measures {}
+    set nodesets {}
+
+    # diodes with source and bulk on VDD, and followers with the gate at VREF1
+    dict for {cell device} [dict merge $pairs $tails] {
+        lappend lines "" "* $cell"
+        set index 0
+        foreach current $diode_currents {
+            incr index
+            set node ${cell}_d$index
+            lappend lines [nr::characterise::pmos ${cell}_d$index $node $node vdd $device] "I${cell}_d$index $node 0 $current"
+            lappend measures "let ${cell}_diode_$index = v(vdd) - v($node)"
+            lappend nodesets "v($node)={vdd*0.6}"
+        }
+        if {![dict exists $pairs $cell]} continue
+        set index 0
+        foreach current $follower_currents {
+            incr index
+            set node ${cell}_f$index
+            lappend lines [nr::characterise::pmos ${cell}_f$index 0 vref1 $node $device] "I${cell}_f$index vdd $node $current"
+            lappend measures "let ${cell}_follower_$index = v(vdd) - v($node)"
+            lappend nodesets "v($node)={vdd*0.75}"
+        }
+    }
+
+    lappend lines "" "* discharge switch, on, at its shortest and longest length"
+    foreach length {short long} {
+        lappend lines \
+            "XSW_$length sw_$length vdd 0 0 sg13_lv_nmos w=[dict get $switch w]u l=[dict get $switch l_$length]u ng=1" \
+            "ISW_$length vdd sw_$length $switch_current"
+        lappend measures "let switch_$length = v(sw_$length) / $switch_current"
+        lappend nodesets "v(sw_$length)=0.01"
+    }
+
+    lappend lines "" "* one string unit" \
+        "XRU vdd ru 0 rppd w=[dict get $string width]u l=${unit_length}u b=0" \
+        "VRU ru 0 0"
+    lappend measures "let unit_resistance = v(vdd) / i(VRU)"
+
+    # Stage node at points spread over 0 to VREF1: M1 of its own stage (on),
+    # M3 (off) and the pair of the next stage, whose M2 gate sits on it
+    set node_measures {}
+    dict for {cell device} $pairs {
+        lappend lines "" "* stage node with $cell"
+        for {set index 1} {$index <= $node_points} {incr index} {
+            set bias [expr {($index - 0.5) / $node_points * $vref1}]
+            set node ${cell}_n$index
+            lappend lines \
+                "V$node $node 0 dc {vdd*$bias} ac 1" \
+                "I${cell}_s$index vdd ${cell}_s$index $itail" \
+                [nr::characterise::pmos ${cell}_m1_$index $node vref1 ${cell}_s$index $device] \
+                "X${cell}_m3_$index $node 0 0 0 sg13_lv_nmos w=[dict get $switch w]u l=[dict get $switch l_short]u ng=1" \
+                "I${cell}_t$index vdd ${cell}_t$index $itail" \
+                [nr::characterise::pmos ${cell}_next1_$index 0 vref1 ${cell}_t$index $device] \
+                [nr::characterise::pmos ${cell}_next2_$index 0 $node ${cell}_t$index $device]
+            lappend node_measures "let ${cell}_node_$index = -imag(i(V$node)) / (2 * pi * 1e6)"
+            lappend nodesets "v(${cell}_s$index)={vdd*0.75}" "v(${cell}_t$index)={vdd*0.75}"
+        }
+    }
+
+    # Every node fed by a current source starts near its answer, because
+    # from zero the devices are off and the first matrix is singular.
+    lappend lines "" ".nodeset [join $nodesets]" "" ".control" "op"
+    lappend lines {*}$measures "print [nr::characterise::names $measures]"
+    lappend lines "ac lin 1 1meg 1meg" {*}$node_measures "print [nr::characterise::names $node_measures]"
+    lappend lines ".endc" ".end"
+    return [list [join $lines \n]\n [concat [nr::characterise::names $measures] [nr::characterise::names $node_measures]]]
+}
+
+proc nr::characterise::names {measures} {
+    set names {}
+    foreach measure $measures {
+        lappend names [lindex $measure 1]
+    }
+    return $names
+}
+
+# Runs the deck at one corner and fits every device
+proc nr::characterise::corner {plan pairs tails unit_length corner folder} {
+    variable diode_currents
+    variable follower_currents
+    variable node_points
+
+    lassign [nr::characterise::deck $plan $pairs $tails $unit_length] deck names
+    file mkdir $folder
+    nr::spice::write_file $folder/characterise.sp $deck
+    set figures [nr::spice::run $folder $folder/characterise.sp \
+        [dict create corner.spice [nr::spice::corner_lines $corner]] $names]
+
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set string [dict get $plan string]
+    set vgb_follower [expr {$vdd * (1 - double([dict get $string vref1_units]) / [dict get $string units])}]
+
+    set fits {}
+    dict for {cell device} [dict merge $pairs $tails] {
+        set ratio [expr {double([dict get $device w]) / [dict get $device l]}]
+        set points {}
+        set index 0
+        foreach current $diode_currents {
+            incr index
+            lappend points [list [dict get $figures ${cell}_diode_$index] 0.0 $current $ratio]
+        }
+        if {[dict exists $pairs $cell]} {
+            set index 0
+            foreach current $follower_currents {
+                incr index
+                lappend points [list $vgb_follower [dict get $figures ${cell}_follower_$index] $current $ratio]
+            }
+        }
+        dict set fits $cell [nr::ekv::fit $points $temp]
+    }
+
+    set nodes {}
+    dict for {cell device} $pairs {
+        set values {}
+        for {set index 1} {$index <= $node_points} {incr index} {
+            set capacitance [dict get $figures ${cell}_node_$index]
+            if {$capacitance <= 0} {
+                error "characterise: stage node capacitance $capacitance with $cell at point $index is not positive"
+            }
+            lappend values $capacitance
+        }
+        dict set nodes $cell [expr {[tcl::mathop::+ {*}$values] / $node_points}]
+    }
+
+    return [dict create fits $fits nodes $nodes \
+        switch_short [dict get $figures switch_short] \
+        switch_long [dict get $figures switch_long] \
+        unit_resistance [dict get $figures unit_resistance]]
+}
+
+# The kit's typical rppd sheet resistance, from its corner library
+proc nr::characterise::sheet_resistance {} {
+    set path [nr::spice::pdk]/libs.tech/ngspice/models/cornerRES.lib
+    if {![file readable $path]} {
+        error "characterise: cannot read $path"
+    }
+    set handle [open $path r]
+    set section ""
+    set value ""
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)} $line -> name]} {
+            set section $name
+        } elseif {$section eq "res_typ" && [regexp {^\s*\.param\s+rsh_rppd\s*=\s*(\S+)} $line -> number]} {
+            set value $number
+        }
+    }
+    close $handle
+    if {![string is double -strict $value] || $value <= 0} {
+        error "characterise: no rsh_rppd in the res_typ section of $path"
+    }
+    return $value
+}
+
+# Length of a string unit for the planned string current at the typical corner
+proc nr::characterise::unit_length {plan vdd} {
+    set string [dict get $plan string]
+    set resistance [expr {$vdd / ([dict get $string units] * [dict get $string current])}]
+    set length [expr {$resistance * [dict get $string width] / [nr::characterise::sheet_resistance]}]
+    return [expr {round($length * 10) / 10.0}]
+}

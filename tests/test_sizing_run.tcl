@@ -1,0 +1,34 @@
+# The whole sizing run, and Tswitch at tt worked by hand
+
+source $::nr_root/sizing/run.tcl
+
+test sizing_tswitch_at_tt_by_hand {
+    set out [file join $::nr_root build tests sizing]
+    file delete -force $out
+    lassign [nr::sizing::run $::nr_root $out] table opchecks
+    expect_equal nr_pair_l [dict get $table devices pair] "pair"
+
+    # The tt fit of nr_pair_l is about n = 1.161 and 152 nA a square, and
+    # W/L = 64. At 10 MHz each device carries 10.0 uA at balance, so
+    # IC = 10.0 uA / (152 nA x 64) = 1.03 and
+    # gm = 10.0 uA / (1.161 x 25.86 mV) x (1 - e^-1.01) / 1.01 = 209 uS.
+    # gm0 = gm / 2 = 105 uS, and Tswitch = 1.25 pF / 105 uS = 11.9 ns.
+    set fit [dict get $table facts tt fits nr_pair_l]
+    if {abs([dict get $fit n] - 1.161) > 0.01 || abs([dict get $fit is] / 152e-9 - 1) > 0.02} {
+        error "the tt fit moved to n = [dict get $fit n], is = [dict get $fit is], so the hand figures no longer apply"
+    }
+    set tswitch [dict get $table corner tt at10 tswitch]
+    if {abs($tswitch / 11.9e-9 - 1) > 0.02} {
+        error "Tswitch at tt and 10 MHz is $tswitch, by hand 11.9 ns"
+    }
+
+    # and from the gm0 that ngspice gives in the same run
+    foreach record [dict get $opchecks tt] {
+        if {[dict get $record name] eq "gm0_10"} {
+            set measured [expr {[dict get $table corner tt cstage] / [dict get $record measured]}]
+            if {abs($measured / 11.9e-9 - 1) > 0.05} {
+                error "Tswitch from the ngspice gm0 is $measured, by hand 11.9 ns"
+            }
+        }
+    }
+}

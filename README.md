@@ -7,11 +7,13 @@ ninramp is a library of Magic Tcl layout generators for the 1.2 V core devices o
 On a fresh machine two commands do all the set-up:
 
 ```
-make        # builds every layout and netlist into build/ and runs the sign-off
-make test   # installs what is missing, runs our tests and the sign-off, prints the open items
+make        # builds every layout and netlist and the sizing into build/, and runs the sign-off
+make test   # installs what is missing, runs the sizing, our tests and the sign-off, prints the open items
 ```
 
 `make test` starts with `sh tools/setup.sh`, which installs tcllib, rsync, make and patch where Debian reports them missing, checks the other tools below by name and version, and checks that tclsh finds tcllib and that the PDK is in place. It goes through all of them and then fails with a list of every tool that is missing or does not answer. If make itself is missing, run `sh tools/setup.sh` first. CI runs `.ci/run`, which runs the set-up and then `make test` and prints signoff/pending at the end, also when a step has failed.
+
+`make sizing` computes the clock's sizes and bias values from the oscillator's equations, holds them to an ngspice operating point of one stage at the three locked corners, and writes build/sizing/sizes.tcl (read by the generators and schematics) and build/sizing/sizing.md. It fails when a margin is negative or an operating point lies outside its tolerance. doc/sizing.md is the committed copy of that table: `make sizing-doc` refreshes it, and `make test` fails when it is out of date.
 
 Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml`. It leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
 
@@ -22,7 +24,7 @@ Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/pr
 | magic | layout generators, the kit's device cells, parasitic extraction | installed on the machine |
 | netgen | LVS | installed on the machine |
 | klayout | the kit's DRC deck | installed on the machine |
-| ngspice | testbenches and the operating points behind the sizing | installed on the machine |
+| ngspice | testbenches, and the device characterisation and operating points of the sizing | installed on the machine |
 | xschem | schematics, symbols and testbench netlists | installed on the machine |
 | openvaf | compiling the Verilog-A model for ngspice | installed on the machine |
 | signoff | the project's sign-off command, which runs DRC, LVS, extraction and the benches and holds every figure against the locked limits | installed on the machine (`signoff help`) |
@@ -37,17 +39,18 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 
 | Folder | Contents |
 |---|---|
+| sizing/ | the clock's sizing in Tcl, its device characterisation and its operating-point deck |
 | layout/lib | Magic Tcl procedures shared by the generators |
 | layout/primitives | one generator per primitive, each with its own netlist |
 | bench/ | ngspice testbenches that the sign-off runs |
 | checks/ | our own checks, such as the common-centroid check of a generator's placement |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
 | tools/ | machine set-up |
 | .ci/ | the CI entry point |
 
-The other folders of the plan (sizing/, layout/blocks, xschem/, model/ and views/) arrive with the blocks that need them.
+The other folders of the plan (layout/blocks, xschem/, model/ and views/) arrive with the blocks that need them.
 
 ## Open items
 

@@ -26,7 +26,7 @@ Fingers are kept at 10 um or less, because the sg13_lv_pmos model drifts away fr
 
 W/L is in um per device. In the pairs A and B are the two sides (ports DA, GA and DB, GB around the common source S). In the mirrors A is the diode-connected reference (IN) and B the output (OUT), with sources and wells on VDD. The size is the LEF's, written by `make layout`. The area is the figure CELL.area_um2 of `signoff run signoff/primitives.toml` on commit 5643264 (SIGNOFF PASS), which is slightly larger than the LEF size because it counts the implants that Magic grows around the substrate ring.
 
-nr_pair_m is the stage's starting size (16/0.5 um per device). The mirrors' medium unit is the 20/1 um tail of the plan.
+The plan started the stage at nr_pair_m (16/0.5 um per device) with the 20/1 um unit of nr_mirror1_m as its tail. The sizing (doc/sizing_notes.md) found too little headroom with those and takes nr_pair_l and the 40/1 um unit of nr_mirror1_l instead.
 
 ## DC balance after extraction
 
