@@ -1,6 +1,4 @@
-# Device facts at one corner: an EKV fit of every candidate pair and tail
-# device, the discharge switch at two lengths, one string unit and the
-# stage node's own capacitance. The deck is typed out here.
+# Device facts at each corner, from a deck that is typed out here
 
 namespace eval nr::characterise {
     variable diode_currents {1e-6 2e-6 5e-6 10e-6 20e-6 40e-6}

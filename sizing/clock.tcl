@@ -271,9 +271,17 @@ proc nr::sizing::size {plan limits facts devices} {
     set pair_ratio [nr::sizing::ratio [dict get $devices $pair]]
     set tail_ratio [nr::sizing::ratio [dict get $devices $tail]]
     set headrooms [nr::sizing::headrooms $plan $limits $facts $devices $pair $tail]
+    set pair_device [dict get $devices $pair]
+    set tail_device [dict get $devices $tail]
+    set reference [dict get $plan reference_units]
+    set replica [dict get $plan replica_units]
     dict set table devices [dict create pair $pair tail $tail \
-        pair_device [dict get $devices $pair] tail_device [dict get $devices $tail] \
-        reference_units [dict get $plan reference_units] replica_units [dict get $plan replica_units]]
+        pair_device $pair_device tail_device $tail_device \
+        reference_units $reference replica_units $replica \
+        reference_device [dict create w [expr {$reference * [dict get $tail_device w]}] \
+            l [dict get $tail_device l] nf [expr {$reference * [dict get $tail_device nf]}]] \
+        replica_device [dict create w [expr {$replica * [dict get $pair_device w]}] \
+            l [dict get $pair_device l] nf [expr {$replica * [dict get $pair_device nf]}]]]
 
     # VREF string
     set unit_resistance [dict get $facts tt unit_resistance]

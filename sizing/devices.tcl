@@ -1,9 +1,7 @@
 # EKV device model and its fit to ngspice points
-#
-# Voltages are magnitudes referred to the bulk (for a PMOS with its bulk on
-# VDD, vgb = VDD - V(gate)). is is the specific current of one square, so a
-# device of W/L carries IC = Id / (is W/L) in inversion coefficient.
 
+# Voltages are magnitudes referred to the bulk, so for a PMOS with its bulk
+# on VDD vgb = VDD - V(gate). is is the specific current of one square.
 namespace eval nr::ekv {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19

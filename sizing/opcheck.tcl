@@ -17,22 +17,19 @@ namespace eval nr::opcheck {
 # .param lines of the stage deck for one corner
 proc nr::opcheck::parameters {table corner} {
     set devices [dict get $table devices]
-    set pair [dict get $devices pair_device]
-    set tail [dict get $devices tail_device]
-    set reference [dict get $devices reference_units]
-    set replica [dict get $devices replica_units]
-    set switch [dict get $table switch]
     set row [dict get $table corner $corner]
-    set values [dict create \
-        string_w [dict get $table string width] string_l [dict get $table string unit_length] \
-        pair_w [dict get $pair w] pair_l [dict get $pair l] pair_nf [dict get $pair nf] \
-        tail_w [dict get $tail w] tail_l [dict get $tail l] tail_nf [dict get $tail nf] \
-        reference_w [expr {$reference * [dict get $tail w]}] reference_nf [expr {$reference * [dict get $tail nf]}] \
-        replica_w [expr {$replica * [dict get $pair w]}] replica_nf [expr {$replica * [dict get $pair nf]}] \
-        switch_w [dict get $switch w] switch_l [dict get $switch l] switch_nf [dict get $switch nf] \
+    set values [dict create string_w [dict get $table string width] string_l [dict get $table string unit_length]]
+    foreach {name device} [list pair [dict get $devices pair_device] tail [dict get $devices tail_device] \
+            reference [dict get $devices reference_device] replica [dict get $devices replica_device] \
+            switch [dict get $table switch]] {
+        foreach key {w l nf} {
+            dict set values ${name}_$key [dict get $device $key]
+        }
+    }
+    set values [dict merge $values [dict create \
         icontrol_5 [dict get $row at5 icontrol] icontrol_10 [dict get $row at10 icontrol] \
         icontrol_15 [dict get $row at15 icontrol] \
-        icontrol_headroom [expr {2 * [dict get $row headroom itail]}]]
+        icontrol_headroom [expr {2 * [dict get $row headroom itail]}]]]
     set lines {}
     dict for {name value} $values {
         lappend lines ".param $name=$value"

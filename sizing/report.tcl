@@ -17,18 +17,14 @@ proc nr::report::si {value unit} {
 
 proc nr::report::sizes {table} {
     set devices [dict get $table devices]
-    set pair [dict get $devices pair_device]
-    set tail [dict get $devices tail_device]
-    set reference [dict get $devices reference_units]
-    set replica [dict get $devices replica_units]
     set string [dict get $table string]
     set capacitor [dict get $table capacitor]
     set sizes [dict create \
         cells [dict create pair [dict get $devices pair] tail [dict get $devices tail]] \
-        pair $pair \
-        tail $tail \
-        reference [dict create w [expr {$reference * [dict get $tail w]}] l [dict get $tail l] nf [expr {$reference * [dict get $tail nf]}]] \
-        replica [dict create w [expr {$replica * [dict get $pair w]}] l [dict get $pair l] nf [expr {$replica * [dict get $pair nf]}]] \
+        pair [dict get $devices pair_device] \
+        tail [dict get $devices tail_device] \
+        reference [dict get $devices reference_device] \
+        replica [dict get $devices replica_device] \
         switch [dict get $table switch] \
         string [dict create units [dict get $table plan string units] \
             vref1_units [dict get $table plan string vref1_units] vref2_units [dict get $table plan string vref2_units] \
@@ -77,16 +73,16 @@ proc nr::report::markdown {table opchecks} {
     # devices
     set pair [dict get $devices pair_device]
     set tail [dict get $devices tail_device]
+    set reference [dict get $devices reference_device]
+    set replica [dict get $devices replica_device]
     set switch [dict get $table switch]
-    set units [dict get $devices reference_units]
-    set replica [dict get $devices replica_units]
     lappend lines "## Devices" "" \
         "The pair and the tail unit are the library cells of least gate area that leave headroom at every corner at the largest tail current (see Checks)." "" \
         [nr::report::row Device Cell "W/L (um)" Fingers] "|---|---|---|---|" \
         [nr::report::row "Pair M1, M2" [dict get $devices pair] "[dict get $pair w]/[dict get $pair l]" [dict get $pair nf]] \
         [nr::report::row "Tail" [dict get $devices tail] "[dict get $tail w]/[dict get $tail l]" [dict get $tail nf]] \
-        [nr::report::row "Reference, $units tail units" "" "[expr {$units * [dict get $tail w]}]/[dict get $tail l]" [expr {$units * [dict get $tail nf]}]] \
-        [nr::report::row "Replica, $replica M1 units" "" "[expr {$replica * [dict get $pair w]}]/[dict get $pair l]" [expr {$replica * [dict get $pair nf]}]] \
+        [nr::report::row "Reference, [dict get $devices reference_units] tail units" "" "[dict get $reference w]/[dict get $reference l]" [dict get $reference nf]] \
+        [nr::report::row "Replica, [dict get $devices replica_units] M1 units" "" "[dict get $replica w]/[dict get $replica l]" [dict get $replica nf]] \
         [nr::report::row "Discharge switch M3" "" "[dict get $switch w]/[dict get $switch l]" [dict get $switch nf]] \
         "" "EKV fits (n, Vt0, specific current per square, worst residual in source voltage):" "" \
         [nr::report::row Device {*}$corners] "|---|[string repeat ---| [llength $corners]]"

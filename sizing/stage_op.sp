@@ -1,9 +1,6 @@
 ninramp sizing: one stage with its bias, the VREF string and a discharge switch that is on
 
-* Each current point has its own reference and replica and four copies of
-* the stage: M1 carrying the whole tail current, the pair at balance, and the
-* pair 1 mV either side of balance. corner.spice and sizes.spice are written
-* by the sizing run.
+* corner.spice and sizes.spice are written by the sizing run
 
 .include corner.spice
 .include sizes.spice
@@ -35,7 +32,9 @@ XTOP2 mid vref1 ten
 XMID vref1 vref2 seven
 XBOTTOM vref2 0 three
 
-* bias, tail, pair and discharge switch
+* Bias, tail, pair and discharge switch. Each current point has its own
+* copies: M1 carrying the whole tail current, the pair at balance, and the
+* pair 1 mV either side of balance.
 .subckt stage vdd vref1 prev params: ictl=40u
 ICTL y 0 {ictl}
 XREF x y vdd vdd sg13_lv_pmos w={reference_w*1e-6} l={tail_l*1e-6} ng={reference_nf}

@@ -2,10 +2,21 @@
 
 source $::nr_root/sizing/run.tcl
 
+set out [file join $::nr_root build tests sizing]
+file delete -force $out
+if {[catch {nr::sizing::run $::nr_root $out} sizing_run]} {
+    set sizing_run [list error $sizing_run]
+}
+
+proc sizing_result {} {
+    if {[lindex $::sizing_run 0] eq "error"} {
+        error "the sizing run failed: [lindex $::sizing_run 1]"
+    }
+    return $::sizing_run
+}
+
 test sizing_tswitch_at_tt_by_hand {
-    set out [file join $::nr_root build tests sizing]
-    file delete -force $out
-    lassign [nr::sizing::run $::nr_root $out] table opchecks
+    lassign [sizing_result] table opchecks
     expect_equal nr_pair_l [dict get $table devices pair] "pair"
 
     # The tt fit of nr_pair_l is about n = 1.161 and 152 nA a square, and
@@ -30,5 +41,33 @@ test sizing_tswitch_at_tt_by_hand {
                 error "Tswitch from the ngspice gm0 is $measured, by hand 11.9 ns"
             }
         }
+    }
+}
+
+# Jitter terms at tt by other routes than the code's
+test sizing_jitter_by_hand {
+    lassign [sizing_result] table opchecks
+    set jitter [dict get $table jitter]
+
+    # VREF1: sqrt(kT / 2 pF) / 0.4 V = sqrt(4.144e-21 / 2e-12) / 0.4 = 114 ppm
+    if {abs([dict get $jitter vref1] - 113.8) > 0.5} {
+        error "VREF1 term [dict get $jitter vref1] ppm, by hand 113.8 ppm"
+    }
+
+    # Eq. (19) with Tswitch = C/gm0 reduces to sqrt(2 kT gamma / (n C)) / VREF1
+    set kt [expr {1.380649e-23 * 300.15}]
+    set gamma [dict get $jitter pair_gamma]
+    set reduced [expr {1e6 * sqrt(2 * $kt * $gamma / (4 * [dict get $table corner tt cstage])) / 0.4}]
+    if {abs([dict get $jitter pair] / $reduced - 1) > 1e-6} {
+        error "pair term [dict get $jitter pair] ppm, reduced form $reduced ppm"
+    }
+}
+
+# 40 + 80 + 40 + 5.0 + 5 + 12 + 10 = 192 uA
+test sizing_supply_by_hand {
+    lassign [sizing_result] table opchecks
+    set total [dict get $table supply total]
+    if {abs($total - 192.0e-6) > 0.1e-6} {
+        error "supply current $total, by hand 192 uA"
     }
 }
