@@ -269,7 +269,6 @@ proc nr::sizing::size {plan limits facts devices} {
     # pair and tail unit
     lassign [nr::sizing::choose $plan $limits $facts $devices] pair tail
     set pair_ratio [nr::sizing::ratio [dict get $devices $pair]]
-    set tail_ratio [nr::sizing::ratio [dict get $devices $tail]]
     set headrooms [nr::sizing::headrooms $plan $limits $facts $devices $pair $tail]
     set pair_device [dict get $devices $pair]
     set tail_device [dict get $devices $tail]
