@@ -8,7 +8,13 @@ namespace eval nr::characterise {
 }
 
 proc nr::characterise::pmos {name drain gate source device} {
-    return "X$name $drain $gate $source vdd sg13_lv_pmos w=[dict get $device w]u l=[dict get $device l]u ng=[dict get $device nf]"
+    return [nr::spice_mos $name sg13_lv_pmos $drain $gate $source vdd \
+        [nr::nm [dict get $device w]] [nr::nm [dict get $device l]] [dict get $device nf]]
+}
+
+proc nr::characterise::switch {name drain gate switch length} {
+    return [nr::spice_mos $name sg13_lv_nmos $drain $gate 0 0 \
+        [nr::nm [dict get $switch w]] [nr::nm [dict get $switch l_$length]] 1]
 }
 
 # One device of each candidate cell, as the stage uses it
@@ -64,7 +70,7 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
     lappend lines "" "* discharge switch, on, at its shortest and longest length"
     foreach length {short long} {
         lappend lines \
-            "XSW_$length sw_$length vdd 0 0 sg13_lv_nmos w=[dict get $switch w]u l=[dict get $switch l_$length]u ng=1" \
+            [nr::characterise::switch SW_$length sw_$length vdd $switch $length] \
             "ISW_$length vdd sw_$length $switch_current"
         lappend measures "let switch_$length = v(sw_$length) / $switch_current"
         lappend nodesets "v(sw_$length)=0.01"
@@ -87,7 +93,7 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
                 "V$node $node 0 dc {vdd*$bias} ac 1" \
                 "I${cell}_s$index vdd ${cell}_s$index $itail" \
                 [nr::characterise::pmos ${cell}_m1_$index $node vref1 ${cell}_s$index $device] \
-                "X${cell}_m3_$index $node 0 0 0 sg13_lv_nmos w=[dict get $switch w]u l=[dict get $switch l_short]u ng=1" \
+                [nr::characterise::switch ${cell}_m3_$index $node 0 $switch short] \
                 "I${cell}_t$index vdd ${cell}_t$index $itail" \
                 [nr::characterise::pmos ${cell}_next1_$index 0 vref1 ${cell}_t$index $device] \
                 [nr::characterise::pmos ${cell}_next2_$index 0 $node ${cell}_t$index $device]

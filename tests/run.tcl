@@ -11,9 +11,7 @@ source $root/layout/lib/mos_array.tcl
 source $root/layout/primitives/nr_pair.tcl
 source $root/layout/primitives/nr_mirror.tcl
 source $root/checks/centroid.tcl
-foreach file {ngspice devices characterise clock opcheck report} {
-    source $root/sizing/$file.tcl
-}
+source $root/sizing/run.tcl
 
 namespace eval nr::test {
     variable passed 0

@@ -1,7 +1,5 @@
 # The whole sizing run, and Tswitch at tt worked by hand
 
-source $::nr_root/sizing/run.tcl
-
 set out [file join $::nr_root build tests sizing]
 file delete -force $out
 if {[catch {nr::sizing::run $::nr_root $out} sizing_run]} {
