@@ -144,7 +144,7 @@ proc nr::sizing::headrooms {plan limits facts devices pair tail} {
     set string [dict get $plan string]
     set r [expr {double([dict get $string vref2_units]) / [dict get $string vref1_units]}]
     set high [dict get $plan frequency_high]
-    set stop [expr {$r / $high / 4 + [dict get $plan release_delay]}]
+    set stop [dict get [nr::sizing::timing [expr {1.0 / $high}] $r [dict get $plan release_delay]] stop]
     set tt_vref1 [nr::sizing::vref1 $plan [dict get [lindex [dict get $limits corners] 0] vdd]]
     set capacitors [nr::sizing::capacitors $plan $tt_vref1 [dict get $facts tt nodes $pair]]
 
@@ -217,14 +217,21 @@ proc nr::sizing::pick {candidates} {
     return $best
 }
 
+# Discharge window, release lead, and ramp after each VREF1 crossing
+proc nr::sizing::timing {period r release} {
+    return [dict create window [expr {$period / 4}] lead [expr {(1 - $r) * $period / 4}] \
+        stop [expr {$r * $period / 4 + $release}]]
+}
+
 # Eq. (10), and the release and stop conditions on r (review R3)
 proc nr::sizing::timing_checks {where tswitch period r release} {
+    set timing [nr::sizing::timing $period $r $release]
     return [list \
-        [nr::sizing::check "Tswitch against T/4 (eq. 10), $where" $tswitch max [expr {$period / 4}] s] \
+        [nr::sizing::check "Tswitch against T/4 (eq. 10), $where" $tswitch max [dict get $timing window] s] \
         [nr::sizing::check "Tswitch/2 + release delay against the release lead, $where" \
-            [expr {$tswitch / 2 + $release}] max [expr {(1 - $r) * $period / 4}] s] \
+            [expr {$tswitch / 2 + $release}] max [dict get $timing lead] s] \
         [nr::sizing::check "Tswitch/2 against the ramp after VREF1, $where" \
-            [expr {$tswitch / 2}] max [expr {$r * $period / 4 + $release}] s]]
+            [expr {$tswitch / 2}] max [dict get $timing stop] s]]
 }
 
 # M3 settles to 5 RC within a third of the discharge window (review R7)
@@ -359,18 +366,16 @@ proc nr::sizing::size {plan limits facts devices} {
             # eq. (14): gm0 is dI(M1)/dVdiff at balance, half the gm of one device
             set gm0 [expr {[nr::ekv::gm $pair_fit [expr {$itail / 2}] $pair_ratio $temp] / 2}]
             set tswitch [expr {$cstage / $gm0}]
-            set window [expr {$period / 4}]
-            set lead [expr {(1 - $r) * $period / 4}]
-            set stop [expr {$r * $period / 4 + $release}]
-
+            set timing [nr::sizing::timing $period $r $release]
             set vgb [expr {$corner_vdd - $corner_vref1}]
-            dict set row at$label [dict create icontrol $current itail $itail gm0 $gm0 tswitch $tswitch \
+            dict set row at$label [dict merge $timing [dict create \
+                icontrol $current itail $itail gm0 $gm0 tswitch $tswitch \
                 source [expr {$corner_vdd - [nr::ekv::vsb $pair_fit $vgb $itail $pair_ratio $temp]}] \
                 balance [expr {$corner_vdd - [nr::ekv::vsb $pair_fit $vgb [expr {$itail / 2}] $pair_ratio $temp]}] \
-                window $window lead $lead stop $stop rc [expr {$ron * $cstage}] \
-                peak [expr {$corner_vref1 + $itail / $cstage * $stop}] \
+                rc [expr {$ron * $cstage}] \
+                peak [expr {$corner_vref1 + $itail / $cstage * [dict get $timing stop]}] \
                 delay_min [expr {max(0.0, $tswitch / 2 - $r * $period / 4)}] \
-                delay_max [expr {$lead - $tswitch / 2}]]
+                delay_max [expr {[dict get $timing lead] - $tswitch / 2}]]]
 
             lappend checks {*}[nr::sizing::timing_checks "$name, $label MHz" $tswitch $period $r $release]
         }
