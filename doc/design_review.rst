@@ -4,7 +4,9 @@ Design review
 This table keeps the findings of the design review of the ninramp plan, made
 before any design work. Each row gives the failing case worked through the
 plan, how the design changed or why it did not, and the test or run that
-covers it. T1 was found while the plan was written, and R1 to R13 by the review.
+covers it. T1 was found while the plan was written, R1 to R13 by the review,
+and R14 to R19 by a second reading of the plan and the review of the recovery
+change that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +38,10 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
        (dis(3) is high from 0.075 T to 0.325 T and dis(1) from 0.575 T to
        0.825 T), and each rises at a VREF2 crossing through equal paths, so
        the duty cycle is set by matching.
-     - Not yet. Added with the core and the whole clock on the schematic
-       (duty_pct of the clock bench at the three locked corners and in 30
-       mismatch samples).
+     - The items duty_cycle/schematic and duty_cycle_mc/schematic of
+       ``signoff run signoff/clock.toml``: duty_pct of the clock bench at the
+       three locked corners and in 30 mismatch samples, on the schematic
+       (figures in doc/clock.md).
    * - R2
      - From C1 to C4 at 0.30, 0.50, 0.35 and 0.45 V every dis(i) stays low and
        all four capacitors rise to about 0.9 V. This follows from about one
@@ -89,9 +92,11 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
      - The rows of the clock bench (frequency, duty cycle, start-up) take 30
        samples in CI and the carry rows take 10. ``make mc`` runs 200 samples
        of both with a new seed before a release.
-     - Not yet. The 30 and 10 samples are added with the core and the whole
-       clock on the schematic (its mismatch runs), and the 200 samples with
-       ``make mc`` among the runs outside CI.
+     - The items frequency_mc/schematic, duty_cycle_mc/schematic and
+       startup_mc/schematic of ``signoff run signoff/clock.toml``, 30
+       fixed-seed samples of the clock bench, each with its own trim search.
+       The 10 samples of the carry rows come with the trim benches, and the
+       200 samples with ``make mc`` among the runs outside CI.
    * - R6
      - With two units of reference current above one M1 unit, the reference
        saw 0.21 V where the tails saw 0.28 V. Each tail then gave 0.7%, 2.3%
@@ -117,8 +122,11 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
        6 kOhm) leaves 2.2 RC in the 16.7 ns window. The linearity bench
        scales Icontrol per corner to reach 15 MHz, and a stopped ring prints
        a failing figure.
-     - Not yet. Added with the core laid out whole (the discharge-switch
-       fault, which must fail the linearity row at 15 MHz).
+     - ``make sizing`` sizes M3 at 1.5/0.23 um, 596 Ohm at ss and 0 C, and
+       finds 2.0 to 2.2 RC in the 15 MHz window for the tenth-width switch
+       (doc/sizing.md), and nr_stage draws it at that size. The fault itself
+       is not yet planted: it comes with the core laid out whole, and the
+       15 MHz row and the linearity bench come with the trim benches.
    * - R8
      - A trim short planted on the TRIM[3] and TRIM[4] inputs puts two ideal
        bench sources in parallel, and ngspice stops on a singular matrix. The
@@ -187,6 +195,76 @@ covers it. T1 was found while the plan was written, and R1 to R13 by the review.
      - Not yet. Added with the core laid out whole with the trim array (the
        carry bench on the extracted array, with the 31 to 32 step in every
        mismatch sample).
+   * - R14
+     - EN high, C4 at 0.14 V and C1 to C3 at 0 V: only cmp(2) is high, so
+       the four comparators are not equal and the stuck detector of R2 says
+       nothing. Stage 1 sees C4 0.26 V under VREF1 and passes a few percent of
+       its current, so at ss and 0 C nothing crosses VREF1 for 1.5 to 3 us.
+       A short EN low pulse can leave the same state, because only the
+       recovery waited for the start state.
+     - Serious
+     - A watchdog, cleared by each rising edge of dis(1), sets the preset
+       latch after about 2.5 periods without one. The latch is set by EN low
+       or the watchdog and clears only once C1 to C3 are below VREF2 and C4
+       is above VREF1, whatever set it.
+     - Partly. nr_core has the preset latch with its clear condition and a
+       second set input (WD, tied low in ninramp_clock). The watchdog and the
+       recovery bench, with this state in it, come next.
+   * - R15
+     - The plan counted 3 ms of transient as 64 CPU minutes, which at its
+       own 6 s per us is 300 minutes. Its benches come to about 0.64 ms, and
+       the recovery bench, the 15 MHz row and supplysens add about 24 CPU
+       minutes, so CI would end at 57 to 59 minutes on two cores.
+     - Serious
+     - The count is redone at about 88 CPU minutes, each recovery case ends
+       once the single-ramp mode has held for three periods, and the rate is
+       measured on the schematic and on the first extracted core.
+     - Measured on the schematic with the clock bench (rate and CI time in
+       doc/clock.md). The schematic runs at about four times the plan's
+       assumed rate, so the budget has to be redone with the trim benches,
+       before more benches join CI.
+   * - R16
+     - The plan let every schematic item gate CI from the day its bench
+       landed, with no way to list a binding row that the schematic misses,
+       so one miss would block every landing.
+     - Moderate
+     - Such a row is listed as clock:spec:ROW/schematic with its best figure.
+       The reviewer also expected the stretch supply-sensitivity row to fail
+       CI on the schematic, which was wrong: signoff only notes a stretch row
+       that the schematic misses.
+     - ``signoff run signoff/clock.toml`` with ``layout = ""``. No schematic
+       item of the clock bench fails, so no such row is listed. The stretch
+       rows frequency_drift and supply_current_off are noted, not judged.
+   * - R17
+     - Without initial conditions the operating point settles with the preset
+       latch set, because the watchdog current has no DC path, so every
+       named recovery case starts from a preset and a dead watchdog passes.
+       Uniform random voltages fall into the all-high state two times in
+       three and into a slow state about once in a thousand, and the slowest
+       path reaches 1.6 to 1.8 us at 5 MHz with a three-period timeout.
+     - Serious
+     - Every recovery case sets the capacitors, the watchdog and both latches
+       with .ic, runs with the latch clear and once set, and includes a
+       late-edge case. Cases run at 10 and 5 MHz, ``make mc`` draws random
+       states per region, and the timeout is about 2.5 periods.
+     - Not yet. Added with the watchdog and the recovery bench, the next step.
+   * - R18
+     - Holding C4 at VDD with EN low lets M1 of stage 4, gate at VREF1,
+       conduct backwards from C4 into the pair's common node with 0.8 V of
+       drive, and M2 (gate at C3 = 0 V) passes 0.1 to 0.2 mA to VSS. A
+       stopped clock would draw as much as a running one.
+     - Moderate
+     - C4 is pulled up hard only until the release gate trips, then held by
+       a keeper. The release gate itself had to change too (C1 below).
+     - idd_off_ua of the clock bench, EN held low, at the three locked
+       corners and in every sample, held to at most 10 uA by the goal on the
+       stretch row supply_current_off (figures in doc/clock.md).
+   * - R19
+     - The 15 MHz row had two names, error_15mhz_pct in the bench table and
+       frequency_15mhz in the fault table.
+     - Minor
+     - The row is frequency_15mhz and its figure clock.error_15mhz_pct.
+     - Not yet. The row comes with the trim and linearity benches.
 
 The sizing run found two more cases in the plan's numbers. Both are
 worked with the EKV fits of the same run and held to its ngspice operating
@@ -232,6 +310,66 @@ point (doc/sizing.md, made by ``make sizing``).
        taken 10% above eq. (23) for the delays and loads it leaves out, and
        its stage deck, which holds the tail current at balance and during the
        ramp to Icontrol/2 within 2% at that current.
+
+Drawing the whole clock on the schematic found three more. Each was seen in
+a scratch simulation of the schematic while it was drawn (not a project run)
+and is covered by the clock bench now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - With EN low the keeper holds C4 where M1 of stage 4 starts to conduct
+       backwards, VREF1 + \|Vtp\|, 0.69 V at ff and 85 C to 0.83 V at ss and
+       0 C. A CMOS release gate with C4 on both its PMOS and NMOS sits in its
+       transition there and draws several microamps, and the EN-low supply
+       current came to 13.4 uA at ff and 85 C against the project's 10 uA.
+     - Moderate
+     - The release gate is ratioed: three NMOS in series, gate C4, against a
+       0.3/16 um PMOS load that is on only while the preset is set. Its
+       threshold lies between 0.44 V (ff, 85 C) and 0.63 V (ss, 0 C), above
+       VREF1 and below the hold level at every corner, and it draws 0.67 uA
+       while C4 is held. The keeper is 0.3/8 um.
+     - idd_off_ua of the clock bench at the three locked corners and in every
+       sample, held by the goal on supply_current_off. The threshold sweep was
+       a scratch run; the recovery bench of the next step drives the gate
+       from every stuck state.
+   * - C2
+     - The preset clears once C1 to C3 read below VREF2, and at the rise of
+       EN the comparators have no bias yet. A comparator that powers up with
+       a short high pulse on cmp(2) while cmp(3) is still low fires dis(4),
+       discharges C4 and leaves the all-low state.
+     - Serious
+     - The clear also needs cmp(4), which reads C4 above VREF2 only once the
+       comparators are biased, and each comparator output is held low while
+       EN is low.
+     - startup_us of the clock bench at the three locked corners and in 30
+       samples: every run starts in the single-ramp mode within its first
+       period.
+   * - C3
+     - The plan's 0.5 ns step is not enough for this netlist. With ngspice's
+       default trtol the periods scatter by 0.5%, the output latch can flip
+       within one long step and give a false CLK edge, and the 0.5 ns edges
+       into 1 pF read 40% long. With the trapezoidal rule 14 of the 33 runs
+       of the clock bench stopped on a time step too small, blamed on ICTL,
+       and the operating point at ss and 0 C went singular with some
+       orderings of the netlist.
+     - Moderate
+     - The clock bench integrates with Gear, at trtol=1 and 0.5 in the run
+       whose edges it measures, places the 1 pF and 100 MOhm of a real sink's
+       output beside the ideal sink on ICTL, and a 1 TOhm shunt on every
+       node. Gear alone still stopped one transient in about ninety, and
+       either the resistor or the capacitor of 10 pF let that one pass.
+       Edges read within 1.5% of a run at a 0.02 ns step (0.455 ns rise at
+       tt).
+     - Every run of the clock bench under ``signoff run signoff/clock.toml``,
+       which voids a run on any ngspice error. The cost is in R15.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

@@ -164,14 +164,15 @@ proc nr::spice::run {folder deck_path files names} {
 }
 
 # The figures printed as 'name = number'. Every name asked for must appear
-# exactly once with a finite value, and no line may report an error. A
-# singular first step that gmin stepping mends is normal; once the stepping
-# fails, ngspice falls back to a transient op, which can settle on nonsense.
+# exactly once with a finite value, and no line may report an error (a
+# figure such as error_pct is not one). A singular first step that gmin
+# stepping mends is normal; once the stepping fails, ngspice falls back to a
+# transient op, which can settle on nonsense.
 proc nr::spice::figures {output names where} {
     set figures {}
     foreach line [split $output \n] {
         set text [string trim $line]
-        if {[regexp -nocase {^error|\serror:|aborted|not available|invalid|no such vector|stepping failed|transient op started|timestep too small|no convergence|could not be loaded} $text]} {
+        if {[regexp -nocase {^error(?!_)|\serror:|aborted|not available|invalid|no such vector|stepping failed|transient op started|timestep too small|no convergence|could not be loaded} $text]} {
             error "ngspice: $where reports: $text"
         }
         if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $text -> name value]} continue

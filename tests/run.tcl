@@ -63,6 +63,21 @@ proc expect_error {pattern script} {
     }
 }
 
+# Runs a script once for each key and gives every later caller its result,
+# or raises its error again, so that several tests share one simulation
+proc once {key script} {
+    variable ::nr::test::once
+    if {![info exists once] || ![dict exists $once $key]} {
+        set status [catch {uplevel 1 $script} result]
+        dict set once $key [list $status $result]
+    }
+    lassign [dict get $once $key] status result
+    if {$status} {
+        error $result
+    }
+    return $result
+}
+
 proc expect_equal {expected actual {what value}} {
     if {$expected ne $actual} {
         error "$what is '$actual', expected '$expected'"
@@ -71,7 +86,12 @@ proc expect_equal {expected actual {what value}} {
 
 set nr::test::misses [nr::test::read_misses $root/tests/misses]
 
-foreach file [lsort [glob -directory $root/tests test_*.tcl]] {
+# tclsh tests/run.tcl [FILE ...] runs only the files named
+set files [lsort [glob -directory $root/tests test_*.tcl]]
+if {$argc > 0} {
+    set files [lmap file $argv {file normalize $file}]
+}
+foreach file $files {
     if {[catch {source $file} message]} {
         incr nr::test::failed
         puts "FAIL [file tail $file]: could not run: $message"

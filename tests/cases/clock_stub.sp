@@ -1,0 +1,23 @@
+* ninramp_clock stand-in from ideal sources
+
+.subckt ninramp_clock vdd vss ictl en trim5 trim4 trim3 trim2 trim1 trim0 clk
+Bon on vss V = v(en, vss) > v(vdd, vss) / 2 ? 1 : 0
+Bcode code vss V = 32 * (v(trim5, vss) > v(vdd, vss) / 2) + 16 * (v(trim4, vss) > v(vdd, vss) / 2)
++ + 8 * (v(trim3, vss) > v(vdd, vss) / 2) + 4 * (v(trim2, vss) > v(vdd, vss) / 2)
++ + 2 * (v(trim1, vss) > v(vdd, vss) / 2) + (v(trim0, vss) > v(vdd, vss) / 2)
+
+* age in microseconds and phase in cycles, each a current into 1 F, held at 0 while EN is low
+Bage vss age I = v(on) > 0.5 ? 1e6 : -v(age)
+Cage age vss 1
+Bphase vss phase I = v(on) > 0.5 ? stub_f / (stub_a + v(code)) * (1 + stub_tc * (temper - 27))
++ * (1 + stub_settle * exp(-v(age) / stub_tau)) * (v(age) < stub_life) : -v(phase)
+Cphase phase vss 1
+
+* CLK starts low, and is high for 1/2 - asin(stub_d) / pi of a cycle
+Bclk clk vss V = v(vdd, vss) / 2 * (1 + tanh((sin(2 * pi * v(phase)) > 0 ? stub_rise : stub_fall)
++ * (-cos(2 * pi * v(phase)) - stub_d)))
+
+* supply: the ICTL current and a fixed current for each state of EN
+Bsupply vdd vss I = v(on) > 0.5 ? stub_idd_on : stub_idd_off
+Victl vdd ictl 0.5
+.ends

@@ -1,0 +1,41 @@
+# Clock testbench: EN rises, the trim search runs, then the trimmed clock
+# drives 1 pF; the measurement is bench/clock.ctl
+#
+# The bottom plates of the trim bits that are off have no DC path but their
+# junction leakage, and at ss and 0 C the operating point went singular with
+# some orderings of the netlist. A 1 TOhm shunt on every node (rshunt) settles
+# it and moves nothing that a 10 MHz clock can see.
+#
+# The user's sink on ICTL is an ideal current source with the 1 pF and
+# 100 MOhm of a real sink's output beside it; the resistor takes 6 nA, 0.014%
+# of Icontrol. Driven only through the bias switches, the node stopped ngspice
+# on a time step too small in 14 of 33 runs of the bench with the trapezoidal
+# rule, and still in one transient of about ninety with Gear.
+
+set handle [open [file join $nr::schematic::root bench clock.ctl] r]
+set control [read -nonewline $handle]
+close $handle
+
+nr::schematic::cell tb_clock [list \
+    ports {} \
+    instances [list \
+        VVDD {vsource P VDD M 0 value {{vdd}}} \
+        IICTL {isource P ICTL M 0 value {{ictl}}} \
+        CICTL {capacitor P ICTL M 0 value 1p} \
+        RICTL {resistor P ICTL M 0 value 100meg} \
+        VEN {vsource P EN M 0 value {PWL(0 0 50n 0 50.2n {vdd*enable})}} \
+        VT5 {vsource P T[5] M 0 value {{vdd*b5}}} \
+        VT4 {vsource P T[4] M 0 value {{vdd*b4}}} \
+        VT3 {vsource P T[3] M 0 value {{vdd*b3}}} \
+        VT2 {vsource P T[2] M 0 value {{vdd*b2}}} \
+        VT1 {vsource P T[1] M 0 value {{vdd*b1}}} \
+        VT0 {vsource P T[0] M 0 value {{vdd*b0}}} \
+        CLOAD {capacitor P CLK M 0 value 1p} \
+        XDUT {ninramp_clock VDD VDD VSS 0 ICTL ICTL EN EN TRIM[5:0] T[5:0] CLK CLK} \
+        MODELS {code text {.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
+.option rshunt=1e12}} \
+        MEASURE [list code text $control]]]

@@ -15,7 +15,9 @@ make test   # installs what is missing, runs the sizing, our tests and the sign-
 
 `make sizing` computes the clock's sizes and bias values from the oscillator's equations, holds them to an ngspice operating point of one stage at the three locked corners, and writes build/sizing/sizes.tcl (read by the generators and schematics) and build/sizing/sizing.md. It fails when a margin is negative or an operating point lies outside its tolerance. doc/sizing.md is the committed copy of that table: `make sizing-doc` refreshes it, and `make test` fails when it is out of date.
 
-Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml`. It leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
+Schematics are drawn from a Tcl description of each cell in xschem/cells: `make schematics` draws them into xschem/, where they are committed, `make schematics-check` fails when a committed schematic or symbol differs from its description, and `make netlists` exports every cell and testbench with xschem into build/. doc/schematics.md describes the format.
+
+Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. The clock has no layout yet, so its run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. doc/clock.md describes the clock and its figures. It leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
 
 ## Tools
 
@@ -42,15 +44,16 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | sizing/ | the clock's sizing in Tcl, its device characterisation and its operating-point deck |
 | layout/lib | Magic Tcl procedures shared by the generators |
 | layout/primitives | one generator per primitive, each with its own netlist |
-| bench/ | ngspice testbenches that the sign-off runs |
-| checks/ | our own checks, such as the common-centroid check of a generator's placement |
+| bench/ | ngspice testbenches and measurement control blocks that the sign-off runs (clock.ctl is pasted into the xschem clock testbench) |
+| checks/ | our own checks, such as the common-centroid check of a generator's placement and the check that an exported netlist holds kit devices only |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
+| xschem/ | cell descriptions in cells/, the schematics and symbols drawn from them, the drawing library and xschem's start-up file |
 | tools/ | machine set-up |
 | .ci/ | the CI entry point |
 
-The other folders of the plan (layout/blocks, xschem/, model/ and views/) arrive with the blocks that need them.
+The other folders of the plan (layout/blocks, model/ and views/) arrive with the blocks that need them.
 
 ## Open items
 

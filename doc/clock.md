@@ -1,0 +1,56 @@
+# The clock
+
+`ninramp_clock` is the four-stage coupled sawtooth oscillator of A Coupled Sawtooth Oscillator Combining Low Jitter With High Control Linearity (Section II), on the 1.2 V devices of SG13G2. Four capacitors ramp one after another. Each ramp is started gradually by a PMOS pair that compares the previous capacitor with VREF1, so the period is the sum of four ramps to VREF1, T = 2 VREF1 Ctot / Icontrol (eq. 23). This page describes the schematic as it is drawn now. There is no layout yet.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V and ground |
+| ICTL | input | Icontrol, sunk from the pin by the user; 40 uA gives 10 MHz at the default code at tt |
+| EN | input | high runs the clock; low stops it, presets the start state and cuts the bias |
+| TRIM[5:0] | input | binary trim of every stage capacitor, default code 25 |
+| CLK | output | square wave into 1 pF |
+
+The schematics are drawn from the descriptions in xschem/cells (doc/schematics.md), with the sizes that `make sizing` writes (doc/sizing.md). Every device is sg13_lv_nmos, sg13_lv_pmos, cap_cmim or rppd, and `make netlists` fails when an exported cell holds anything else or an m= on one of our own cells (checks/netlist.tcl). The whole clock holds 105 NMOS, 96 PMOS, 642 MIM units and 30 rppd units.
+
+## Blocks
+
+| Cell | Contents |
+|---|---|
+| nr_vref | 30 rppd units of 0.5 x 15.4 um from VDD to VSS, VREF2 after 3 units and VREF1 after 10, each tap decoupled by 17 MIM units of 9 x 9 um (2.09 pF) |
+| nr_bias | two branches, one for each tail rail, each a 40/1 um reference unit above a 32/0.5 um replica of M1 with its gate at VREF1; EN switches them to ICTL, and with EN low pulls the rails to VDD and ICTL to VSS |
+| nr_stage | 40/1 um tail, pair M1 and M2 of 32/0.5 um (8 fingers each), C0 of 89 MIM units of 2.58 um, six trim bits of 1 to 32 units with bottom-plate switches of one 0.3/0.13 um finger a unit, M3 of 1.5/0.23 um, and the comparator |
+| nr_cmp | PMOS pair of 8/1 um against VREF2 with a 20/1 um tail from the stage's rail (10 uA at 40 uA of Icontrol), NMOS mirror load, a common-source NMOS with a 5/1 um PMOS load, and two inverters |
+| nr_core | the four stages, the discharge logic and the preset latch with its release gate, pull-up and keeper |
+| nr_outlatch | SR latch of two NOR gates, set by dis(3) and reset by dis(1) |
+| nr_driver | four inverters, 0.3/0.75 to 6/15 um, into 1 pF |
+
+The pair and the tail are the sizing's choice, nr_pair_l and the 40/1 um unit of nr_mirror1_l, not the nr_pair_m and 20/1 um unit that the plan first named: with those the tail has no headroom at 36 uA at ss and 0 C (design review, S2). Rail A feeds stages 1 and 3, rail B stages 2 and 4.
+
+## One period
+
+Stage k's comparator, cmp(k), is high while C(k) is above VREF2. Stage i ramps while C(i-1) is above VREF1. C(i) is discharged from the VREF2 crossing of ramp i+2 to that of ramp i+3:
+
+    dis(i) = cmp(i+2) and not cmp(i+3)
+
+so dis(1) = cmp(3) and not cmp(4), and dis(3) = cmp(1) and not cmp(2). (The plan numbers the comparators by the stage that they discharge; here each comparator sits in the stage whose capacitor it reads.) Each dis(i) is a NOR of cmpb(i+2) and cmp(i+3), then a gate that adds the preset, then an inverter into M3. The output latch is set by dis(3), which rises when C1 crosses VREF2, and reset by dis(1), which rises when C3 crosses VREF2, so each half of the output period holds two ramps.
+
+## Enable and the preset latch
+
+With EN low the rails sit at VDD, the user's sink on ICTL draws from VSS through a clamp, and the comparator outputs are held low. The preset latch is set, so M3 of stages 1 to 3 is held on and C4 is pulled up. The pull-up is a 1/0.13 um PMOS that is on only until the release gate sees C4 above its threshold. A 0.3/8 um keeper then holds C4 where M1 of stage 4 starts to conduct backwards, about VREF1 + |Vtp| (0.69 V at ff and 85 C to 0.83 V at ss and 0 C). The keeper gives about half a microamp, less than the plan's few microamps: C4's level depends only on the logarithm of the keeper current, and the EN-low supply current has little room (design review, C1).
+
+The release gate (nr_level) is three NMOS in series, gates on C4, against a 0.3/16 um PMOS load that is on only while the preset is set. Its threshold lies near 0.55 V at tt, 0.44 V at ff and 85 C and 0.63 V at ss and 0 C (a scratch DC sweep, not a project run), above VREF1 at every corner and below C4's hold level.
+
+The latch clears when EN is high, cmp(1) to cmp(3) are low, cmp(4) is high and the release gate sees C4 above its threshold. Asking for cmp(4) keeps the preset until the comparators are biased after EN rises (design review, C2). Stage 1 then ramps first, so the ring starts in its single-ramp mode within the first period. WD, the second set input, is tied low until the watchdog exists.
+
+## Clock bench
+
+The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and exported to build/bench/tb_clock.spice. Its measurement is bench/clock.ctl, pasted into the testbench as a code block, and tests/test_clock_bench.tcl runs the same block on a behavioural stand-in whose figures are worked by hand. The bench sinks 40 uA from ICTL (an ideal source with 1 pF beside it), raises EN at 50 ns and loads CLK with 1 pF.
+
+1. Trim search at the corner's own temperature. A 1.2 us run at code 25 gives f over its last periods; the code follows from f proportional to 1/(95 + k), and that code and its two neighbours are run. The search walks on, at most eight codes, until 10 MHz is bracketed, and keeps the closest.
+2. The trimmed run of at least 4.4 us, long enough for 41 rising edges: error_pct from the mean of periods 21 to 40, startup_us from EN crossing 0.6 V to the edge after which every one of the first 40 periods stays within 1% of the 40th, rise_ns and fall_ns (10-90%) and duty_pct from the last periods, and idd_ua over periods 21 to 40. If the settled frequency differs from the search's reading of the same code by more than 0.5%, which happens only for a clock that is still settling at the end of a search run, the search figures are scaled by that ratio and the search goes on once more.
+3. A 0.2 us run with EN held low for idd_off_ua.
+4. At a corner not at 27 C, the search again at 27 C, and that code run at the corner's temperature for drift_pct. At 27 C drift_pct is error_pct.
+
+A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run (design review, C3).
+
+## Figures
