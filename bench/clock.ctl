@@ -81,8 +81,7 @@ while stage ne stage_done
   * 0.5 ns edges into 1 pF read 40% long. trtol=1 removes the first two for
   * about 70% more time, and the trimmed run, whose edges are measured, takes
   * trtol=0.5, which reads them within 1%. Gear integration, because the
-  * trapezoidal rule rings on the stiff inner node of every cap_cmim, and one
-  * mismatch sample in thirty stopped on a time step too small.
+  * trapezoidal rule rings on the stiff inner node of every cap_cmim.
   option method=gear
   option trtol=1
   if stage = stage_trimmed

@@ -356,18 +356,19 @@ and is covered by the clock bench now.
      - The plan's 0.5 ns step is not enough for this netlist. With ngspice's
        default trtol the periods scatter by 0.5%, the output latch can flip
        within one long step and give a false CLK edge, and the 0.5 ns edges
-       into 1 pF read 40% long. With the trapezoidal rule 14 of the 33 runs
-       of the clock bench stopped on a time step too small, blamed on ICTL,
-       and the operating point at ss and 0 C went singular with some
-       orderings of the netlist.
+       into 1 pF read 40% long. The operating point at ss and 0 C went
+       singular in the VREF string with some orderings of the netlist, and
+       the 1 TOhm shunt on every node (rshunt) that settled it made
+       transients stop on a time step too small, in 14 of the 33 runs of
+       the clock bench with the trapezoidal rule and still now and then
+       with Gear.
      - Moderate
-     - The clock bench integrates with Gear, at trtol=1 and 0.5 in the run
-       whose edges it measures, places the 1 pF and 100 MOhm of a real sink's
-       output beside the ideal sink on ICTL, and a 1 TOhm shunt on every
-       node. Gear alone still stopped one transient in about ninety, and
-       either the resistor or the capacitor of 10 pF let that one pass.
-       Edges read within 1.5% of a run at a 0.02 ns step (0.455 ns rise at
-       tt).
+     - The clock bench integrates with Gear, which does not ring on the
+       stiff inner node of every cap_cmim, at trtol=1 and 0.5 in the run
+       whose edges it measures. It sets nodesets on VREF1 and VREF2 in place
+       of the shunt, and places the 1 pF and 100 MOhm of a real sink's output
+       beside the ideal sink on ICTL. Edges read within 1.5% of a run at a
+       0.02 ns step (0.455 ns rise at tt).
      - Every run of the clock bench under ``signoff run signoff/clock.toml``,
        which voids a run on any ngspice error. The cost is in R15.
 

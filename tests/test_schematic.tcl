@@ -201,6 +201,7 @@ print @n.xu1.xmn.nsg13_lv_nmos[ids]
         VIN {vsource P IN M 0 value {PULSE(0 1.2 0 100p 100p 1n 2n)}} \
         U1 {nr_inv A IN Y OUT VDD VDD VSS 0} \
         CL {capacitor P OUT M 0 value 10f} \
+        RL {resistor P OUT M 0 value 100k} \
         SIM [list code text \n$code\n]]]
     nr::schematic::write tb_sch_bench $scratch/bench
     if {[file exists $scratch/bench/tb_sch_bench.sym]} {
@@ -217,5 +218,8 @@ print @n.xu1.xmn.nsg13_lv_nmos[ids]
     expect_equal ".subckt nr_inv A Y VDD VSS" [subckt_line $text nr_inv] "subcircuit"
     if {[lsearch -exact [elements $text] "XU1 IN OUT VDD 0 nr_inv"] < 0} {
         error "no XU1 line in the deck"
+    }
+    if {[lsearch -exact [elements $text] "RL OUT 0 100k m=1"] < 0} {
+        error "no RL line in the deck"
     }
 }

@@ -1,16 +1,16 @@
 # Clock testbench: EN rises, the trim search runs, then the trimmed clock
 # drives 1 pF; the measurement is bench/clock.ctl
 #
-# The bottom plates of the trim bits that are off have no DC path but their
-# junction leakage, and at ss and 0 C the operating point went singular with
-# some orderings of the netlist. A 1 TOhm shunt on every node (rshunt) settles
-# it and moves nothing that a 10 MHz clock can see.
+# At ss and 0 C the operating point went singular in the VREF string with
+# some orderings of the netlist; nodesets on VREF1 and VREF2 settle it. A
+# 1 TOhm shunt on every node (rshunt) settled it too, but with the shunt
+# transients stopped on a time step too small, in 14 of 33 runs with the
+# trapezoidal rule and now and then with Gear, and a run that stopped so
+# went through once the shunt was taken out.
 #
 # The user's sink on ICTL is an ideal current source with the 1 pF and
 # 100 MOhm of a real sink's output beside it; the resistor takes 6 nA, 0.014%
-# of Icontrol. Driven only through the bias switches, the node stopped ngspice
-# on a time step too small in 14 of 33 runs of the bench with the trapezoidal
-# rule, and still in one transient of about ninety with Gear.
+# of Icontrol.
 
 set handle [open [file join $nr::schematic::root bench clock.ctl] r]
 set control [read -nonewline $handle]
@@ -37,5 +37,5 @@ nr::schematic::cell tb_clock [list \
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
-.option rshunt=1e12}} \
+.nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12}} \
         MEASURE [list code text $control]]]
