@@ -9,7 +9,7 @@ nr::schematic::cell ninramp_clock {
         XVREF {nr_vref VDD VDD VSS VSS VREF1 VREF1 VREF2 VREF2}
         XCORE {nr_core VDD VDD VSS VSS RAILA RAILA RAILB RAILB VREF1 VREF1 VREF2 VREF2 EN EN ENB ENB
                WD VSS TRIM[5:0] TRIM[5:0] DIS1 DIS1 DIS3 DIS3}
-        XLATCH {nr_outlatch S DIS3 R DIS1 Q Q VDD VDD VSS VSS}
+        XLATCH {nr_outlatch S DIS3 R DIS1 CLEAR ENB Q Q VDD VDD VSS VSS}
         XDRIVER {nr_driver A Q Y CLK VDD VDD VSS VSS}
     }
 }

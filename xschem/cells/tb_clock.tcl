@@ -8,6 +8,11 @@
 # trapezoidal rule and now and then with Gear, and a run that stopped so
 # went through once the shunt was taken out.
 #
+# A 0.1 fF capacitor on every node (cshunt) keeps the nodes that hold only
+# device terminals from stopping a transient on a time step too small; two
+# mismatch samples that stopped so with Gear went through with it. A node
+# of the layout will carry far more than 0.1 fF of wiring.
+#
 # The user's sink on ICTL is an ideal current source with the 1 pF and
 # 100 MOhm of a real sink's output beside it; the resistor takes 6 nA, 0.014%
 # of Icontrol.
@@ -37,5 +42,6 @@ nr::schematic::cell tb_clock [list \
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
-.nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12}} \
+.nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12
+.option cshunt=1e-16}} \
         MEASURE [list code text $control]]]

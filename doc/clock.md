@@ -10,7 +10,7 @@
 | TRIM[5:0] | input | binary trim of every stage capacitor, default code 25 |
 | CLK | output | square wave into 1 pF |
 
-The schematics are drawn from the descriptions in xschem/cells (doc/schematics.md), with the sizes that `make sizing` writes (doc/sizing.md). Every device is sg13_lv_nmos, sg13_lv_pmos, cap_cmim or rppd, and `make netlists` fails when an exported cell holds anything else or an m= on one of our own cells (checks/netlist.tcl). The whole clock holds 105 NMOS, 96 PMOS, 642 MIM units and 30 rppd units.
+The schematics are drawn from the descriptions in xschem/cells (doc/schematics.md), with the sizes that `make sizing` writes (doc/sizing.md). Every device is sg13_lv_nmos, sg13_lv_pmos, cap_cmim or rppd, and `make netlists` fails when an exported cell holds anything else or an m= on one of our own cells (checks/netlist.tcl). The whole clock holds 106 NMOS, 97 PMOS, 642 MIM units and 30 rppd units.
 
 ## Blocks
 
@@ -21,7 +21,7 @@ The schematics are drawn from the descriptions in xschem/cells (doc/schematics.m
 | nr_stage | 40/1 um tail, pair M1 and M2 of 32/0.5 um (8 fingers each), C0 of 89 MIM units of 2.58 um, six trim bits of 1 to 32 units with bottom-plate switches of one 0.3/0.13 um finger a unit, M3 of 1.5/0.23 um, and the comparator |
 | nr_cmp | PMOS pair of 8/1 um against VREF2 with a 20/1 um tail from the stage's rail (10 uA at 40 uA of Icontrol), NMOS mirror load, a common-source NMOS with a 5/1 um PMOS load, and two inverters |
 | nr_core | the four stages, the discharge logic and the preset latch with its release gate, pull-up and keeper |
-| nr_outlatch | SR latch of two NOR gates, set by dis(3) and reset by dis(1) |
+| nr_outlatch | SR latch of a NOR3 and a NOR2, set by dis(3), reset by dis(1) and held reset while EN is low |
 | nr_driver | four inverters, 0.3/0.75 to 6/15 um, into 1 pF |
 
 The pair and the tail are the sizing's choice, nr_pair_l and the 40/1 um unit of nr_mirror1_l, not the nr_pair_m and 20/1 um unit that the plan first named: with those the tail has no headroom at 36 uA at ss and 0 C (design review, S2). Rail A feeds stages 1 and 3, rail B stages 2 and 4.
