@@ -311,9 +311,9 @@ point (doc/sizing.md, made by ``make sizing``).
        its stage deck, which holds the tail current at balance and during the
        ramp to Icontrol/2 within 2% at that current.
 
-Drawing the whole clock on the schematic found three more. Each was seen in
-a scratch simulation of the schematic while it was drawn (not a project run)
-and is covered by the clock bench now.
+Drawing the whole clock on the schematic found four more. C1 to C3 were seen
+in scratch simulations of the schematic while it was drawn, C4 in a sign-off
+run, and each is covered by the clock bench now.
 
 .. list-table::
    :header-rows: 1
@@ -366,11 +366,25 @@ and is covered by the clock bench now.
      - The clock bench integrates with Gear, which does not ring on the
        stiff inner node of every cap_cmim, at trtol=1 and 0.5 in the run
        whose edges it measures. It sets nodesets on VREF1 and VREF2 in place
-       of the shunt, and places the 1 pF and 100 MOhm of a real sink's output
-       beside the ideal sink on ICTL. Edges read within 1.5% of a run at a
-       0.02 ns step (0.455 ns rise at tt).
+       of the shunt and 0.1 fF on every node (cshunt), and sinks Icontrol
+       through an NMOS mirror of 16/4 um, as a user would, in place of an
+       ideal source on the pin. With the ideal source the transients still
+       stopped in about one mismatch sample in ten, each time blamed on
+       ICTL, and a sample that stopped so went through with the mirror.
+       Edges read within 1.5% of a run at a 0.02 ns step (0.455 ns rise at
+       tt).
      - Every run of the clock bench under ``signoff run signoff/clock.toml``,
        which voids a run on any ngspice error. The cost is in R15.
+   * - C4
+     - With EN low neither dis(1) nor dis(3) is high, so the output latch
+       keeps whatever it holds and CLK is undefined while the clock is
+       stopped. In one sign-off run the operating point with EN low settled
+       with both nodes of the latch at 0.65 V, and the driver drew 24 uA, so
+       idd_off_ua read 30 uA at tt.
+     - Moderate
+     - The latch is held reset by ENB, so CLK is low while EN is low, and the
+       first CLK edge after EN rises is set by dis(3) as before.
+     - idd_off_ua of the clock bench at every corner and sample.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

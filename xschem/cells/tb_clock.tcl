@@ -13,9 +13,11 @@
 # mismatch samples that stopped so with Gear went through with it. A node
 # of the layout will carry far more than 0.1 fF of wiring.
 #
-# The user's sink on ICTL is an ideal current source with the 1 pF and
-# 100 MOhm of a real sink's output beside it; the resistor takes 6 nA, 0.014%
-# of Icontrol.
+# The user's sink on ICTL is an NMOS mirror of 16/4 um from an ideal 40 uA.
+# An ideal source on ICTL, reached only through the bias switches, let a
+# Newton step drive the pin below ground, and with it transients stopped on a
+# time step too small in one mismatch sample in ten even with a real sink's
+# 1 pF and 100 MOhm beside it.
 
 set handle [open [file join $nr::schematic::root bench clock.ctl] r]
 set control [read -nonewline $handle]
@@ -25,9 +27,9 @@ nr::schematic::cell tb_clock [list \
     ports {} \
     instances [list \
         VVDD {vsource P VDD M 0 value {{vdd}}} \
-        IICTL {isource P ICTL M 0 value {{ictl}}} \
-        CICTL {capacitor P ICTL M 0 value 1p} \
-        RICTL {resistor P ICTL M 0 value 100meg} \
+        IREF {isource P 0 M NREF value {{ictl}}} \
+        MREF {nmos D NREF G NREF S 0 B 0 w 16 l 4 ng 4} \
+        MSINK {nmos D ICTL G NREF S 0 B 0 w 16 l 4 ng 4} \
         VEN {vsource P EN M 0 value {PWL(0 0 50n 0 50.2n {vdd*enable})}} \
         VT5 {vsource P T[5] M 0 value {{vdd*b5}}} \
         VT4 {vsource P T[4] M 0 value {{vdd*b4}}} \

@@ -36,7 +36,7 @@ so dis(1) = cmp(3) and not cmp(4), and dis(3) = cmp(1) and not cmp(2). (The plan
 
 ## Enable and the preset latch
 
-With EN low the rails sit at VDD, the user's sink on ICTL draws from VSS through a clamp, and the comparator outputs are held low. The preset latch is set, so M3 of stages 1 to 3 is held on and C4 is pulled up. The pull-up is a 1/0.13 um PMOS that is on only until the release gate sees C4 above its threshold. A 0.3/8 um keeper then holds C4 where M1 of stage 4 starts to conduct backwards, about VREF1 + |Vtp| (0.69 V at ff and 85 C to 0.83 V at ss and 0 C). The keeper gives about half a microamp, less than the plan's few microamps: C4's level depends only on the logarithm of the keeper current, and the EN-low supply current has little room (design review, C1).
+With EN low the rails sit at VDD, the user's sink on ICTL draws from VSS through a clamp, the comparator outputs are held low and the output latch is held reset, so CLK is low. The preset latch is set, so M3 of stages 1 to 3 is held on and C4 is pulled up. The pull-up is a 1/0.13 um PMOS that is on only until the release gate sees C4 above its threshold. A 0.3/8 um keeper then holds C4 where M1 of stage 4 starts to conduct backwards, about VREF1 + |Vtp| (0.69 V at ff and 85 C to 0.83 V at ss and 0 C). The keeper gives about half a microamp, less than the plan's few microamps: C4's level depends only on the logarithm of the keeper current, and the EN-low supply current has little room (design review, C1).
 
 The release gate (nr_level) is three NMOS in series, gates on C4, against a 0.3/16 um PMOS load that is on only while the preset is set. Its threshold lies near 0.55 V at tt, 0.44 V at ff and 85 C and 0.63 V at ss and 0 C (a scratch DC sweep, not a project run), above VREF1 at every corner and below C4's hold level.
 
@@ -44,13 +44,13 @@ The latch clears when EN is high, cmp(1) to cmp(3) are low, cmp(4) is high and t
 
 ## Clock bench
 
-The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and exported to build/bench/tb_clock.spice. Its measurement is bench/clock.ctl, pasted into the testbench as a code block, and tests/test_clock_bench.tcl runs the same block on a behavioural stand-in whose figures are worked by hand. The bench sinks 40 uA from ICTL (an ideal source with 1 pF beside it), raises EN at 50 ns and loads CLK with 1 pF.
+The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and exported to build/bench/tb_clock.spice. Its measurement is bench/clock.ctl, pasted into the testbench as a code block, and tests/test_clock_bench.tcl runs the same block on a behavioural stand-in whose figures are worked by hand. The bench sinks Icontrol from ICTL through an NMOS mirror of 16/4 um fed with 40 uA, raises EN at 50 ns and loads CLK with 1 pF. The mirror gives about 1 to 3% more than its input at the pin's 0.57 V, which the trim takes up like any other error of Icontrol.
 
 1. Trim search at the corner's own temperature. A 1.2 us run at code 25 gives f over its last periods; the code follows from f proportional to 1/(95 + k), and that code and its two neighbours are run. The search walks on, at most eight codes, until 10 MHz is bracketed, and keeps the closest.
 2. The trimmed run of at least 4.4 us, long enough for 41 rising edges: error_pct from the mean of periods 21 to 40, startup_us from EN crossing 0.6 V to the edge after which every one of the first 40 periods stays within 1% of the 40th, rise_ns and fall_ns (10-90%) and duty_pct from the last periods, and idd_ua over periods 21 to 40. If the settled frequency differs from the search's reading of the same code by more than 0.5%, which happens only for a clock that is still settling at the end of a search run, the search figures are scaled by that ratio and the search goes on once more.
 3. A 0.2 us run with EN held low for idd_off_ua.
 4. At a corner not at 27 C, the search again at 27 C, and that code run at the corner's temperature for drift_pct. At 27 C drift_pct is error_pct.
 
-A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run (design review, C3).
+A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
 
 ## Figures
