@@ -84,6 +84,14 @@ while stage ne stage_done
   * trapezoidal rule rings on the stiff inner node of every cap_cmim.
   option method=gear
   option trtol=1
+
+  * At the default abstol of 1 pA and vntol of 1 uV a logic edge could leave
+  * Newton unable to converge at any step, and the run stopped on a time step
+  * too small, in about one mismatch sample in ten, whatever node ngspice
+  * blamed. 100 pA and 10 uV let those runs through, and stay far below the
+  * microamps and millivolts that the figures rest on.
+  option abstol=1e-10
+  option vntol=1e-5
   if stage = stage_trimmed
     option trtol=0.5
   end
