@@ -85,11 +85,13 @@ while stage ne stage_done
   option method=gear
   option trtol=1
 
-  * At the default abstol of 1 pA and vntol of 1 uV a logic edge could leave
-  * Newton unable to converge at any step, and the run stopped on a time step
-  * too small, in about one mismatch sample in ten, whatever node ngspice
-  * blamed. 100 pA and 10 uV let those runs through, and stay far below the
-  * microamps and millivolts that the figures rest on.
+  * At ngspice's default reltol of 1e-3 about one mismatch sample in ten
+  * stopped on a time step too small at a logic edge, whatever node ngspice
+  * named and at any abstol or number of iterations: a point accepted at that
+  * tolerance left Newton nowhere to go. reltol=2e-4 lets those runs through.
+  * abstol 100 pA and vntol 10 uV stay far below the microamps and millivolts
+  * that the figures rest on.
+  option reltol=2e-4
   option abstol=1e-10
   option vntol=1e-5
   if stage = stage_trimmed

@@ -358,21 +358,21 @@ run, and each is covered by the clock bench now.
        within one long step and give a false CLK edge, and the 0.5 ns edges
        into 1 pF read 40% long. The operating point at ss and 0 C went
        singular in the VREF string with some orderings of the netlist, and
-       the 1 TOhm shunt on every node (rshunt) that settled it made
-       transients stop on a time step too small, in 14 of the 33 runs of
-       the clock bench with the trapezoidal rule and still now and then
-       with Gear.
+       transients stopped on a time step too small at logic edges, in 14 of
+       the 33 runs of the clock bench with the trapezoidal rule and in one
+       sample in ten with Gear.
      - Moderate
      - The clock bench integrates with Gear, which does not ring on the
        stiff inner node of every cap_cmim, at trtol=1 and 0.5 in the run
-       whose edges it measures. It sets nodesets on VREF1 and VREF2 in place
-       of the shunt and 0.1 fF on every node (cshunt), and sinks Icontrol
-       through an NMOS mirror of 16/4 um, as a user would, in place of an
-       ideal source on the pin. With the ideal source the transients still
-       stopped in about one mismatch sample in ten, each time blamed on
-       ICTL, and a sample that stopped so went through with the mirror.
-       Edges read within 1.5% of a run at a 0.02 ns step (0.455 ns rise at
-       tt).
+       whose edges it measures, and at abstol 100 pA and vntol 10 uV. It
+       sets nodesets on VREF1 and VREF2 and 0.1 fF on every node (cshunt),
+       and sinks Icontrol through a 16/4 um NMOS mirror as a user would. A
+       1 TOhm shunt on every node was tried first and dropped. Three runs
+       that had stopped went through at the relaxed tolerances, while more
+       Newton iterations did not help. ngspice named the first node of the
+       deck each time (ICTL, and once the mirror was in, its NREF), so the
+       element behind the stops is not known. Edges read within 1.5% of a
+       run at a 0.02 ns step (0.455 ns rise at tt).
      - Every run of the clock bench under ``signoff run signoff/clock.toml``,
        which voids a run on any ngspice error. The cost is in R15.
    * - C4

@@ -1,16 +1,17 @@
 * ninramp_clock stand-in from ideal sources
 
 .subckt ninramp_clock vdd vss ictl en trim5 trim4 trim3 trim2 trim1 trim0 clk
-Bon on vss V = v(en, vss) > v(vdd, vss) / 2 ? 1 : 0
+Bon on vss V = 0.5 * (1 + tanh((v(en, vss) - v(vdd, vss) / 2) / 0.01))
 Bcode code vss V = 32 * (v(trim5, vss) > v(vdd, vss) / 2) + 16 * (v(trim4, vss) > v(vdd, vss) / 2)
 + + 8 * (v(trim3, vss) > v(vdd, vss) / 2) + 4 * (v(trim2, vss) > v(vdd, vss) / 2)
 + + 2 * (v(trim1, vss) > v(vdd, vss) / 2) + (v(trim0, vss) > v(vdd, vss) / 2)
 
-* age in microseconds and phase in cycles, each a current into 1 F, held at 0 while EN is low
-Bage vss age I = v(on) > 0.5 ? 1e6 : -v(age)
+* age in microseconds and phase in cycles, each a current into 1 F, held at 0 while EN is low;
+* EN switches them through a tanh, since a step stops ngspice at a tight reltol
+Bage vss age I = v(on) * 1e6 - (1 - v(on)) * v(age)
 Cage age vss 1
-Bphase vss phase I = v(on) > 0.5 ? stub_f / (stub_a + v(code)) * (1 + stub_tc * (temper - 27))
-+ * (1 + stub_settle * exp(-v(age) / stub_tau)) * (v(age) < stub_life) : -v(phase)
+Bphase vss phase I = v(on) * stub_f / (stub_a + v(code)) * (1 + stub_tc * (temper - 27))
++ * (1 + stub_settle * exp(-v(age) / stub_tau)) * (v(age) < stub_life) - (1 - v(on)) * v(phase)
 Cphase phase vss 1
 
 * CLK starts low, and is high for 1/2 - asin(stub_d) / pi of a cycle
@@ -18,6 +19,6 @@ Bclk clk vss V = v(vdd, vss) / 2 * (1 + tanh((sin(2 * pi * v(phase)) > 0 ? stub_
 + * (-cos(2 * pi * v(phase)) - stub_d)))
 
 * supply: the ICTL current and a fixed current for each state of EN
-Bsupply vdd vss I = v(on) > 0.5 ? stub_idd_on : stub_idd_off
+Bsupply vdd vss I = v(on) * stub_idd_on + (1 - v(on)) * stub_idd_off
 Victl vdd ictl 0.5
 .ends

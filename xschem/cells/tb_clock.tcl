@@ -3,21 +3,18 @@
 #
 # At ss and 0 C the operating point went singular in the VREF string with
 # some orderings of the netlist; nodesets on VREF1 and VREF2 settle it. A
-# 1 TOhm shunt on every node (rshunt) settled it too, but with the shunt
-# transients stopped on a time step too small, in 14 of 33 runs with the
-# trapezoidal rule and now and then with Gear, and a run that stopped so
-# went through once the shunt was taken out.
+# 1 TOhm shunt on every node (rshunt) settled it too, and was dropped because
+# transients stopped on a time step too small with it as without it.
 #
-# A 0.1 fF capacitor on every node (cshunt) keeps the nodes that hold only
-# device terminals from stopping a transient on a time step too small; two
-# mismatch samples that stopped so with Gear went through with it. A node
-# of the layout will carry far more than 0.1 fF of wiring.
+# A 0.1 fF capacitor on every node (cshunt) let two mismatch samples through
+# that had stopped on a time step too small with Gear. Others stopped all the
+# same until the tolerances of bench/clock.ctl were relaxed, so it helps and
+# does not cure. A node of the layout will carry far more than 0.1 fF.
 #
-# The user's sink on ICTL is an NMOS mirror of 16/4 um from an ideal 40 uA.
-# An ideal source on ICTL, reached only through the bias switches, let a
-# Newton step drive the pin below ground, and with it transients stopped on a
-# time step too small in one mismatch sample in ten even with a real sink's
-# 1 pF and 100 MOhm beside it.
+# The user's sink on ICTL is an NMOS mirror of 16/4 um from an ideal 40 uA,
+# as a user would build it. With an ideal source on the pin, and 1 pF and
+# 100 MOhm beside it, transients stopped on a time step too small in about
+# one mismatch sample in ten, each time blamed on ICTL.
 
 set handle [open [file join $nr::schematic::root bench clock.ctl] r]
 set control [read -nonewline $handle]

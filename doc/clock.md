@@ -51,6 +51,6 @@ The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and expor
 3. A 0.2 us run with EN held low for idd_off_ua.
 4. At a corner not at 27 C, the search again at 27 C, and that code run at the corner's temperature for drift_pct. At 27 C drift_pct is error_pct.
 
-A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
+A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, at abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
 
 ## Figures
