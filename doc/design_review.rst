@@ -220,9 +220,9 @@ change that followed it.
        once the single-ramp mode has held for three periods, and the rate is
        measured on the schematic and on the first extracted core.
      - Measured on the schematic with the clock bench (rate and CI time in
-       doc/clock.md). The schematic runs at about four times the plan's
-       assumed rate, so the budget has to be redone with the trim benches,
-       before more benches join CI.
+       doc/clock.md). The schematic takes about 45 CPU s per us, seven
+       times the plan's assumed rate, so the budget has to be redone with the
+       trim benches, before more benches join CI.
    * - R16
      - The plan let every schematic item gate CI from the day its bench
        landed, with no way to list a binding row that the schematic misses,
@@ -359,22 +359,26 @@ run, and each is covered by the clock bench now.
        into 1 pF read 40% long. The operating point at ss and 0 C went
        singular in the VREF string with some orderings of the netlist, and
        transients stopped on a time step too small at logic edges, in 14 of
-       the 33 runs of the clock bench with the trapezoidal rule and in one
-       sample in ten with Gear.
+       the 33 runs of the clock bench with the trapezoidal rule and in about
+       one sample in ten with Gear.
      - Moderate
      - The clock bench integrates with Gear, which does not ring on the
        stiff inner node of every cap_cmim, at trtol=1 and 0.5 in the run
-       whose edges it measures, and at abstol 100 pA and vntol 10 uV. It
-       sets nodesets on VREF1 and VREF2 and 0.1 fF on every node (cshunt),
-       and sinks Icontrol through a 16/4 um NMOS mirror as a user would. A
-       1 TOhm shunt on every node was tried first and dropped. Three runs
-       that had stopped went through at the relaxed tolerances, while more
-       Newton iterations did not help. ngspice named the first node of the
-       deck each time (ICTL, and once the mirror was in, its NREF), so the
-       element behind the stops is not known. Edges read within 1.5% of a
-       run at a 0.02 ns step (0.455 ns rise at tt).
-     - Every run of the clock bench under ``signoff run signoff/clock.toml``,
-       which voids a run on any ngspice error. The cost is in R15.
+       whose edges it measures, and at reltol 2e-4 with abstol 100 pA and
+       vntol 10 uV. It sets nodesets on VREF1 and VREF2 and 0.1 fF on every
+       node (cshunt), and sinks Icontrol through a 16/4 um NMOS mirror as a
+       user would. A 1 TOhm shunt on every node was tried first and
+       dropped. Each of these let some stopped run through, and reltol 2e-4
+       cut the stops from about one sample in ten to one transient in about
+       170 (tt sample 17 of the CI run), at twice the CPU time; more Newton
+       iterations did not help. ngspice named the first node of the deck
+       each time (ICTL, and once the mirror was in, its NREF), so the element
+       behind the stops is not known. Edges read within 1.5% of a run at a
+       0.02 ns step (0.455 ns rise at tt).
+     - Partly. Every run of the clock bench under ``signoff run
+       signoff/clock.toml``, which voids a run on any ngspice error. The
+       three _mc items of the clock bench stand in signoff/pending for the
+       void sample. The cost is in R15.
    * - C4
      - With EN low neither dis(1) nor dis(3) is high, so the output latch
        keeps whatever it holds and CLK is undefined while the clock is

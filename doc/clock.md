@@ -51,6 +51,39 @@ The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and expor
 3. A 0.2 us run with EN held low for idd_off_ua.
 4. At a corner not at 27 C, the search again at 27 C, and that code run at the corner's temperature for drift_pct. At 27 C drift_pct is error_pct.
 
-A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, at abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
+A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, at reltol 2e-4, abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
 
 ## Figures
+
+The figures below come from `signoff run signoff/clock.toml`, run by `.ci/run` on a clean clone of commit 50f943c (8 cores). The samples are the 30 fixed-seed mismatch samples at tt.
+
+| Figure | Limit | tt | ss, 0 C | ff, 85 C | 30 samples at tt |
+|---|---|---|---|---|---|
+| code chosen | | 23 | 11 | 36 | 20 to 24 |
+| error_pct (%) | -1.5 to 1.5 | -0.53 | -0.03 | +0.15 | -0.56 to +0.21 |
+| startup_us (us) | at most 2 | 0.226 | 0.227 | 0.221 | 0.223 to 0.227 |
+| rise_ns (ns) | at most 1 | 0.456 | 0.543 | 0.371 | 0.427 to 0.473 |
+| fall_ns (ns) | at most 1 | 0.500 | 0.585 | 0.467 | 0.490 to 0.512 |
+| duty_pct (%) | 45 to 55 | 49.99 | 49.99 | 50.02 | 49.06 to 50.86 |
+| idd_ua (uA) | at most 250, tt | 191.8 | 188.0 | 196.3 | 189.9 to 193.7 |
+| idd_off_ua (uA) | at most 10 (own row) | 6.80 | 6.24 | 7.55 | 6.76 to 6.82 |
+| drift_pct (%), stretch | -1.5 to 1.5 | -0.53 | -0.03 | -0.44 | as error_pct |
+
+Sample 17 printed figures inside these ranges, but one of its search transients stopped on an ngspice time step too small, so sign-off voids the sample, and frequency_mc/schematic, duty_cycle_mc/schematic and startup_mc/schematic stand in signoff/pending. The columns of the samples include its figures. At ss and 0 C the 27 C search picks the same code, so drift_pct equals error_pct there; at ff and 85 C it picks code 37.
+
+The trim search lands one to three codes below the default at tt because the schematic runs about 3% slower than eq. (23) gives with the sizing's node capacitance: the comparator's input pair and the delays of the pair and the logic are not in the sizing. The mirror on ICTL also gives some percent more than its 40 uA. Both are taken up by the trim, and the codes at the three corners stay well inside 0 to 63.
+
+The release gate and the keeper were characterised on their own at the three corners by tests/test_release_gate.tcl (bench/release_gate.sp on the exported cells, run by `make check` on the same commit):
+
+| Corner | Gate threshold | C4 held by the keeper | Keeper and gate current |
+|---|---|---|---|
+| tt | 0.548 V | 0.775 V | 1.77 uA |
+| ss, 0 C | 0.629 V | 0.831 V | 1.64 uA |
+| ff, 85 C | 0.441 V | 0.690 V | 1.84 uA |
+
+## Run time
+
+Each run of the clock bench is one ngspice process on one thread. In the run above the 33 runs took 14,828 s in all for 323 us of transient, 45.9 s per us. The three corners take 414 to 636 s each (9.6 to 14.4 us, with the 27 C search at ss and ff), a sample at tt 359 to 497 s. One search run of 1.2 us at tt, timed alone with /usr/bin/time on the same deck, took 54.4 CPU s, so the rate is about 45 CPU s per us; reltol 2e-4 costs about twice the 25 s per us that the bench took at reltol 1e-3. The spec check of the run took 2,168 s on 8 cores, and the whole `.ci/run`, with the primitives' sign-off and our tests, 2,203 s (36.7 minutes).
+
+This is about seven times the plan's assumed 6 s per us for the extracted clock. On two cores the clock bench alone would take about 2 hours, so the budget of review R15 has to be redone before more benches join CI.
+
