@@ -58,9 +58,9 @@ proc nr::netlist::read {path} {
         } elseif {$current eq ""} {
             error "netlist: line $number: '$line' outside a .subckt"
         } else {
-            dict with cells $current {
-                lappend lines [list $number $words]
-            }
+            set cell [dict get $cells $current]
+            dict lappend cell lines [list $number $words]
+            dict set cells $current $cell
         }
     }
     if {$current ne ""} {

@@ -15,8 +15,22 @@ test netlist_refuses_an_ideal_element {
     expect_error "*RLOAD is an ideal element*" {netlist_case ideal}
 }
 
+# The case is made here from the good one, so that no file of the project
+# holds an m= on a cell of our own
 test netlist_refuses_m_on_our_own_cell {
-    expect_error "*passes m=2 to our own cell inner*" {netlist_case own_m}
+    set handle [open [file join $::nr_root tests cases netlist_good.spice] r]
+    set text [read $handle]
+    close $handle
+    set line "XI2 M Y VDD VSS inner"
+    if {[string first $line\n $text] < 0} {
+        error "netlist_good.spice has no line '$line'"
+    }
+    set folder [file join $::nr_root build tests netlist]
+    file mkdir $folder
+    nr::spice::write_file $folder/own_m.spice [string map [list $line\n "$line m=2\n"] $text]
+    expect_error "*passes m=2 to our own cell inner*" {
+        nr::netlist::check [nr::netlist::read $folder/own_m.spice] outer
+    }
 }
 
 test netlist_refuses_m_on_a_device {
