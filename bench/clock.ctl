@@ -20,6 +20,12 @@ let stage_search = 1
 let stage_trimmed = 2
 let stage_off = 3
 let stage_drift = 4
+let stage_watch = 5
+
+* watchdog presets in a running clock at both ends of the trim range
+compose watch_codes values 63 0
+compose watch_times values 0.8u 0.5u
+let watch = 0
 
 * temperature of the corner: .temp sets the variable temp, and a deck
 * without one runs at 27 C
@@ -56,6 +62,7 @@ let fall_ns = 999
 let duty_pct = 0
 let idd_ua = 0
 let idd_off_ua = 0
+let presets = 0
 
 while stage ne stage_done
   * trim code and enable
@@ -100,7 +107,7 @@ while stage ne stage_done
   if room
     option temp=27
   end
-  save clk en vdd vvdd#branch
+  save clk en vdd vvdd#branch v(xxdut.xxcore.wd)
 
   * run, the trimmed one stretched for a slow clock so that it still holds 41 edges
   let run_time = search_time
@@ -115,6 +122,9 @@ while stage ne stage_done
   if stage = stage_off
     let run_time = off_time
   end
+  if stage = stage_watch
+    let run_time = watch_times[watch]
+  end
   tran 0.1n $&run_time 0 $&max_step
   let tran_time = tran_time + run_time
   let ran = stage
@@ -128,6 +138,11 @@ while stage ne stage_done
     let after_enable = time gt enable_time
     let rising = (clk_high[1, points - 1] gt clk_high[0, points - 2]) * after_enable[1, points - 1]
     let rises = floor(mean(rising) * length(rising) + 0.5)
+
+    * every rise of the watchdog after EN is a preset in normal running
+    let wd_high = v(xxdut.xxcore.wd) gt mid_level
+    let wd_rising = (wd_high[1, points - 1] gt wd_high[0, points - 2]) * after_enable[1, points - 1]
+    let presets = presets + floor(mean(wd_rising) * length(wd_rising) + 0.5)
   end
 
   * frequency over the last 10 periods of a short run, fewer for a slow clock,
@@ -383,6 +398,16 @@ while stage ne stage_done
     let stage = stage_done
   end
 
+  * after the trim, one run at each end of the trim range
+  if ran = stage_watch
+    let watch = watch + 1
+    let stage = stage_done
+  end
+  if stage = stage_done and watch < length(watch_codes)
+    let stage = stage_watch
+    let trial = watch_codes[watch]
+  end
+
   destroy all
 end
 
@@ -397,6 +422,7 @@ print fall_ns
 print duty_pct
 print idd_ua
 print idd_off_ua
+print presets
 print drift_code
 print drift_pct
 print temp_c

@@ -11,13 +11,13 @@ VREF2 vref2 0 {vdd/10}
 
 * threshold: the gate alone, preset set, C4 swept
 VSWEEP in 0 0
-XSWEPT in vdd 0 ysweep vdd 0 nr_level
+XSWEPT in vdd ysweep vdd 0 nr_level
 
 * hold: stage 4 with its tail off and C3 discharged, the keeper on, and the
 * release gate reading C4; trim at code 25
 XSTAGE vdd 0 vdd vref1 vref2 0 c4 0 0 vdd vdd 0 0 vdd cmp cmpb 0 vdd nr_stage
 XKEEP c4 0 vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 m=1
-XHELD c4 vdd 0 yheld vdd 0 nr_level
+XHELD c4 vdd yheld vdd 0 nr_level
 .nodeset v(c4)=0.7
 
 .control

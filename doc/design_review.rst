@@ -53,9 +53,11 @@ change that followed it.
      - The ring counts as stuck when all four comparators are equal. The
        enable preset is then held until C1 to C3 are below VREF2 and C4 is
        above VREF1.
-     - Not yet. Added with the core and the whole clock on the schematic (the
-       recovery bench, started with EN high from the all-low, all-high and
-       two-ramp states and 20 fixed-seed random states, each within 2 us).
+     - The recovery bench at the three locked corners on the schematic, with
+       the all-low, all-high (these voltages) and two-ramp states, the latch
+       clear and set, at 10 and 5 MHz, held to 2 us by the goal on the
+       recovery row. The stuck detector was replaced by the watchdog (R14).
+       Random states per region are not built yet.
    * - R3
      - With VREF2 = 0.6 VREF1 the release came only 0.1 T = 6.7 ns before the
        ramp at 15 MHz. That is shorter than half of Tswitch (4 to 5 ns) plus
@@ -207,9 +209,10 @@ change that followed it.
        latch after about 2.5 periods without one. The latch is set by EN low
        or the watchdog and clears only once C1 to C3 are below VREF2 and C4
        is above VREF1, whatever set it.
-     - Partly. nr_core has the preset latch with its clear condition and a
-       second set input (WD, tied low in ninramp_clock). The watchdog and the
-       recovery bench, with this state in it, come next.
+     - The recovery bench: each capacitor in turn at 0.14 V with the rest at
+       0 V, with the latch clear and set, and the three EN pulses, at the
+       three locked corners and both points. The case found C5 and C6
+       below.
    * - R15
      - The plan counted 3 ms of transient as 64 CPU minutes, which at its
        own 6 s per us is 300 minutes. Its benches come to about 0.64 ms, and
@@ -247,7 +250,10 @@ change that followed it.
        with .ic, runs with the latch clear and once set, and includes a
        late-edge case. Cases run at 10 and 5 MHz, ``make mc`` draws random
        states per region, and the timeout is about 2.5 periods.
-     - Not yet. Added with the watchdog and the recovery bench, the next step.
+     - The recovery bench sets .ic on the four capacitors, the watchdog and
+       both latches in every case, and bisects C2 for the late edge at each
+       corner and point. The timeout is sized to 2.5 periods by ``make
+       sizing``. Random states per region in ``make mc`` are not built yet.
    * - R18
      - Holding C4 at VDD with EN low lets M1 of stage 4, gate at VREF1,
        conduct backwards from C4 into the pair's common node with 0.8 V of
@@ -311,7 +317,8 @@ point (doc/sizing.md, made by ``make sizing``).
        its stage deck, which holds the tail current at balance and during the
        ramp to Icontrol/2 within 2% at that current.
 
-Drawing the whole clock on the schematic found four more. C1 to C3 were seen
+Drawing the whole clock on the schematic found four more, and the recovery
+bench two (C5, C6). C1 to C3 were seen
 in scratch simulations of the schematic while it was drawn, C4 in a sign-off
 run, and each is covered by the clock bench now.
 
@@ -389,6 +396,27 @@ run, and each is covered by the clock bench now.
      - The latch is held reset by ENB, so CLK is low while EN is low, and the
        first CLK edge after EN rises is set by dis(3) as before.
      - idd_off_ua of the clock bench at every corner and sample.
+   * - C5
+     - With C4 at 0.14 V and the rest low, the watchdog set the preset latch
+       and the latch cleared again within a nanosecond. The release gate's
+       0.3/16 um load was switched by the inverse of the preset, and its
+       gate-drain capacitance of about 20 fF pulled the gate's output low for
+       some 30 ns, which read as C4 above the threshold. cmp(4) was high,
+       since 0.14 V is above VREF2, so the clear condition held.
+     - Serious
+     - The load's gate sits on VSS. The stack is still enabled only by the
+       preset, so the gate draws nothing in running.
+     - The recovery bench's C4 case with the latch clear, at every locked
+       corner and both points.
+   * - C6
+     - The watchdog was held empty by the preset itself, so WD fell as soon as
+       the preset rose, and the set pulse could end before the latch's
+       second gate had flipped. The first watchdog preset of the same state
+       was lost that way.
+     - Serious
+     - The watchdog is held empty by the inverse of the latch's second
+       output, so WD stays high until the latch has flipped.
+     - The recovery bench's cases with the latch clear.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

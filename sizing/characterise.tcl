@@ -5,6 +5,7 @@ namespace eval nr::characterise {
     variable follower_currents {5e-6 10e-6 20e-6 40e-6}
     variable switch_current 10e-6
     variable node_points 4
+    variable watchdog_drains {0 0.2 0.4 0.6 0.8}
 }
 
 proc nr::characterise::pmos {name drain gate source device} {
@@ -12,9 +13,27 @@ proc nr::characterise::pmos {name drain gate source device} {
         [nr::nm [dict get $device w]] [nr::nm [dict get $device l]] [dict get $device nf]]
 }
 
+proc nr::characterise::nmos {name drain gate source device} {
+    return [nr::spice_mos $name sg13_lv_nmos $drain $gate $source 0 \
+        [nr::nm [dict get $device w]] [nr::nm [dict get $device l]] [dict get $device nf]]
+}
+
 proc nr::characterise::switch {name drain gate switch length} {
     return [nr::spice_mos $name sg13_lv_nmos $drain $gate 0 0 \
         [nr::nm [dict get $switch w]] [nr::nm [dict get $switch l_$length]] 1]
+}
+
+# Rail current of the 5, 10 and 15 MHz points, Icontrol/2 in proportion to f
+proc nr::characterise::rail_currents {plan} {
+    set rails {}
+    foreach {label key} {5 frequency_low 10 frequency 15 frequency_high} {
+        dict set rails $label [expr {[dict get $plan icontrol] / 2 * [dict get $plan $key] / [dict get $plan frequency]}]
+    }
+    return $rails
+}
+
+proc nr::characterise::watchdog_prefix {pair tail label} {
+    return wd_${pair}_${tail}_$label
 }
 
 # One device of each candidate cell, as the stage uses it
@@ -31,6 +50,7 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
     variable follower_currents
     variable switch_current
     variable node_points
+    variable watchdog_drains
 
     set string [dict get $plan string]
     set vref1 [expr {double([dict get $string vref1_units]) / [dict get $string units]}]
@@ -99,6 +119,37 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
                 [nr::characterise::pmos ${cell}_next2_$index 0 $node ${cell}_t$index $device]
             lappend node_measures "let ${cell}_node_$index = -imag(i(V$node)) / (2 * pi * 1e6)"
             lappend nodesets "v(${cell}_s$index)={vdd*0.75}" "v(${cell}_t$index)={vdd*0.75}"
+        }
+    }
+
+    # watchdog sense inverter at its threshold
+    set watchdog [dict get $plan watchdog]
+    set sense [dict get $watchdog sense]
+    lappend lines "" "* watchdog sense inverter, input on output" \
+        [nr::characterise::nmos wd_sense_n wd_vm wd_vm 0 [dict merge {nf 1} [dict get $sense n]]] \
+        [nr::characterise::pmos wd_sense_p wd_vm wd_vm vdd [dict merge {nf 1} [dict get $sense p]]]
+    lappend measures "let sense_vm = v(wd_vm)"
+
+    # MWD on a rail of every pair and tail, its drain held at points over the ramp
+    set mwd [dict create w [dict get $watchdog w] l [dict get $watchdog l] nf 1]
+    dict for {pair pair_device} $pairs {
+        dict for {tail tail_device} $tails {
+            dict for {label current} [nr::characterise::rail_currents $plan] {
+                set prefix [nr::characterise::watchdog_prefix $pair $tail $label]
+                lappend lines "" "* watchdog current with $pair and $tail, $label MHz" \
+                    [nr::characterise::pmos ${prefix}_ref ${prefix}_x ${prefix}_rail vdd $tail_device] \
+                    [nr::characterise::pmos ${prefix}_rep ${prefix}_rail vref1 ${prefix}_x $pair_device] \
+                    "I$prefix ${prefix}_rail 0 $current"
+                lappend nodesets "v(${prefix}_rail)={vdd*0.5}" "v(${prefix}_x)={vdd*0.8}"
+                set index 0
+                foreach drain $watchdog_drains {
+                    incr index
+                    lappend lines \
+                        [nr::characterise::pmos ${prefix}_mwd$index ${prefix}_d$index ${prefix}_rail vdd $mwd] \
+                        "V${prefix}_d$index ${prefix}_d$index 0 $drain"
+                    lappend measures "let ${prefix}_$index = i(V${prefix}_d$index)"
+                }
+            }
         }
     }
 
@@ -171,7 +222,45 @@ proc nr::characterise::corner {plan pairs tails unit_length corner folder} {
     return [dict create fits $fits nodes $nodes \
         switch_short [dict get $figures switch_short] \
         switch_long [dict get $figures switch_long] \
-        unit_resistance [dict get $figures unit_resistance]]
+        unit_resistance [dict get $figures unit_resistance] \
+        watchdog [nr::characterise::watchdog $plan $pairs $tails $figures]]
+}
+
+# Vm of the sense inverter, and the MWD current at each rail current,
+# pair, tail and drain point
+proc nr::characterise::watchdog {plan pairs tails figures} {
+    variable watchdog_drains
+    set vm [nr::characterise::positive $figures sense_vm "the watchdog sense threshold"]
+    set rails [nr::characterise::rail_currents $plan]
+    set currents {}
+    foreach pair [dict keys $pairs] {
+        foreach tail [dict keys $tails] {
+            foreach label [dict keys $rails] {
+                set prefix [nr::characterise::watchdog_prefix $pair $tail $label]
+                set values {}
+                for {set index 1} {$index <= [llength $watchdog_drains]} {incr index} {
+                    lappend values [nr::characterise::positive $figures ${prefix}_$index \
+                        "the MWD current with $pair and $tail at $label MHz, drain point $index"]
+                }
+                dict set currents $pair $tail $label $values
+            }
+        }
+    }
+    return [dict create vm $vm drains $watchdog_drains rails $rails currents $currents]
+}
+
+proc nr::characterise::positive {figures name what} {
+    if {![dict exists $figures $name]} {
+        error "characterise: no figure $name for $what"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "characterise: $name = '$value' for $what is not a finite number"
+    }
+    if {$value <= 0} {
+        error "characterise: $name = $value for $what is not positive"
+    }
+    return [expr {double($value)}]
 }
 
 # The kit's typical rppd sheet resistance, from its corner library

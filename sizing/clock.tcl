@@ -257,6 +257,147 @@ proc nr::sizing::trim_checks {where figures limits} {
             [dict get $figures carry_step] max [dict get $limits step] %]]
 }
 
+# Eq. (23) as a period, with Icontrol = 2 Irail
+proc nr::sizing::period {vref1 stages stage_capacitance irail} {
+    return [expr {1.0 / [nr::sizing::frequency [expr {2.0 * $irail}] $vref1 $stages $stage_capacitance]}]
+}
+
+# Current at a voltage, linear between the drain points
+proc nr::sizing::interpolate {drains currents voltage} {
+    nr::sizing::check_curve $drains $currents
+    if {$voltage < [lindex $drains 0] || $voltage > [lindex $drains end]} {
+        error "sizing: $voltage V lies outside the characterised drain points [lindex $drains 0] to [lindex $drains end] V"
+    }
+    foreach low [lrange $drains 0 end-1] high [lrange $drains 1 end] \
+            from [lrange $currents 0 end-1] to [lrange $currents 1 end] {
+        if {$voltage <= $high} {
+            return [expr {$from + ($to - $from) * ($voltage - $low) / ($high - $low)}]
+        }
+    }
+}
+
+proc nr::sizing::check_curve {drains currents} {
+    if {[llength $drains] < 2 || [llength $drains] != [llength $currents]} {
+        error "sizing: [llength $currents] currents at [llength $drains] drain points"
+    }
+    foreach low [lrange $drains 0 end-1] high [lrange $drains 1 end] {
+        if {$high <= $low} {
+            error "sizing: the drain points $drains do not rise"
+        }
+    }
+    foreach current $currents {
+        if {![string is double -strict $current] || $current <= 0} {
+            error "sizing: watchdog current '$current' is not positive"
+        }
+    }
+}
+
+# Integral of dV/I from 0 to vm, exact for I linear between the drain
+# points, so Cwd times it is the time the watchdog takes to reach vm
+proc nr::sizing::charge_time {drains currents vm} {
+    nr::sizing::check_curve $drains $currents
+    if {$vm <= 0 || [lindex $drains 0] > 0 || $vm > [lindex $drains end]} {
+        error "sizing: the drain points [lindex $drains 0] to [lindex $drains end] V do not cover 0 to Vm = $vm V"
+    }
+    set total 0.0
+    foreach low [lrange $drains 0 end-1] high [lrange $drains 1 end] {
+        set bottom [expr {max($low, 0.0)}]
+        set top [expr {min($high, $vm)}]
+        if {$top <= $bottom} continue
+        set from [nr::sizing::interpolate $drains $currents $bottom]
+        set to [nr::sizing::interpolate $drains $currents $top]
+
+        # the logarithm loses its digits as the current flattens
+        if {abs($to - $from) < 1e-6 * $from} {
+            set total [expr {$total + 2 * ($top - $bottom) / ($from + $to)}]
+        } else {
+            set total [expr {$total + ($top - $bottom) / ($to - $from) * log($to / $from)}]
+        }
+    }
+    return $total
+}
+
+# Whole capacitor units that bring the timeout nearest the target
+proc nr::sizing::watchdog_units {periods period charge_time cu} {
+    set units [expr {round($periods * $period / ($charge_time * $cu))}]
+    if {$units < 1} {
+        error "sizing: the watchdog timeout of $periods periods needs $units capacitor units"
+    }
+    return $units
+}
+
+proc nr::sizing::watchdog_checks {where timeout period low high} {
+    set periods [expr {$timeout / $period}]
+    return [list \
+        [dict merge [nr::sizing::check "watchdog timeout in periods, $where" $periods min $low periods] [list where $where]] \
+        [dict merge [nr::sizing::check "watchdog timeout in periods, $where" $periods max $high periods] [list where $where]]]
+}
+
+proc nr::sizing::code63_check {where timeout period} {
+    return [dict merge [nr::sizing::check "watchdog timeout at the typical MIM against the code 63 period, $where" \
+        $timeout min $period s] [list where $where]]
+}
+
+# Watchdog capacitor units, and its timeout against the period at every
+# corner and current point. The periods use the rail current of the
+# characterisation, not the trimmed one, so the ratio is what counts.
+proc nr::sizing::watchdog {plan limits facts capacitors pair tail} {
+    set watchdog [dict get $plan watchdog]
+    set stages [dict get $plan stages]
+    set default [dict get $plan trim default]
+    set top [expr {(1 << [dict get $plan trim bits]) - 1}]
+    set side [dict get $capacitors unit_side]
+    set allowance [dict get $watchdog mim_allowance]
+
+    # units at tt and 10 MHz
+    set tt [lindex [dict get $limits corners] 0]
+    set fact [dict get $facts [dict get $tt name] watchdog]
+    set scale [nr::sizing::cap_scale $tt]
+    set cstage [nr::sizing::stage_capacitance $capacitors $scale [dict get $facts [dict get $tt name] nodes $pair] $default]
+    set period [nr::sizing::period [nr::sizing::vref1 $plan [dict get $tt vdd]] $stages $cstage [dict get $fact rails 10]]
+    set charge [nr::sizing::charge_time [dict get $fact drains] [dict get $fact currents $pair $tail 10] [dict get $fact vm]]
+    set units [nr::sizing::watchdog_units [dict get $watchdog periods] $period $charge \
+        [nr::sizing::unit_capacitance $side $scale]]
+
+    set rows {}
+    set bounds {}
+    set outlasts {}
+    foreach corner [dict get $limits corners] {
+        set name [dict get $corner name]
+        set fact [dict get $facts $name watchdog]
+        set scale [nr::sizing::cap_scale $corner]
+        set cpar [dict get $facts $name nodes $pair]
+        set vref1 [nr::sizing::vref1 $plan [dict get $corner vdd]]
+        set drains [dict get $fact drains]
+        set vm [dict get $fact vm]
+        set cwd [expr {$units * [nr::sizing::unit_capacitance $side $scale]}]
+        set cwd_typical [expr {$units * [nr::sizing::unit_capacitance $side 1.0]}]
+        set cstage [nr::sizing::stage_capacitance $capacitors $scale $cpar $default]
+        set cstage_top [nr::sizing::stage_capacitance $capacitors [expr {$scale * $allowance}] $cpar $top]
+        set row [dict create vm $vm cwd $cwd cwd_typical $cwd_typical cstage_top $cstage_top]
+
+        foreach label {5 10 15} {
+            set irail [dict get $fact rails $label]
+            set currents [dict get $fact currents $pair $tail $label]
+            set charge [nr::sizing::charge_time $drains $currents $vm]
+            set timeout [expr {$cwd * $charge}]
+            set period [nr::sizing::period $vref1 $stages $cstage $irail]
+            set timeout_typical [expr {$cwd_typical * $charge}]
+            set period_top [nr::sizing::period $vref1 $stages $cstage_top $irail]
+            dict set row at$label [dict create irail $irail \
+                mid_current [nr::sizing::interpolate $drains $currents [expr {$vm / 2}]] \
+                timeout $timeout period $period periods [expr {$timeout / $period}] \
+                timeout_typical $timeout_typical period_top $period_top]
+            lappend bounds {*}[nr::sizing::watchdog_checks "$name, $label MHz" $timeout $period \
+                [dict get $watchdog periods_min] [dict get $watchdog periods_max]]
+            lappend outlasts [nr::sizing::code63_check "$name, $label MHz" $timeout_typical $period_top]
+        }
+        dict set rows $name $row
+    }
+    return [dict create w [dict get $watchdog w] l [dict get $watchdog l] units $units corner $rows \
+        checks [concat $bounds $outlasts] worst_bounds [nr::sizing::worst $bounds] worst_code63 [nr::sizing::worst $outlasts]]
+}
+
 proc nr::sizing::size {plan limits facts devices} {
     set corners [dict get $limits corners]
     set stages [dict get $plan stages]
@@ -308,6 +449,10 @@ proc nr::sizing::size {plan limits facts devices} {
     dict set capacitors f_default [nr::sizing::frequency $icontrol $vref1 $stages \
         [nr::sizing::stage_capacitance $capacitors 1.0 [dict get $capacitors cpar] $default]]
     dict set table capacitor $capacitors
+
+    # watchdog capacitor and timeout
+    set watchdog [nr::sizing::watchdog $plan $limits $facts $capacitors $pair $tail]
+    dict set table watchdog $watchdog
 
     # discharge switch length for its on-resistance at the sizing corner
     set switch [dict get $plan switch]
@@ -421,7 +566,7 @@ proc nr::sizing::size {plan limits facts devices} {
     }
     dict set table stretch [list [nr::sizing::check "period jitter at 10 MHz, tt" \
         [dict get $table jitter total] max [nr::spice::limit $limits jitter max] ppm]]
-    dict set table checks $checks
+    dict set table checks [concat $checks [dict get $watchdog checks]]
     return $table
 }
 

@@ -152,10 +152,23 @@ proc nr::spice::run {folder deck_path files names} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: not found on PATH"
     }
+    # stderr goes to its own file and is appended after stdout. Merged, the
+    # unbuffered notes of ngspice can land inside a printed figure once the
+    # buffered stdout passes a few kilobytes.
     set here [pwd]
     cd $folder
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1} output]
+    file delete ngspice.stderr
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>ngspice.stderr} output]
     cd $here
+    if {[file exists $folder/ngspice.stderr]} {
+        set handle [open $folder/ngspice.stderr r]
+        set messages [string trimright [read $handle]]
+        close $handle
+        file delete $folder/ngspice.stderr
+        if {$messages ne ""} {
+            set output "$output\n$messages"
+        }
+    }
     nr::spice::write_file $folder/ngspice.log $output
     if {$status} {
         error "ngspice: [file tail $deck_path] failed in $folder: [lindex [split $output \n] end]"

@@ -7,6 +7,11 @@
 # its length is chosen for the on-resistance between the two characterised
 # lengths. Eq. (23) leaves out the delays and the comparator and wiring load,
 # so the headroom is checked at 10% more current than it gives for 15 MHz.
+#
+# The watchdog fires after about 2.5 nominal periods, and must stay within 2
+# to 3 periods everywhere. Its capacitor need not track the stage capacitors,
+# so it must still outlast code 63 at the typical MIM with the stage MIM 10%
+# high.
 
 return {
     frequency 10e6
@@ -32,4 +37,10 @@ return {
     logic_current 5e-6
     chain_current 10e-6
     load 1e-12
+
+    watchdog {
+        periods 2.5 periods_min 2.0 periods_max 3.0 w 1.25 l 1
+        sense {n {w 0.3 l 0.13} p {w 0.6 l 0.13}}
+        mim_allowance 1.1
+    }
 }

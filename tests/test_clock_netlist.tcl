@@ -66,11 +66,13 @@ proc clock_netlist {} {
 }
 
 # Four stages of C0 plus 1 + 2 + ... + 32 trim units, and 17 units of 9 x 9 um
-# on each VREF tap: 2 pF / (1.5 fF x 81 + 0.16 fF x 9) = 16.3
+# on each VREF tap: 2 pF / (1.5 fF x 81 + 0.16 fF x 9) = 16.3, and the
+# watchdog's units
 test clock_netlist_holds_kit_devices_only {
     set sizes [source [file join $::nr_root build sizing sizes.tcl]]
     set capacitor [dict get $sizes capacitor]
-    set units [expr {4 * ([dict get $capacitor c0_units] + (1 << [dict get $capacitor bits]) - 1) + 2 * 17}]
+    set units [expr {4 * ([dict get $capacitor c0_units] + (1 << [dict get $capacitor bits]) - 1) + 2 * 17
+        + [dict get $sizes watchdog units]}]
     set counts [nr::netlist::check [clock_netlist] ninramp_clock]
     expect_equal $units [dict get $counts cap_cmim] "MIM units"
     expect_equal [dict get $sizes string units] [dict get $counts rppd] "rppd units"

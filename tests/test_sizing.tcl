@@ -294,3 +294,200 @@ test sizing_si_format {
     expect_equal "-632 ps" [nr::report::si -632e-12 s] "negative"
     expect_equal "0 A" [nr::report::si 0 A] "zero"
 }
+
+# watchdog: timeout integral by hand
+test sizing_watchdog_timeout_at_constant_current {
+    # Cwd Vm / I = 291 fF x 0.62 V / 0.7 uA = 257.74 ns
+    set charge [nr::sizing::charge_time {0 0.2 0.4 0.6 0.8} {0.7e-6 0.7e-6 0.7e-6 0.7e-6 0.7e-6} 0.62]
+    set timeout [expr {291e-15 * $charge}]
+    if {abs($timeout / (291e-15 * 0.62 / 0.7e-6) - 1) > 1e-12} {
+        error "timeout $timeout, by hand 257.74 ns"
+    }
+}
+
+test sizing_watchdog_timeout_at_linear_current {
+    # I = 1 uA - 0.5 uA/V x V: the integral to 0.5 V is ln(1 / 0.75) / 0.5 uA/V
+    # = 575.36 k s/F, so 100 fF reaches 0.5 V in 57.536 ns
+    set drains {0 0.2 0.4 0.6 0.8}
+    set falling {1.0e-6 0.9e-6 0.8e-6 0.7e-6 0.6e-6}
+    set expected [expr {log(1 / 0.75) / 0.5e-6}]
+    set charge [nr::sizing::charge_time $drains $falling 0.5]
+    if {abs($charge / $expected - 1) > 1e-12} {
+        error "integral $charge, by hand $expected"
+    }
+    if {abs(100e-15 * $charge - 57.536e-9) > 1e-12} {
+        error "timeout [expr {100e-15 * $charge}], by hand 57.536 ns"
+    }
+
+    # rising the other way: ln(1.25 / 1) / 0.5 uA/V
+    set rising {1.0e-6 1.1e-6 1.2e-6 1.3e-6 1.4e-6}
+    set charge [nr::sizing::charge_time $drains $rising 0.5]
+    if {abs($charge / (log(1.25) / 0.5e-6) - 1) > 1e-12} {
+        error "integral with a rising current $charge"
+    }
+    if {abs([nr::sizing::interpolate $drains $falling 0.3] - 0.85e-6) > 1e-18} {
+        error "current at 0.3 V is [nr::sizing::interpolate $drains $falling 0.3], by hand 0.85 uA"
+    }
+}
+
+test sizing_watchdog_timeout_refuses_bad_curves {
+    set drains {0 0.2 0.4 0.6 0.8}
+    set currents {1e-6 1e-6 1e-6 1e-6 1e-6}
+    expect_error "*do not cover 0 to Vm = 0.85 V*" {nr::sizing::charge_time $drains $currents 0.85}
+    expect_error "*do not cover 0 to Vm = 0 V*" {nr::sizing::charge_time $drains $currents 0}
+    expect_error "*do not cover 0 to Vm*" {nr::sizing::charge_time {0.1 0.2 0.4 0.6 0.8} $currents 0.5}
+    expect_error "*4 currents at 5 drain points*" {nr::sizing::charge_time $drains {1e-6 1e-6 1e-6 1e-6} 0.5}
+    expect_error "*do not rise*" {nr::sizing::charge_time {0 0.4 0.2 0.6 0.8} $currents 0.5}
+    expect_error "*current '0' is not positive*" {nr::sizing::charge_time $drains {1e-6 1e-6 0 1e-6 1e-6} 0.5}
+    expect_error "*current '-1e-7' is not positive*" {nr::sizing::charge_time $drains {1e-6 1e-6 1e-6 1e-6 -1e-7} 0.5}
+}
+
+# the unit count: 10 ns a unit against a 100 ns period
+test sizing_watchdog_units_round_to_nearest {
+    expect_equal 25 [nr::sizing::watchdog_units 2.5 100e-9 1e6 1e-14] "units at 25.0"
+    expect_equal 25 [nr::sizing::watchdog_units 2.549 100e-9 1e6 1e-14] "units at 25.49"
+    expect_equal 26 [nr::sizing::watchdog_units 2.551 100e-9 1e6 1e-14] "units at 25.51"
+    expect_equal 27 [nr::sizing::watchdog_units 2.5 100e-9 8.9e5 1.04e-14] "units at 27.01"
+    expect_error "*needs 0 capacitor units*" {nr::sizing::watchdog_units 2.5 100e-9 1e9 1e-14}
+}
+
+test sizing_watchdog_periods_just_past {
+    foreach {timeout failed} {
+        199.99e-9 {min}
+        200.01e-9 {}
+        299.99e-9 {}
+        300.01e-9 {max}
+    } {
+        set checks [nr::sizing::watchdog_checks here $timeout 100e-9 2.0 3.0]
+        expect_equal $failed [lmap check [nr::sizing::failures $checks] {dict get $check bound}] "failures at $timeout s"
+    }
+}
+
+test sizing_watchdog_code63_just_past {
+    set name "watchdog timeout at the typical MIM against the code 63 period, here"
+    expect_equal [list $name] [lmap check [nr::sizing::failures [list [nr::sizing::code63_check here 143.69e-9 143.7e-9]]] {dict get $check name}] "failures just short"
+    expect_equal {} [nr::sizing::failures [list [nr::sizing::code63_check here 143.71e-9 143.7e-9]]] "failures just over"
+}
+
+test sizing_watchdog_worst_in_both_orders {
+    # 2.4 T is 0.4 T from its floor, 2.9 T 0.1 T from its ceiling
+    set short [nr::sizing::watchdog_checks short 240e-9 100e-9 2.0 3.0]
+    set long [nr::sizing::watchdog_checks long 290e-9 100e-9 2.0 3.0]
+    foreach records [list [concat $short $long] [concat $long $short] [lreverse [concat $short $long]]] {
+        set worst [nr::sizing::worst $records]
+        expect_equal {long max} [list [dict get $worst where] [dict get $worst bound]] "worst"
+    }
+    set early [nr::sizing::code63_check early 150e-9 140e-9]
+    set late [nr::sizing::code63_check late 150e-9 145e-9]
+    expect_equal late [dict get [nr::sizing::worst [list $early $late]] where] "code 63 worst, late last"
+    expect_equal late [dict get [nr::sizing::worst [list $late $early]] where] "code 63 worst, late first"
+}
+
+# characterised watchdog figures, as ngspice prints them
+proc watchdog_output {replace} {
+    set lines [list "sense_vm = 6.186774e-01"]
+    foreach label {5 10 15} {
+        for {set index 1} {$index <= 5} {incr index} {
+            lappend lines "wd_p_t_${label}_$index = [format %.6e [expr {$label * 7.3e-8 - $index * 1e-9}]]"
+        }
+    }
+    set text [join $lines \n]
+    dict for {from to} $replace {
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
+proc watchdog_names {} {
+    set names {sense_vm}
+    foreach label {5 10 15} {
+        for {set index 1} {$index <= 5} {incr index} {
+            lappend names wd_p_t_${label}_$index
+        }
+    }
+    return $names
+}
+
+set watchdog_plan {icontrol 40e-6 frequency 10e6 frequency_low 5e6 frequency_high 15e6}
+
+test sizing_watchdog_figures [list apply {{plan} {
+    set figures [nr::spice::figures [watchdog_output {}] [watchdog_names] good]
+    set facts [nr::characterise::watchdog $plan {p {}} {t {}} $figures]
+    expect_equal 0.6186774 [dict get $facts vm] "Vm"
+    expect_equal {5 1e-5 10 2e-5 15 3e-5} [dict get $facts rails] "rail currents"
+    expect_equal {7.29e-7 7.28e-7 7.27e-7 7.26e-7 7.25e-7} [dict get $facts currents p t 10] "currents at 10 MHz"
+}} $watchdog_plan]
+
+test sizing_watchdog_refuses_bad_figures [list apply {{plan} {
+    set figures [nr::spice::figures [watchdog_output {}] [watchdog_names] good]
+
+    # missing, from ngspice and from the figures handed on
+    expect_error "*does not print wd_p_t_10_3*" {
+        nr::spice::figures [watchdog_output {"wd_p_t_10_3 = " "wd_p_t_10_x = "}] [watchdog_names] missing
+    }
+    expect_error "*no figure wd_p_t_10_3 for the MWD current with p and t at 10 MHz, drain point 3*" {
+        nr::characterise::watchdog $plan {p {}} {t {}} [dict remove $figures wd_p_t_10_3]
+    }
+    expect_error "*no figure sense_vm for the watchdog sense threshold*" {
+        nr::characterise::watchdog $plan {p {}} {t {}} [dict remove $figures sense_vm]
+    }
+
+    # garbled
+    expect_error "*sense_vm = 6.18x6774e-01, which is not a finite number*" {
+        nr::spice::figures [watchdog_output {"6.186774e-01" "6.18x6774e-01"}] [watchdog_names] garbled
+    }
+    expect_error "*wd_p_t_5_2 = '3.6y-7'*not a finite number*" {
+        nr::characterise::watchdog $plan {p {}} {t {}} [dict replace $figures wd_p_t_5_2 3.6y-7]
+    }
+    expect_error "*sense_vm = 'nan'*not a finite number*" {
+        nr::characterise::watchdog $plan {p {}} {t {}} [dict replace $figures sense_vm nan]
+    }
+
+    # zero and negative
+    expect_error "*wd_p_t_15_5 = 0.0 for the MWD current*not positive*" {
+        nr::characterise::watchdog $plan {p {}} {t {}} [dict replace $figures wd_p_t_15_5 0.0]
+    }
+    expect_error "*sense_vm = -0.61 for the watchdog sense threshold is not positive*" {
+        nr::characterise::watchdog $plan {p {}} {t {}} [dict replace $figures sense_vm -0.61]
+    }
+}} $watchdog_plan]
+
+# every node that a current source feeds has a nodeset
+test sizing_deck_nodesets_every_fed_node {
+    set plan [source $::nr_root/sizing/plan.tcl]
+    set pairs {nr_pair_l {w 32 l 0.5 nf 8}}
+    set tails {nr_mirror1_l {w 40 l 1 nf 8} nr_mirror1_s {w 4 l 1 nf 4}}
+    lassign [nr::characterise::deck $plan $pairs $tails 15.4] deck names
+    set nodesets {}
+    set fed {}
+    foreach line [split $deck \n] {
+        if {[string match ".nodeset *" $line]} {
+            foreach item [lrange $line 1 end] {
+                regexp {^v\(([^)]+)\)=} $item -> node
+                lappend nodesets $node
+            }
+        } elseif {[string match I* $line]} {
+            foreach node [lrange $line 1 2] {
+                if {$node ni {0 vdd}} {
+                    lappend fed $node
+                }
+            }
+        }
+    }
+    if {[llength $fed] == 0} {
+        error "no current sources in the deck"
+    }
+    foreach node $fed {
+        if {$node ni $nodesets} {
+            error "$node is fed by a current source and has no nodeset"
+        }
+    }
+    foreach name {sense_vm wd_nr_pair_l_nr_mirror1_s_15_5 wd_nr_pair_l_nr_mirror1_l_5_1} {
+        if {$name ni $names} {
+            error "the deck does not print $name"
+        }
+    }
+    if {![regexp {\nVwd_nr_pair_l_nr_mirror1_l_10_d5 wd_nr_pair_l_nr_mirror1_l_10_d5 0 0.8\n} $deck]} {
+        error "the MWD drain is not held at 0.8 V"
+    }
+}

@@ -69,3 +69,37 @@ test sizing_supply_by_hand {
         error "supply current $total, by hand 192 uA"
     }
 }
+
+# Watchdog at tt and 10 MHz. With Cwd = units x 10.4 fF, the timeout is
+# about Cwd Vm / I at Vm/2, and T = 4 VREF1 Cstage / Irail = 4 x 0.4 V x
+# 1.25 pF / 20 uA = 100 ns.
+test sizing_watchdog_at_tt_by_hand {
+    lassign [sizing_result] table opchecks
+    set watchdog [dict get $table watchdog]
+    set units [dict get $watchdog units]
+    set row [dict get $watchdog corner tt]
+    set point [dict get $row at10]
+
+    set cwd [expr {$units * 10.397e-15}]
+    if {abs([dict get $row cwd] / $cwd - 1) > 1e-3} {
+        error "Cwd [dict get $row cwd], by hand $cwd"
+    }
+    set timeout [expr {$cwd * [dict get $row vm] / [dict get $point mid_current]}]
+    if {abs([dict get $point timeout] / $timeout - 1) > 0.01} {
+        error "timeout [dict get $point timeout], by hand $timeout"
+    }
+    if {abs([dict get $point period] / 100e-9 - 1) > 0.01} {
+        error "period [dict get $point period], by hand 100 ns"
+    }
+
+    # the nearest whole unit is within half a unit of 2.5 periods
+    set periods [dict get $point periods]
+    if {abs($periods - 2.5) > 0.5 * $periods / $units} {
+        error "$units units give $periods periods, more than half a unit from 2.5"
+    }
+
+    set line "    watchdog {w 1.25 l 1 units $units}"
+    if {$line ni [split [nr::report::sizes $table] \n]} {
+        error "sizes.tcl has no line '$line'"
+    }
+}

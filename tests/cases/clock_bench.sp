@@ -13,7 +13,7 @@ Vt3 t3 0 {vdd*b3}
 Vt4 t4 0 {vdd*b4}
 Vt5 t5 0 {vdd*b5}
 Cload clk 0 1p
-xdut vdd 0 ictl en t5 t4 t3 t2 t1 t0 clk ninramp_clock
+xxdut vdd 0 ictl en t5 t4 t3 t2 t1 t0 clk ninramp_clock
 .include clock_stub.sp
 .include stub.param
 .include clock.ctl

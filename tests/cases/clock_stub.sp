@@ -21,4 +21,11 @@ Bclk clk vss V = v(vdd, vss) / 2 * (1 + tanh((sin(2 * pi * v(phase)) > 0 ? stub_
 * supply: the ICTL current and a fixed current for each state of EN
 Bsupply vdd vss I = v(on) * stub_idd_on + (1 - v(on)) * stub_idd_off
 Victl vdd ictl 0.5
+
+* the core's watchdog output, which the bench counts, never rises
+XXCORE vss stub_core
+.ends
+
+.subckt stub_core vss
+Rwd wd vss 1k
 .ends

@@ -4,12 +4,17 @@
 # C(i) runs from the VREF2 crossing of ramp i+2 to that of ramp i+3, so
 # dis(i) = cmp(i+2) and not cmp(i+3).
 #
-# The preset latch is set by EN low or by WD. While it is set, C1 to C3 are
+# The preset latch is set by EN low or by the watchdog. While it is set, C1 to C3 are
 # discharged, C4 is pulled up hard until the release gate trips and then held
 # by a keeper of well under a microamp. It clears only with EN high, C1 to C3
 # below VREF2, and C4 above VREF2 by its comparator and above about 0.5 V by
 # the release gate. Asking for cmp(4) also holds the preset until the
 # comparators are biased after EN rises.
+#
+# The watchdog is held clear from the latch's second output, so that WD,
+# which falls as soon as its capacitor empties, stays high until the latch
+# has flipped. Held clear by PRESET itself, the latch let go again within a
+# nanosecond in the recovery bench's state with C4 at 0.14 V.
 
 set instances {}
 foreach stage {1 2 3 4} {
@@ -36,19 +41,21 @@ foreach stage {1 2 3 4} {
 
 # preset latch and its clear condition
 lappend instances \
+    XWATCH {nr_watchdog IWD IWD DIS1 DIS1 HOLD HOLD WD WD VDD VDD VSS VSS} \
     XSET {nr_nor2 A ENB B WD Y SETB VDD VDD VSS VSS} \
     XLOW {nr_nor3 A CMP1 B CMP2 C CMP3 Y LOW VDD VDD VSS VSS} \
-    XRELEASE {nr_level IN C4 EN PRESET ENB PRESETB Y BELOW VDD VDD VSS VSS} \
+    XRELEASE {nr_level IN C4 EN PRESET Y BELOW VDD VDD VSS VSS} \
     XABOVE {nr_inv A BELOW Y ABOVE VDD VDD VSS VSS} \
     XCLEAR {nr_nand4 A EN B LOW C ABOVE D CMP4 Y CLEARB VDD VDD VSS VSS} \
     XLATCH1 {nr_nand2 A SETB B HELD Y PRESET VDD VDD VSS VSS} \
     XLATCH2 {nr_nand2 A CLEARB B PRESET Y HELD VDD VDD VSS VSS} \
     XPRESETB {nr_inv A PRESET Y PRESETB VDD VDD VSS VSS} \
+    XWDHOLD {nr_inv A HELD Y HOLD VDD VDD VSS VSS} \
     XPULL {nr_nand2 A PRESET B BELOW Y PULLB VDD VDD VSS VSS} \
     MPULL {pmos D C4 G PULLB S VDD B VDD w 1 l 0.13} \
     MKEEP {pmos D C4 G PRESETB S VDD B VDD w 0.3 l 8}
 
 nr::schematic::cell nr_core [list \
-    ports {VDD inout VSS inout RAILA in RAILB in VREF1 in VREF2 in EN in ENB in WD in
+    ports {VDD inout VSS inout RAILA in RAILB in VREF1 in VREF2 in EN in ENB in IWD inout
            TRIM[5:0] in DIS1 out DIS3 out} \
     instances $instances]

@@ -40,7 +40,37 @@ With EN low the rails sit at VDD, the user's sink on ICTL draws from VSS through
 
 The release gate (nr_level) is three NMOS in series, gates on C4, against a 0.3/16 um PMOS load that is on only while the preset is set. Its threshold lies near 0.55 V at tt, 0.44 V at ff and 85 C and 0.63 V at ss and 0 C (a scratch DC sweep, not a project run), above VREF1 at every corner and below C4's hold level.
 
-The latch clears when EN is high, cmp(1) to cmp(3) are low, cmp(4) is high and the release gate sees C4 above its threshold. Asking for cmp(4) keeps the preset until the comparators are biased after EN rises (design review, C2). Stage 1 then ramps first, so the ring starts in its single-ramp mode within the first period. WD, the second set input, is tied low until the watchdog exists.
+The latch clears when EN is high, cmp(1) to cmp(3) are low, cmp(4) is high and the release gate sees C4 above its threshold. Asking for cmp(4) keeps the preset until the comparators are biased after EN rises (design review, C2). Stage 1 then ramps first, so the ring starts in its single-ramp mode within the first period.
+
+The release gate's 0.3/16 um load has its gate on VSS. Switched by the inverse of the preset, its gate-drain capacitance of about 20 fF pulled the gate's output low for some 30 ns each time the preset was set, and that cleared the latch again at once when the watchdog set it with C4 above VREF2 (the recovery bench's state with C4 at 0.14 V).
+
+## Watchdog
+
+The watchdog (nr_watchdog) sets the preset latch when no discharge of C1 has started for about 2.5 nominal periods. A 1.25/1 um PMOS on the gate of rail A gives it a current in proportion to Icontrol (about 0.73 uA at 40 uA), which charges 28 units of the stage capacitor's MIM (about 0.29 pF). An inverter at about 0.62 V senses the capacitor, and a second one drives WD into the set input of the latch. Each rising edge of dis(1) empties the capacitor through a short pulse, dis(1) and its inverse after three slow inverters (0.3/2 and 0.6/2 um, about 3.5 ns at tt), because dis(1) stays high in a slow state with C3 between VREF2 and VREF1. The capacitor is held empty while the latch is set. That hold is taken from the latch's second output, so WD stays high until the latch has flipped. Taken from the preset itself, the latch let go within a nanosecond of a watchdog preset.
+
+`make sizing` sizes the watchdog from ngspice operating points of the sense inverter and the mirror at each corner (doc/sizing.md). It gives a timeout of 2.40 to 2.52 periods of eq. (23) at 5, 10 and 15 MHz over the three locked corners, inside the 2.0 to 3.0 that the design asks for, and at least 1.58 times the period at code 63 with the stage MIM 10% above the watchdog's.
+
+## Recovery bench
+
+The recovery bench (tb_recovery, bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge. Each runs once with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2, six steps between 0 V and VREF1, for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 4.3 and 4.8 nominal periods after the start state.
+
+The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over both points, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run, with one run at code 63 and one at code 0 after the trim, as clock.presets. Own rows hold worst_us to 2 us and both preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
+
+Random states drawn per region (`make mc`) are not built yet.
+
+Recovery times at 10 MHz, from `signoff sim signoff/clock.toml recovery --schematic` at each corner on the files of this change before the printed figure names were corrected (the measurement was the same):
+
+| Case (latch clear) | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|
+| all-low | 0.255 us | 0.285 us | 0.298 us |
+| all-high | 0.256 us | 0.286 us | 0.228 us |
+| two-ramp | 0.254 us | 0.285 us | 0.224 us |
+| C1 to C4 at 0.14 V, worst | 0.255 us | 0.285 us | 0.310 us |
+| late edge | 0.481 us | 0.524 us | 0.445 us |
+| late edge, C2 found | 0.269 V | 0.281 V | 0.244 V |
+
+With the latch set every state recovers within 4 ns, and the EN pulses that were read at 10 MHz recover within 4 ns. The 5 MHz point and the preset counts come from the CI run of this change, not from these runs.
+
 
 ## Clock bench
 
