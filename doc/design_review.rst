@@ -383,9 +383,11 @@ run, and each is covered by the clock bench now.
        behind the stops is not known. Edges read within 1.5% of a run at a
        0.02 ns step (0.455 ns rise at tt).
      - Partly. Every run of the clock bench under ``signoff run
-       signoff/clock.toml``, which voids a run on any ngspice error. The
-       three _mc items of the clock bench stand in signoff/pending for the
-       void sample. The cost is in R15.
+       signoff/clock.toml``, which voids a run on any ngspice error. In the
+       CI run on commit 86e5f2f, with the watchdog in the netlist, all 30
+       samples ran, so the three _mc/schematic rows were dropped from
+       signoff/pending. The cause of the earlier stop is still not known, and
+       it may come back with any change of the netlist. The cost is in R15.
    * - C4
      - With EN low neither dis(1) nor dis(3) is high, so the output latch
        keeps whatever it holds and CLK is undefined while the clock is

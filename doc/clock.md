@@ -58,18 +58,18 @@ The single-ramp mode is read from which capacitors are above VREF1. In it the st
 
 Random states drawn per region (`make mc`) are not built yet.
 
-Recovery times at 10 MHz, from `signoff sim signoff/clock.toml recovery --schematic` at each corner on the files of this change before the printed figure names were corrected (the measurement was the same):
+Recovery times from the CI run on commit 86e5f2f (`signoff run signoff/clock.toml` in .ci/run on a clean clone). In that run the recovery bench started behind the clock bench's 33 runs, and at tt and at ff and 85 C it ran past its 30 minutes during the 5 MHz cases, so those two corners have only their 10 MHz cases and the first cases of 5 MHz at tt. The bench now has 60 minutes. Listing it ahead of the clock bench in signoff/clock.toml did not make signoff start it earlier.
 
-| Case (latch clear) | tt | ss, 0 C | ff, 85 C |
-|---|---|---|---|
-| all-low | 0.255 us | 0.285 us | 0.298 us |
-| all-high | 0.256 us | 0.286 us | 0.228 us |
-| two-ramp | 0.254 us | 0.285 us | 0.224 us |
-| C1 to C4 at 0.14 V, worst | 0.255 us | 0.285 us | 0.310 us |
-| late edge | 0.481 us | 0.524 us | 0.445 us |
-| late edge, C2 found | 0.269 V | 0.281 V | 0.244 V |
+| Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz |
+|---|---|---|---|---|---|
+| all-low | 0.255 us | 0.285 us | 0.298 us | 0.488 us | 0.552 us |
+| all-high | 0.256 us | 0.286 us | 0.228 us | 0.491 us | 0.553 us |
+| two-ramp | 0.254 us | 0.285 us | 0.224 us | 0.488 us | 0.551 us |
+| C1 to C4 at 0.14 V, worst | 0.255 us | 0.285 us | 0.310 us | 0.488 us (C1 only) | 0.552 us |
+| late edge | 0.481 us | 0.524 us | 0.445 us | not reached | 1.015 us |
+| late edge, C2 found | 0.269 V | 0.281 V | 0.244 V | 0.281 V | 0.294 V |
 
-With the latch set every state recovers within 4 ns, and the EN pulses that were read at 10 MHz recover within 4 ns. The 5 MHz point and the preset counts come from the CI run of this change, not from these runs.
+Every state with the latch set, and every EN pulse that was reached, recovered within 5 ns. At ss and 0 C, where the bench finished, worst_us is 1.015 us (the late edge at 5 MHz, about two timeouts and a period as the plan expects), presets is 0, and the all-low case at 10 MHz fired the watchdog after 0.281 us, 2.48 measured periods, against 2.50 periods of eq. (23) from `make sizing`. The run took 46.6 us of transient. The clock bench counted no preset at any locked corner (clock.presets 0 at tt, ss and 0 C, ff and 85 C).
 
 
 ## Clock bench
