@@ -40,7 +40,7 @@ let late_state = states - 1
 
 * EN low pulses in a running clock, from the start state, at two phases
 compose pulse_widths values 2n 5n 20n 2n 5n 20n
-compose pulse_delays values 4.3 4.3 4.3 4.8 4.8 4.8
+compose pulse_delays values 1.3 1.3 1.3 1.8 1.8 1.8
 let pulses = length(pulse_widths)
 
 * bisection steps of the late edge's C2 between 0 V and VREF1
@@ -93,6 +93,7 @@ while point < 2
     alterparam pulse_at = 1
     reset
     option method=gear
+    option reltol=2e-4
     option abstol=1e-10
     option vntol=1e-5
     save v(xxdut.xxcore.wd) v(xxdut.dis1)
@@ -147,11 +148,12 @@ while point < 2
     alterparam pulse_width = $&pulse_width
     reset
 
-    * reset brings back the deck's options and forgets the saves. Gear,
-    * because the trapezoidal rule rings on the inner node of every
-    * cap_cmim; ngspice's default reltol and trtol, since recovery times
-    * are read to a few nanoseconds, not to the 0.1% of the clock bench
+    * reset brings back the deck's options and forgets the saves. The
+    * clock bench's settings, Gear and reltol 2e-4: at ngspice's default
+    * reltol two of the 132 cases stopped on a time step too small. The
+    * default trtol will do, since recovery times are read to nanoseconds.
     option method=gear
+    option reltol=2e-4
     option abstol=1e-10
     option vntol=1e-5
     save v(xxdut.xxcore.c1) v(xxdut.xxcore.c2) v(xxdut.xxcore.c3) v(xxdut.xxcore.c4)
@@ -170,6 +172,11 @@ while point < 2
     while running
       let points = length(time)
       let last_time = time[points - 1]
+
+      * a transient that stopped short of its chunk has failed
+      if last_time < until and last_time < t_end - 1p
+        let running = 0
+      end
       let above = (v(xxdut.xxcore.c1) gt v(xxdut.vref1)) + 2 * (v(xxdut.xxcore.c2) gt v(xxdut.vref1))
       let above = above + 4 * (v(xxdut.xxcore.c3) gt v(xxdut.vref1)) + 8 * (v(xxdut.xxcore.c4) gt v(xxdut.vref1))
       let before = above[0, points - 2]
@@ -190,7 +197,7 @@ while point < 2
         let held_from = t_from
       end
       let steps_held = floor(mean(in_cycle * (step_time gt held_from)) * length(step_time) + 0.5)
-      if steps_held >= hold_steps
+      if steps_held >= hold_steps and running
         let recovered = 1
         let running = 0
       end

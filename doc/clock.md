@@ -52,13 +52,13 @@ The watchdog (nr_watchdog) sets the preset latch when no discharge of C1 has sta
 
 ## Recovery bench
 
-The recovery bench (tb_recovery, bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge. Each runs once with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2, six steps between 0 V and VREF1, for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 4.3 and 4.8 nominal periods after the start state.
+The recovery bench (tb_recovery, bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge. Each runs once with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2, six steps between 0 V and VREF1, for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 1.3 and 1.8 nominal periods after the start state. The bench runs at the clock bench's tolerances (Gear, reltol 2e-4, abstol 100 pA, vntol 10 uV) and ngspice's default trtol.
 
 The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over both points, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run, with one run at code 63 and one at code 0 after the trim, as clock.presets. Own rows hold worst_us to 2 us and both preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
 
 Random states drawn per region (`make mc`) are not built yet.
 
-Recovery times from the CI run on commit 86e5f2f (`signoff run signoff/clock.toml` in .ci/run on a clean clone). In that run the recovery bench started behind the clock bench's 33 runs, and at tt and at ff and 85 C it ran past its 30 minutes during the 5 MHz cases, so those two corners have only their 10 MHz cases and the first cases of 5 MHz at tt. The bench now has 60 minutes. Listing it ahead of the clock bench in signoff/clock.toml did not make signoff start it earlier.
+Recovery times from the CI run on commit 86e5f2f (`signoff run signoff/clock.toml` in .ci/run on a clean clone). In that run the recovery bench started behind the clock bench's 33 runs, and at tt and at ff and 85 C it ran past its 30 minutes during the 5 MHz cases, so those two corners have only their 10 MHz cases and the first cases of 5 MHz at tt. That run also had the bench at ngspice's default reltol and the EN pulses 4.3 and 4.8 periods in. At tt (C2 at 0.14 V, 5 MHz) and at ff and 85 C (the 20 ns pulse, 10 MHz) a transient stopped on a time step too small, and the bench, resuming the stopped transient chunk after chunk, never ended. A chunk that ends short of its boundary now fails the case, the bench runs at reltol 2e-4, the pulses come 1.3 and 1.8 periods in, and the bench has 60 minutes.
 
 | Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz |
 |---|---|---|---|---|---|
