@@ -58,7 +58,7 @@ The single-ramp mode is read from which capacitors are above VREF1. In it the st
 
 Random states drawn per region (`make mc`) are not built yet.
 
-Recovery times from the CI run on commit 86e5f2f (`signoff run signoff/clock.toml` in .ci/run on a clean clone). In that run the recovery bench started behind the clock bench's 33 runs, and at tt and at ff and 85 C it ran past its 30 minutes during the 5 MHz cases, so those two corners have only their 10 MHz cases and the first cases of 5 MHz at tt. That run also had the bench at ngspice's default reltol and the EN pulses 4.3 and 4.8 periods in. At tt (C2 at 0.14 V, 5 MHz) and at ff and 85 C (the 20 ns pulse, 10 MHz) a transient stopped on a time step too small, and the bench, resuming the stopped transient chunk after chunk, never ended. A chunk that ends short of its boundary now fails the case, the bench runs at reltol 2e-4, the pulses come 1.3 and 1.8 periods in, and the bench has 60 minutes.
+Recovery times from the CI run on commit 86e5f2f (`signoff run signoff/clock.toml` in .ci/run on a clean clone). That run had the bench at ngspice's default reltol and the EN pulses 4.3 and 4.8 periods in. At tt (C2 at 0.14 V, 5 MHz) and at ff and 85 C (the second 20 ns pulse, 10 MHz) a transient stopped on a time step too small, and the bench, resuming the stopped transient chunk after chunk, ran until its 30 minutes were up, so those two corners have only the cases before. A chunk that ends short of its boundary now fails the case, the bench runs at reltol 2e-4, the pulses come 1.3 and 1.8 periods in, and the bench has 60 minutes.
 
 | Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz |
 |---|---|---|---|---|---|
