@@ -94,6 +94,7 @@ while point < 2
     reset
     option method=gear
     option reltol=2e-4
+    option trtol=1
     option abstol=1e-10
     option vntol=1e-5
     save v(xxdut.xxcore.wd) v(xxdut.dis1)
@@ -148,12 +149,17 @@ while point < 2
     alterparam pulse_width = $&pulse_width
     reset
 
-    * reset brings back the deck's options and forgets the saves. The
-    * clock bench's settings, Gear and reltol 2e-4: at ngspice's default
-    * reltol two of the 132 cases stopped on a time step too small. The
-    * default trtol will do, since recovery times are read to nanoseconds.
+    * reset brings back the deck's options and forgets the saves. Gear and
+    * reltol 2e-4 as in the clock bench, and trtol 1 in place of the default
+    * 7. Without the tighter trtol one case at each corner stopped on a time
+    * step too small at the edge of the watchdog preset, where the preset
+    * latch flips (c1_clear at 5 MHz at tt, at 10 MHz at ff_hot, late_edge at
+    * 5 MHz at ss_cold); the same case with the run cut into other chunks
+    * went through, so these stops are numerical. reltol 1e-4 alone still
+    * stopped once at ff_hot; trtol 1 ran all 132 cases.
     option method=gear
     option reltol=2e-4
+    option trtol=1
     option abstol=1e-10
     option vntol=1e-5
     save v(xxdut.xxcore.c1) v(xxdut.xxcore.c2) v(xxdut.xxcore.c3) v(xxdut.xxcore.c4)

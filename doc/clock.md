@@ -52,24 +52,26 @@ The watchdog (nr_watchdog) sets the preset latch when no discharge of C1 has sta
 
 ## Recovery bench
 
-The recovery bench (tb_recovery, bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge. Each runs once with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2, six steps between 0 V and VREF1, for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 1.3 and 1.8 nominal periods after the start state. The bench runs at the clock bench's tolerances (Gear, reltol 2e-4, abstol 100 pA, vntol 10 uV) and ngspice's default trtol.
+The recovery bench (tb_recovery, bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge. Each runs once with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2, six steps between 0 V and VREF1, for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 1.3 and 1.8 nominal periods after the start state. The bench runs at the clock bench's tolerances (Gear, reltol 2e-4, abstol 100 pA, vntol 10 uV) and at trtol 1 in place of ngspice's default 7. At the default trtol one case at each corner stopped on a time step too small at the edge of a watchdog preset, where the preset latch flips (C1 at 0.14 V at 5 MHz at tt and at 10 MHz at ff and 85 C, the late edge at 5 MHz at ss and 0 C), and sign-off voids a run with any such stop. The same tt case went through when the run was cut into other chunks, so the stop is taken as numerical. reltol 1e-4 at the default trtol still stopped once at ff and 85 C; trtol 1 ran all 132 cases at the three corners.
 
 The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over both points, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run, with one run at code 63 and one at code 0 after the trim, as clock.presets. Own rows hold worst_us to 2 us and both preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
 
 Random states drawn per region (`make mc`) are not built yet.
 
-Recovery times from the CI run on commit 86e5f2f (`signoff run signoff/clock.toml` in .ci/run on a clean clone). That run had the bench at ngspice's default reltol and the EN pulses 4.3 and 4.8 periods in. At tt (C2 at 0.14 V, 5 MHz) and at ff and 85 C (the second 20 ns pulse, 10 MHz) a transient stopped on a time step too small, and the bench, resuming the stopped transient chunk after chunk, ran until its 30 minutes were up, so those two corners have only the cases before. A chunk that ends short of its boundary now fails the case, the bench runs at reltol 2e-4, the pulses come 1.3 and 1.8 periods in, and the bench has 60 minutes.
+Recovery times from runs of the recovery deck that `signoff run signoff/clock.toml` built on commit 446b98e, with trtol 1 added to both of its option blocks as bench/recovery.ctl now has them, run by ngspice at the three locked corners (one run a corner). Earlier CI runs (commits 86e5f2f and 446b98e) had each corner's run voided by a stopped transient, as above.
 
-| Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz |
-|---|---|---|---|---|---|
-| all-low | 0.255 us | 0.285 us | 0.298 us | 0.488 us | 0.552 us |
-| all-high | 0.256 us | 0.286 us | 0.228 us | 0.491 us | 0.553 us |
-| two-ramp | 0.254 us | 0.285 us | 0.224 us | 0.488 us | 0.551 us |
-| C1 to C4 at 0.14 V, worst | 0.255 us | 0.285 us | 0.310 us | 0.488 us (C1 only) | 0.552 us |
-| late edge | 0.481 us | 0.524 us | 0.445 us | not reached | 1.015 us |
-| late edge, C2 found | 0.269 V | 0.281 V | 0.244 V | 0.281 V | 0.294 V |
+| Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz | ff, 85 C, 5 MHz |
+|---|---|---|---|---|---|---|
+| all-low | 0.255 us | 0.285 us | 0.225 us | 0.488 us | 0.552 us | 0.426 us |
+| all-high | 0.256 us | 0.286 us | 0.228 us | 0.491 us | 0.553 us | 0.431 us |
+| two-ramp | 0.254 us | 0.285 us | 0.224 us | 0.487 us | 0.551 us | 0.425 us |
+| C1 to C4 at 0.14 V, worst | 0.255 us | 0.285 us | 0.225 us | 0.488 us | 0.552 us | 0.426 us |
+| late edge | 0.481 us | 0.524 us | 0.445 us | 0.928 us | 1.015 us | 0.801 us |
+| late edge, C2 found | 0.269 V | 0.281 V | 0.244 V | 0.281 V | 0.294 V | 0.263 V |
 
-Every state with the latch set, and every EN pulse that was reached, recovered within 5 ns. At ss and 0 C, where the bench finished, worst_us is 1.015 us (the late edge at 5 MHz, about two timeouts and a period as the plan expects), presets is 0, and the all-low case at 10 MHz fired the watchdog after 0.281 us, 2.48 measured periods, against 2.50 periods of eq. (23) from `make sizing`. The run took 46.6 us of transient. The clock bench counted no preset at any locked corner (clock.presets 0 at tt, ss and 0 C, ff and 85 C).
+With the latch clear every state waits for the watchdog, about 2.5 periods, and the late edge for two timeouts and a period, as the plan expects. Every state with the latch set recovered within 3.5 ns, and every EN pulse within 4.4 ns. worst_us is 0.928 us at tt, 1.015 us at ss and 0 C and 0.801 us at ff and 85 C, each the late edge at 5 MHz, against the limit of 2 us. presets is 0 at every corner. The all-low case at 10 MHz fired the watchdog after 0.252 us at tt (2.44 measured periods), 0.281 us at ss and 0 C (2.48) and 0.222 us at ff and 85 C (2.41), against 2.40 to 2.52 periods from `make sizing`. The runs took 38.5, 41.2 and 32.1 us of transient, about 16 minutes each on one core.
+
+The bench's measurement has its own tests (tests/test_recovery_bench.tcl) on a stand-in clock from ideal sources (tests/cases/recovery_stub.sp), which holds every capacitor above VREF1 for a set time after the start or the pulse: each recovery time, the worst of each point and of both (with the worst case first, in the middle and last of the list, and at either point), the late edge's bisection, the preset count, a case just inside and just past 2 us, a case that never recovers, a missing node and a garbled log. The clock bench counted no preset at any locked corner (clock.presets 0 at tt, ss and 0 C, ff and 85 C, CI run on commit 446b98e).
 
 
 ## Clock bench
