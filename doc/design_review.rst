@@ -225,7 +225,12 @@ change that followed it.
      - Measured on the schematic with the clock bench (rate and CI time in
        doc/clock.md). The schematic takes about 45 CPU s per us, seven
        times the plan's assumed rate, so the budget has to be redone with the
-       trim benches, before more benches join CI.
+       trim benches, before more benches join CI. The recovery bench, whose
+       cases end once the single-ramp mode has held for three periods, runs
+       32 to 41 us of transient a corner in 15 to 17 CPU minutes, about 48
+       CPU minutes at the three corners, where the plan counted 24 for it,
+       the 15 MHz row and supplysens together (doc/clock.md, Recovery
+       bench). CI is over the budget until that redo.
    * - R16
      - The plan let every schematic item gate CI from the day its bench
        landed, with no way to list a binding row that the schematic misses,

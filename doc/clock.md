@@ -58,7 +58,7 @@ The single-ramp mode is read from which capacitors are above VREF1. In it the st
 
 Random states drawn per region (`make mc`) are not built yet.
 
-Recovery times from runs of the recovery deck that `signoff run signoff/clock.toml` built on commit 446b98e, with trtol 1 added to both of its option blocks as bench/recovery.ctl now has them, run by ngspice at the three locked corners (one run a corner). Earlier CI runs (commits 86e5f2f and 446b98e) had each corner's run voided by a stopped transient, as above.
+Recovery times from the CI run on commit f016e0a (`signoff run signoff/clock.toml` in .ci/run on a clean clone with an empty HOME, 47 minutes on 8 cores in all). The earlier CI runs on commits 86e5f2f and 446b98e had a run at each corner voided by a stopped transient, as above.
 
 | Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz | ff, 85 C, 5 MHz |
 |---|---|---|---|---|---|---|
