@@ -28,7 +28,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
 	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
 
-.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff check test setup clean
+.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots check test setup clean
 .DELETE_ON_ERROR:
 
 all: layout sizing netlists signoff
@@ -123,6 +123,12 @@ $(XSCHEM_HOME):
 signoff: layout netlists
 	signoff run signoff/primitives.toml
 	signoff run signoff/clock.toml
+
+# trim and control curves of the last clock run, for doc/clock.md
+SPEC_RUNS := $(BUILD)/signoff/clock/spec
+plots:
+	tclsh tools/plot_curves.tcl trim doc/trim_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SPEC_RUNS)/trimsweep/$(corner)/run.log)
+	tclsh tools/plot_curves.tcl control doc/control_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SPEC_RUNS)/linearity/$(corner)/run.log)
 
 check:
 	tclsh tests/run.tcl

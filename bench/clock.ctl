@@ -11,6 +11,10 @@ let trimmed_time = 4.4u
 let off_time = 0.2u
 let max_step = 0.5n
 let search_periods = 10
+let ictl_base = 40u
+let fast_ratio = 1.5
+let fast_time = 1u
+let fast_hz = 15e6
 let settle_band = 0.01
 let settled_band = 0.005
 
@@ -21,11 +25,13 @@ let stage_trimmed = 2
 let stage_off = 3
 let stage_drift = 4
 let stage_watch = 5
+let stage_fast = 6
 
 * watchdog presets in a running clock at both ends of the trim range
 compose watch_codes values 63 0
 compose watch_times values 0.8u 0.5u
 let watch = 0
+let fast_done = 0
 
 * temperature of the corner: .temp sets the variable temp, and a deck
 * without one runs at 27 C
@@ -63,6 +69,7 @@ let duty_pct = 0
 let idd_ua = 0
 let idd_off_ua = 0
 let presets = 0
+let error_15mhz_pct = -100
 
 while stage ne stage_done
   * trim code and enable
@@ -73,6 +80,10 @@ while stage ne stage_done
   let bit4 = floor(trial / 16) % 2
   let bit5 = floor(trial / 32) % 2
   let enable_level = stage ne stage_off
+  let ictl_now = ictl_base
+  if stage = stage_fast
+    let ictl_now = fast_ratio * ictl_base
+  end
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
@@ -80,6 +91,7 @@ while stage ne stage_done
   alterparam b4 = $&bit4
   alterparam b5 = $&bit5
   alterparam enable = $&enable_level
+  alterparam ictl = $&ictl_now
   reset
 
   * reset brings back the deck's temperature and options, and forgets the saves.
@@ -125,6 +137,9 @@ while stage ne stage_done
   if stage = stage_watch
     let run_time = watch_times[watch]
   end
+  if stage = stage_fast
+    let run_time = fast_time
+  end
   tran 0.1n $&run_time 0 $&max_step
   let tran_time = tran_time + run_time
   let ran = stage
@@ -147,7 +162,7 @@ while stage ne stage_done
 
   * frequency over the last 10 periods of a short run, fewer for a slow clock,
   * and never from the first two edges
-  if ran = stage_search or ran = stage_drift
+  if ran = stage_search or ran = stage_drift or ran = stage_fast
     let f_now = 0
     let periods = rises - 3
     if periods > search_periods
@@ -408,6 +423,19 @@ while stage ne stage_done
     let trial = watch_codes[watch]
   end
 
+  * and one at 1.5 times Icontrol with the code of the trim
+  if ran = stage_fast
+    let fast_done = 1
+    let stage = stage_done
+    if f_now > 0
+      let error_15mhz_pct = (f_now / fast_hz - 1) * 100
+    end
+  end
+  if stage = stage_done and watch >= length(watch_codes) and fast_done = 0
+    let stage = stage_fast
+    let trial = code
+  end
+
   destroy all
 end
 
@@ -423,6 +451,7 @@ print duty_pct
 print idd_ua
 print idd_off_ua
 print presets
+print error_15mhz_pct
 print drift_code
 print drift_pct
 print temp_c

@@ -4,12 +4,12 @@ set clock_root [file join $::nr_root build tests clock_bench]
 file delete -force $clock_root
 
 set clock_names {code error_pct startup_us rise_ns fall_ns duty_pct idd_ua idd_off_ua
-    drift_code drift_pct temp_c tran_us presets}
+    drift_code drift_pct temp_c tran_us presets error_15mhz_pct}
 
 # f = stub_f / (stub_a + code) = 9.88e8 / (80 + code), best at code 19
 set clock_nominal {
     stub_f 9.88e8 stub_a 80 stub_tc 0 stub_settle 0 stub_tau 1 stub_life 1e3
-    stub_rise 70 stub_fall 50 stub_d 0 stub_idd_on 123u stub_idd_off 3.5u
+    stub_rise 70 stub_fall 50 stub_d 0 stub_idd_on 123u stub_idd_off 3.5u stub_p 1
 }
 
 # The deck with bench/clock.ctl written in place of its include, as the
@@ -79,13 +79,14 @@ test clock_trims_nominal_to_code_19 {
 
 # At 27 C the drift figures repeat the trim, and the transient is four
 # searches of 1.2 us, the trimmed run of 0.5 us + 41 / 9.980 MHz = 4.608 us
-# and 0.2 us with EN low, then 0.8 and 0.5 us at codes 63 and 0: 10.908 us
+# and 0.2 us with EN low, then 0.8 and 0.5 us at codes 63 and 0 and 1 us at
+# 60 uA: 11.908 us
 test clock_skips_the_drift_search_at_27c {
     set figures [clock_nominal_run]
     clock_near $figures temp_c 27 1e-9
     expect_equal [dict get $figures code] [dict get $figures drift_code] "drift_code"
     expect_equal [dict get $figures error_pct] [dict get $figures drift_pct] "drift_pct"
-    clock_near $figures tran_us 10.908 0.001
+    clock_near $figures tran_us 11.908 0.001
     clock_near $figures presets 0 1e-9
 }
 
@@ -107,24 +108,25 @@ test clock_supply_currents {
 # 16.7, so code 16. 15, 16 and 17 all run fast (10.507, 10.368, 10.234 MHz),
 # so the walk goes on to 18 (10.103) and 19 (9.975), three codes past the
 # estimate. error_pct = (7.88e8 / 79 / 10 MHz - 1) x 100 = -0.253, over six
-# searches: 6 x 1.2 + 0.5 + 41 / 9.975 MHz + 0.2 + 0.8 + 0.5 = 13.310 us
+# searches: 6 x 1.2 + 0.5 + 41 / 9.975 MHz + 0.2 + 0.8 + 0.5 + 1 = 14.310 us
 test clock_walks_three_codes_past_the_estimate {
     set figures [clock_run walk 27 {stub_f 7.88e8 stub_a 60}]
     expect_equal 19 [expr {int([dict get $figures code])}] "code"
     clock_near $figures error_pct -0.2532 0.002
-    clock_near $figures tran_us 13.310 0.001
+    clock_near $figures tran_us 14.310 0.001
 }
 
 # f = 5e8 / (10 + code). 14.29 MHz at code 25 estimates 120 x 1.429 - 95 = 76,
 # held to 63. 62 and 63 both run slow, and the walk down stops after eight
 # codes at 54: error_pct = (5e8 / 64 / 10 MHz - 1) x 100 = -21.875, over
 # eleven searches of 1.2 us, a trimmed run of 0.5 us + 41 / 7.8125 MHz =
-# 5.748 us, 0.2 us with EN low and 1.3 us at codes 63 and 0: 20.448 us
+# 5.748 us, 0.2 us with EN low, 1.3 us at codes 63 and 0 and 1 us at 60 uA:
+# 21.448 us
 test clock_walk_stops_after_eight_codes {
     set figures [clock_run walk_limit 27 {stub_f 5e8 stub_a 10}]
     expect_equal 54 [expr {int([dict get $figures code])}] "code"
     clock_near $figures error_pct -21.875 0.002
-    clock_near $figures tran_us 20.448 0.001
+    clock_near $figures tran_us 21.448 0.001
 }
 
 # f scales by 1 + 0.28 exp(-t / 0.6 us) after EN. The 1.2 us searches end
@@ -195,17 +197,17 @@ test clock_duty_just_past_55 {
 }
 
 # No phase, so CLK stays low. At 0 C the 27 C search runs too and finds the
-# ring dead again: runs of 1.2, 4.4, 0.2, 1.2, 0.8 and 0.5 us, 8.3 us. The
+# ring dead again: runs of 1.2, 4.4, 0.2, 1.2, 0.8, 0.5 and 1 us, 9.3 us. The
 # supply figures are measured all the same.
 test clock_dead_ring_fails_every_figure {
     set figures [clock_run dead 0 {stub_f 0}]
     foreach {name value} {code 25 drift_code 25 error_pct -100 drift_pct -100
-            startup_us 999 rise_ns 999 fall_ns 999 duty_pct 0 temp_c 0} {
+            startup_us 999 rise_ns 999 fall_ns 999 duty_pct 0 temp_c 0 error_15mhz_pct -100} {
         clock_near $figures $name $value 1e-9
     }
     clock_near $figures idd_ua 163.0 0.1
     clock_near $figures idd_off_ua 43.5 0.05
-    clock_near $figures tran_us 8.3 0.001
+    clock_near $figures tran_us 9.3 0.001
 }
 
 # The ring runs through the 1.7 us searches and stops 3 us after EN, so the
@@ -227,7 +229,7 @@ test clock_ring_that_stops_fails {
 # 1.027 x 9.88e8 / 99 = 10.249 MHz: drift_pct = 2.493. Transient: four
 # searches of 1.2 us at 0 C, 0.5 us + 41 / 10.046 MHz = 4.581 us trimmed,
 # 0.2 us, four searches at 27 C, one 1.2 us run at 0 C with code 19, and
-# 0.8 and 0.5 us at codes 63 and 0: 16.881 us
+# 0.8 and 0.5 us at codes 63 and 0, and 1 us at 60 uA: 17.881 us
 test clock_drift_at_0c {
     set figures [clock_run cold 0 {stub_tc -0.001}]
     clock_near $figures temp_c 0 1e-9
@@ -235,21 +237,54 @@ test clock_drift_at_0c {
     clock_near $figures error_pct 0.4630 0.002
     expect_equal 19 [expr {int([dict get $figures drift_code])}] "drift_code"
     clock_near $figures drift_pct 2.4925 0.002
-    clock_near $figures tran_us 16.881 0.001
+    clock_near $figures tran_us 17.881 0.001
 }
 
 # At 0 C with f scaled by 1.0081: 9.486 MHz at code 25 estimates 18.8, so 19,
 # and 18, 19 and 20 read 10.163, 10.061 and 9.960 MHz: code 20, error_pct =
 # (1.0081 x 9.88e8 / 100 / 10 MHz - 1) x 100 = -0.400. The 27 C trim keeps 19,
 # which the 0 C search already ran: drift_pct = 0.606 with no run of its own,
-# 4 x 1.2 + 0.5 + 41 / 9.960 MHz + 0.2 + 4 x 1.2 + 0.8 + 0.5 = 15.717 us
+# 4 x 1.2 + 0.5 + 41 / 9.960 MHz + 0.2 + 4 x 1.2 + 0.8 + 0.5 + 1 = 16.717 us
 test clock_drift_reuses_the_corner_search {
     set figures [clock_run cool 0 {stub_tc -0.0003}]
     expect_equal 20 [expr {int([dict get $figures code])}] "code"
     clock_near $figures error_pct -0.3997 0.002
     expect_equal 19 [expr {int([dict get $figures drift_code])}] "drift_code"
     clock_near $figures drift_pct 0.6063 0.002
-    clock_near $figures tran_us 15.717 0.001
+    clock_near $figures tran_us 16.717 0.001
+}
+
+# The 15 MHz run keeps code 19 and scales Icontrol to 60 uA. With the phase
+# rate following Icontrol^p, f = 9.88e8 / 99 x 1.5^p against 15 MHz: p = 1
+# gives -0.202%, as error_pct
+test clock_15mhz_run_proportional {
+    set figures [clock_nominal_run]
+    clock_near $figures error_15mhz_pct -0.2020 0.002
+}
+
+# p = 0.968964 reads -1.45%, just inside the -1.5% limit, and p = 0.966460
+# reads -1.55%, just past it
+test clock_15mhz_just_inside_low_limit {
+    set figures [clock_run fast_low_inside 27 {stub_p 0.968964}]
+    expect_equal 19 [expr {int([dict get $figures code])}] "code"
+    clock_near $figures error_15mhz_pct -1.45 0.002
+    clock_near $figures error_pct -0.2020 0.002
+}
+
+test clock_15mhz_just_past_low_limit {
+    set figures [clock_run fast_low_past 27 {stub_p 0.966460}]
+    clock_near $figures error_15mhz_pct -1.55 0.002
+}
+
+# p = 1.040492 reads +1.45% and p = 1.042922 reads +1.55%
+test clock_15mhz_just_inside_high_limit {
+    set figures [clock_run fast_high_inside 27 {stub_p 1.040492}]
+    clock_near $figures error_15mhz_pct 1.45 0.002
+}
+
+test clock_15mhz_just_past_high_limit {
+    set figures [clock_run fast_high_past 27 {stub_p 1.042922}]
+    clock_near $figures error_15mhz_pct 1.55 0.002
 }
 
 # Only Cload holds CLK, so the operating point has no solution

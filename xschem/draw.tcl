@@ -85,6 +85,52 @@ proc nr::schematic::cell {name body} {
     return $name
 }
 
+# Testbench of the whole clock with the measurement of bench/CONTROL.ctl:
+# the user's NMOS sink on ICTL, EN rising at 50 ns, the trim set by b0 to b5
+# and 1 pF on CLK. Each pair of edits replaces one whole line of the
+# measurement.
+proc nr::schematic::clock_bench {name control {edits {}}} {
+    variable root
+    set path [file join $root bench $control.ctl]
+    if {[catch {open $path r} handle]} {
+        fail $name "no measurement $path"
+    }
+    set text [read -nonewline $handle]
+    close $handle
+    foreach {line replacement} $edits {
+        set lines [split $text \n]
+        set index [lsearch -exact $lines $line]
+        if {$index < 0} {
+            fail $name "bench/$control.ctl has no line '$line'"
+        }
+        set text [join [lreplace $lines $index $index $replacement] \n]
+    }
+
+    set instances [dict create \
+        VVDD {vsource P VDD M 0 value {{vdd}}} \
+        IREF {isource P 0 M NREF value {{ictl}}} \
+        MREF {nmos D NREF G NREF S 0 B 0 w 16 l 4 ng 4} \
+        MSINK {nmos D ICTL G NREF S 0 B 0 w 16 l 4 ng 4} \
+        VEN {vsource P EN M 0 value {PWL(0 0 50n 0 50.2n {vdd*enable})}} \
+        VT5 {vsource P T[5] M 0 value {{vdd*b5}}} \
+        VT4 {vsource P T[4] M 0 value {{vdd*b4}}} \
+        VT3 {vsource P T[3] M 0 value {{vdd*b3}}} \
+        VT2 {vsource P T[2] M 0 value {{vdd*b2}}} \
+        VT1 {vsource P T[1] M 0 value {{vdd*b1}}} \
+        VT0 {vsource P T[0] M 0 value {{vdd*b0}}} \
+        CLOAD {capacitor P CLK M 0 value 1p} \
+        XDUT {ninramp_clock VDD VDD VSS 0 ICTL ICTL EN EN TRIM[5:0] T[5:0] CLK CLK} \
+        MODELS {code text {.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
+.nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12
+.option cshunt=1e-16}}]
+    dict set instances MEASURE [list code text $text]
+    return [cell $name [list ports {} instances $instances]]
+}
+
 proc nr::schematic::names {} {
     variable cells
     return [dict keys $cells]

@@ -7,11 +7,13 @@ Bcode code vss V = 32 * (v(trim5, vss) > v(vdd, vss) / 2) + 16 * (v(trim4, vss) 
 + + 2 * (v(trim1, vss) > v(vdd, vss) / 2) + (v(trim0, vss) > v(vdd, vss) / 2)
 
 * age in microseconds and phase in cycles, each a current into 1 F, held at 0 while EN is low;
-* EN switches them through a tanh, since a step stops ngspice at a tight reltol
+* EN switches them through a tanh, since a step stops ngspice at a tight reltol. The phase
+* runs (Icontrol / 40 uA)^stub_p times faster, Icontrol taken from the deck's parameter.
 Bage vss age I = v(on) * 1e6 - (1 - v(on)) * v(age)
 Cage age vss 1
 Bphase vss phase I = v(on) * stub_f / (stub_a + v(code)) * (1 + stub_tc * (temper - 27))
-+ * (1 + stub_settle * exp(-v(age) / stub_tau)) * (v(age) < stub_life) - (1 - v(on)) * v(phase)
++ * (1 + stub_settle * exp(-v(age) / stub_tau)) * (v(age) < stub_life) * pwr(ictl / 40u, stub_p)
++ - (1 - v(on)) * v(phase)
 Cphase phase vss 1
 
 * CLK starts low, and is high for 1/2 - asin(stub_d) / pi of a cycle

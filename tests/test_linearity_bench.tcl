@@ -1,0 +1,377 @@
+# Linearity and supply sensitivity benches, run on the stand-in clock of
+# tests/cases/linearity_stub.sp, whose frequency is a set function of the
+# ICTL current and of VDD, so that every figure below is worked by hand.
+#
+# Rictl's 100 MOhm sits at VDD - 0.5 V, so the stand-in reads (VDD - 0.5) / 100
+# uA on top of Icontrol: 0.007 uA at 1.2 V. Every run lasts 50 ns and 15.5
+# periods at the frequency expected of it, 10 MHz in the first run and the
+# target in the others. The seven runs of a sweep without retries, at 10,
+# 15.15, 13.333, 11.667, 8.333, 6.667 and 4.95 MHz, take 1.6 + 1.0731 +
+# 1.2125 + 1.3785 + 1.9101 + 2.3749 + 3.1813 = 12.7304 us.
+
+set linearity_root [file join $::nr_root build tests linearity_bench]
+file delete -force $linearity_root
+
+set linearity_names {dev_max_pct slope_mhz_per_ua intercept_mhz f_min_mhz f_max_mhz
+    ictl_1_ua ictl_2_ua ictl_3_ua ictl_4_ua ictl_5_ua ictl_6_ua ictl_7_ua
+    f_1_mhz f_2_mhz f_3_mhz f_4_mhz f_5_mhz f_6_mhz f_7_mhz tran_us}
+set supplysens_names {f_1v14_mhz f_1v20_mhz f_1v26_mhz pct_per_v abs_pct_per_v tran_us}
+
+# f = Icontrol / (2 VREF1 Ctot), 0.25 MHz/uA, at any supply and for good
+set linearity_nominal {
+    stub_vref 0.4 stub_ctot 5p stub_f0 0 stub_kv 0 stub_kq 0 stub_kc 0 stub_i0 40
+    stub_istop 1e6 stub_vmin 0 stub_life 0
+}
+
+# The deck with its control block written in place of the include, as the
+# sign-off does
+proc linearity_deck {deck_name block_name} {
+    set handle [open [file join $::nr_root tests cases $deck_name] r]
+    set deck [read $handle]
+    close $handle
+    set handle [open [file join $::nr_root bench $block_name] r]
+    set block [read $handle]
+    close $handle
+    set include "\n.include $block_name\n"
+    if {[string first $include $deck] < 0} {
+        error "$deck_name does not include $block_name"
+    }
+    return [string map [list $include "\n$block"] $deck]
+}
+
+# Runs a case of one bench once, in its own folder, and returns its figures.
+# A stub_drop entry names a line of the stand-in that the case leaves out.
+proc linearity_case {bench name changes} {
+    return [once $bench:$name {
+        set params [dict merge $::linearity_nominal $changes]
+        set drop ""
+        if {[dict exists $params stub_drop]} {
+            set drop [dict get $params stub_drop]
+            dict unset params stub_drop
+        }
+        set lines {}
+        dict for {key value} $params {
+            lappend lines ".param $key=$value"
+        }
+        set handle [open [file join $::nr_root tests cases linearity_stub.sp] r]
+        set stub_text [read $handle]
+        close $handle
+        if {$drop ne ""} {
+            set kept {}
+            foreach line [split $stub_text \n] {
+                if {![string match "$drop *" $line]} {
+                    lappend kept $line
+                }
+            }
+            if {[llength $kept] == [llength [split $stub_text \n]]} {
+                error "the stand-in has no line $drop"
+            }
+            set stub_text [join $kept \n]
+        }
+        set folder [file join $::linearity_root $bench $name]
+        file mkdir $folder
+        nr::spice::write_file $folder/bench.sp [linearity_deck ${bench}_bench.sp $bench.ctl]
+        set names [set ::${bench}_names]
+        nr::spice::run $folder $folder/bench.sp \
+            [dict create linearity_stub.sp $stub_text stub.param "[join $lines \n]\n"] $names
+    }]
+}
+
+proc linearity_run {name changes} {
+    return [linearity_case linearity $name $changes]
+}
+
+proc supplysens_run {name changes} {
+    return [linearity_case supplysens $name $changes]
+}
+
+proc linearity_near {figures name expected {tolerance 0.001}} {
+    set value [dict get $figures $name]
+    if {abs($value - $expected) > $tolerance} {
+        error "$name is $value, by hand $expected"
+    }
+}
+
+# Icontrol and f of the seven points, in order of Icontrol
+proc linearity_points {figures ictl_list f_list {tolerance 0.002}} {
+    foreach point {1 2 3 4 5 6 7} ictl $ictl_list f $f_list {
+        linearity_near $figures ictl_${point}_ua $ictl $tolerance
+        linearity_near $figures f_${point}_mhz $f $tolerance
+    }
+}
+
+# The point whose distance from the printed line is dev_max_pct
+proc linearity_worst_point {figures} {
+    set slope [dict get $figures slope_mhz_per_ua]
+    set intercept [dict get $figures intercept_mhz]
+    set worst 0
+    set worst_pct -1
+    foreach point {1 2 3 4 5 6 7} {
+        set f [dict get $figures f_${point}_mhz]
+        set pct [expr {abs($f - $slope * [dict get $figures ictl_${point}_ua] - $intercept) / $f * 100}]
+        if {$pct > $worst_pct} {
+            set worst $point
+            set worst_pct $pct
+        }
+    }
+    linearity_near $figures dev_max_pct $worst_pct 0.002
+    return $worst
+}
+
+proc linearity_nominal_run {} {
+    return [linearity_run nominal {}]
+}
+
+# f = 0.25 (I + 0.007) MHz, 10.00175 MHz at 40 uA. The top is aimed at
+# 40 x 15.15 / 10.00175 = 60.589 uA and runs at 15.149 MHz. The line through
+# the two points nearest each target then hits it: 53.325, 46.661, 33.325,
+# 26.661 and 19.793 uA. Every point lies on 0.25 MHz/uA and 0.00175 MHz.
+test linearity_straight_line_by_hand {
+    set figures [linearity_nominal_run]
+    linearity_near $figures dev_max_pct 0 0.001
+    linearity_near $figures slope_mhz_per_ua 0.25 0.0001
+    linearity_near $figures intercept_mhz 0.00175 0.001
+    linearity_near $figures f_min_mhz 4.95
+    linearity_near $figures f_max_mhz 15.1491
+    linearity_points $figures {19.793 26.661 33.325 40 46.661 53.325 60.5894} \
+        {4.95 6.667 8.333 10.00175 11.667 13.333 15.1491}
+    linearity_near $figures tran_us 12.7304
+}
+
+# Eq. (23): 1 / (2 x 0.4 V x 5 pF) = 2.5e11 Hz/A = 0.25 MHz/uA. Half or
+# twice that is far outside 1%.
+test linearity_slope_is_icontrol_over_2_vref1_ctot {
+    set figures [linearity_nominal_run]
+    set by_hand [expr {1e-6 / (2 * 0.4 * 5e-12) / 1e6}]
+    set slope [dict get $figures slope_mhz_per_ua]
+    if {abs($slope / $by_hand - 1) > 0.01} {
+        error "slope_mhz_per_ua is $slope, by eq. (23) $by_hand"
+    }
+}
+
+# Ctot = 10 pF: 0.125 MHz/uA, 5.0009 MHz at 40 uA. The 1.6 us run holds 8
+# rises, 5 periods after the first two, so it runs again for 50 ns + 15.5 /
+# 5.0009 MHz = 3.1494 us. The top is then aimed at 121.18 uA and the bottom
+# lands at 39.593 uA, next to the 40 uA point: 15.8799 us in all.
+test linearity_slow_clock_runs_the_40ua_point_again {
+    set figures [linearity_run ctot_10p {stub_ctot 10p}]
+    linearity_near $figures dev_max_pct 0 0.001
+    linearity_near $figures slope_mhz_per_ua 0.125 0.0001
+    linearity_near $figures intercept_mhz 0.000875 0.001
+    linearity_points $figures {39.593 40 53.329 66.657 93.329 106.657 121.179} \
+        {4.95 5.00088 6.667 8.333 11.667 13.333 15.1482}
+    linearity_near $figures tran_us 15.8799
+}
+
+# f = 0.25 (I + 0.007) (1 + 2.56e-5 (I - 40)^2) MHz. 40 uA reads 10.0018 MHz
+# and 60.589 uA 15.3136 MHz. The lines through the nearest points give
+# 52.912, 46.546, 33.377, 26.585 and 19.583 uA, at 13.2864, 11.6511, 8.3553,
+# 6.6787 and 4.9497 MHz. The fit through the seven is 0.25210 MHz/uA and
+# -0.03573 MHz, with the points +0.980, +0.182, -0.280, -0.467, -0.409,
+# -0.130 and +0.486% off it in order of Icontrol: the lowest point is the
+# worst, just inside 1%.
+test linearity_curvature_just_inside_1pct {
+    set figures [linearity_run curve_inside {stub_kq 2.56e-5}]
+    linearity_near $figures dev_max_pct 0.9798 0.003
+    linearity_near $figures slope_mhz_per_ua 0.25210 0.0001
+    linearity_near $figures intercept_mhz -0.03573 0.002
+    linearity_near $figures f_min_mhz 4.9497
+    linearity_near $figures f_max_mhz 15.3136
+    expect_equal 1 [linearity_worst_point $figures] "worst point"
+    linearity_near $figures tran_us 12.7304
+}
+
+# As above with 2.665e-5: the fit is 0.25219 MHz/uA and -0.03719 MHz, and the
+# lowest point, 19.574 uA at 4.9497 MHz, is 1.020% above it
+test linearity_curvature_just_past_1pct {
+    set figures [linearity_run curve_past {stub_kq 2.665e-5}]
+    linearity_near $figures dev_max_pct 1.0201 0.003
+    linearity_near $figures slope_mhz_per_ua 0.25219 0.0001
+    linearity_near $figures intercept_mhz -0.03719 0.002
+    linearity_near $figures ictl_1_ua 19.574 0.002
+    expect_equal 1 [linearity_worst_point $figures] "worst point"
+}
+
+# f = 0.25 (I + 0.007) (1 + (-2.26e-5 + 4.52e-6 u) u^2), u = I - 40. The top,
+# the second run, reads 15.6021 MHz at 60.589 uA, and the others 13.1278,
+# 11.6362, 8.3171, 6.6098 and 4.9036 MHz at 52.247, 46.524, 33.339, 26.815 and
+# 20.472 uA. The fit is 0.26295 MHz/uA and -0.48930 MHz, and the points lie
+# +0.196, +0.727, +0.478, -0.271, -0.930, -0.925 and +1.021% off it: the
+# highest is the worst, just past 1%.
+test linearity_worst_at_the_highest_point {
+    set figures [linearity_run curve_top {stub_kq -2.26e-5 stub_kc 4.52e-6}]
+    linearity_near $figures dev_max_pct 1.0207 0.003
+    linearity_near $figures slope_mhz_per_ua 0.26295 0.0001
+    linearity_near $figures intercept_mhz -0.48930 0.002
+    linearity_near $figures f_max_mhz 15.6021
+    expect_equal 7 [linearity_worst_point $figures] "worst point"
+}
+
+# f = 0.25 (I + 0.007) + 1 MHz, 11.0017 MHz at 40 uA. In proportion the top is
+# aimed at 40 x 15.15 / 11.0017 = 55.082 uA, which runs at only 14.772 MHz, so
+# it runs again on the line through both points, 56.593 uA at 15.15 MHz. The
+# other points follow on the same line, down to 4.95 MHz at 15.793 uA: dev 0,
+# 0.25 MHz/uA and 1.00175 MHz, in 12.7304 + 1.0731 = 13.8035 us.
+test linearity_intercept_retries_the_top {
+    set figures [linearity_run intercept_up {stub_f0 1e6}]
+    linearity_near $figures dev_max_pct 0 0.001
+    linearity_near $figures slope_mhz_per_ua 0.25 0.0001
+    linearity_near $figures intercept_mhz 1.00175 0.001
+    linearity_near $figures f_min_mhz 4.95
+    linearity_near $figures f_max_mhz 15.15
+    linearity_points $figures {15.793 22.661 29.325 40 42.661 49.325 56.593} \
+        {4.95 6.667 8.333 11.00175 11.667 13.333 15.15}
+    linearity_near $figures tran_us 13.8035
+}
+
+# f = 0.25 (I + 0.007) - 1 MHz, 9.0017 MHz at 40 uA. The top, aimed at
+# 67.320 uA, overshoots to 15.832 MHz and stays. The bottom lands at 23.793
+# uA, 4.95 MHz: -0.99825 MHz, and the seven runs of 12.7304 us.
+test linearity_negative_intercept_overshoots_the_top {
+    set figures [linearity_run intercept_down {stub_f0 -1e6}]
+    linearity_near $figures dev_max_pct 0 0.001
+    linearity_near $figures slope_mhz_per_ua 0.25 0.0001
+    linearity_near $figures intercept_mhz -0.99825 0.001
+    linearity_near $figures f_min_mhz 4.95
+    linearity_near $figures f_max_mhz 15.8318
+    linearity_near $figures ictl_7_ua 67.320 0.002
+    linearity_near $figures tran_us 12.7304
+}
+
+# f = 0.25 (I + 0.007) (1 - 6e-6 (I - 40)^3) flattens near 15 MHz. The top
+# reads 14.355, 14.694 and 14.771 MHz at 60.589, 64.350 and 66.715 uA and
+# stops after its two retries. The bottom reads 5.0243 MHz at 19.039 uA and
+# again 4.9505 MHz at 18.713 uA. The fit is 0.21316 MHz/uA and 1.23127 MHz,
+# with the lowest point 5.444% under it, and f_max_mhz shows the missed
+# 15 MHz. Ten runs: 12.7304 + 2 x 1.0731 + 3.1813 = 18.0580 us.
+test linearity_clock_short_of_15mhz_says_so {
+    set figures [linearity_run flat_top {stub_kc -6e-6}]
+    linearity_near $figures dev_max_pct 5.4440 0.005
+    linearity_near $figures slope_mhz_per_ua 0.21316 0.0002
+    linearity_near $figures intercept_mhz 1.23127 0.003
+    linearity_near $figures f_min_mhz 4.9505
+    linearity_near $figures f_max_mhz 14.7708
+    linearity_near $figures ictl_7_ua 66.715 0.003
+    linearity_near $figures tran_us 18.0580
+}
+
+# The five summary figures at their failing values
+proc linearity_dead {figures} {
+    foreach {name value} {dev_max_pct 999 slope_mhz_per_ua 0 intercept_mhz 999
+            f_min_mhz 999 f_max_mhz 0} {
+        linearity_near $figures $name $value 1e-9
+    }
+}
+
+# No edge at 40 uA: the sweep ends after its first run of 1.6 us, with that
+# point at 0 MHz
+test linearity_dead_ring_fails_every_figure {
+    set figures [linearity_run dead {stub_istop 0}]
+    linearity_dead $figures
+    linearity_points $figures {0 0 0 0 0 0 40} {0 0 0 0 0 0 0} 1e-9
+    linearity_near $figures tran_us 1.6
+}
+
+# The ring stops above 50 uA, where a faulty discharge switch would lock it:
+# the 40 uA point reads 10.00175 MHz, the top run at 60.589 uA has no edge,
+# and the sweep ends after 1.6 + 1.0731 = 2.6731 us
+test linearity_ring_dead_at_the_top_fails {
+    set figures [linearity_run dead_top {stub_istop 50}]
+    linearity_dead $figures
+    linearity_points $figures {0 0 0 0 0 40 60.5894} {0 0 0 0 0 10.00175 0}
+    linearity_near $figures tran_us 2.6731
+}
+
+# Above 50 uA the ring stops 0.9 us after EN. The top run still holds 14
+# rises, the last at 50.1 ns + 13.25 / 15.149 MHz = 0.925 us, but its run
+# ends at 1.0731 us, more than 1.5 periods later, so the ring counts as dead
+test linearity_ring_that_stops_late_fails {
+    set figures [linearity_run late_stop {stub_istop 50 stub_life 0.9}]
+    linearity_dead $figures
+    linearity_near $figures f_7_mhz 0 1e-9
+    linearity_near $figures tran_us 2.6731
+}
+
+# Without the driver of CLK only Cload holds it, and ngspice stops at the
+# operating point
+test linearity_refuses_an_undriven_clk {
+    expect_error "*stepping failed*" {linearity_run no_clk {stub_drop Bclk}}
+}
+
+# The nominal log with a figure garbled, dropped or repeated, or with a
+# failed measure
+test linearity_refuses_garbled_output {
+    linearity_nominal_run
+    set handle [open [file join $::linearity_root linearity nominal ngspice.log] r]
+    set log [read $handle]
+    close $handle
+    set where "garbled linearity log"
+    if {![regexp -line {^dev_max_pct = (\S+)$} $log line]} {
+        error "the nominal log has no dev_max_pct line"
+    }
+    expect_error "*dev_max_pct = 0.0x1, which is not a finite number*" {
+        nr::spice::figures [string map [list $line "dev_max_pct = 0.0x1"] $log] $::linearity_names $where
+    }
+    expect_error "*does not print dev_max_pct*" {
+        nr::spice::figures [string map [list $line ""] $log] $::linearity_names $where
+    }
+    expect_error "*prints dev_max_pct twice*" {
+        nr::spice::figures [string map [list $line "$line\n$line"] $log] $::linearity_names $where
+    }
+    expect_error "*reports: Error: measure edge_last*" {
+        nr::spice::figures [string map [list $line "Error: measure edge_last (WHEN) : out of interval\n$line"] $log] \
+            $::linearity_names $where
+    }
+}
+
+# Supply runs at 40 uA: 1.2 V first for 1.6 us, then 1.14 and 1.26 V for
+# 50 ns + 15.5 periods at the 1.2 V frequency. The stand-in reads 40.0064,
+# 40.007 and 40.0076 uA, which alone gives 0.0012 / 40.007 / 0.12 V = +0.025 %/V.
+
+# kv = 0.015: 10.00175 x (1 + 0.015 x 0.06) x 40.0076 / 40.007 = 10.0109 MHz
+# at 1.26 V, 9.9926 MHz at 1.14 V, (10.0109 - 9.9926) / 10.00175 / 0.12 V =
+# +1.525 %/V, over 1.6 + 2 x 1.5997 = 4.7995 us
+test supplysens_known_kv {
+    set figures [supplysens_run kv_up {stub_kv 0.015}]
+    linearity_near $figures f_1v20_mhz 10.00175
+    linearity_near $figures f_1v14_mhz 9.99260
+    linearity_near $figures f_1v26_mhz 10.01090
+    linearity_near $figures pct_per_v 1.5250 0.003
+    linearity_near $figures abs_pct_per_v 1.5250 0.003
+    linearity_near $figures tran_us 4.7995
+}
+
+# kv = -0.015: 10.0106 MHz at 1.14 V and 9.9929 MHz at 1.26 V, -1.475 %/V
+test supplysens_falling_supply_sense {
+    set figures [supplysens_run kv_down {stub_kv -0.015}]
+    linearity_near $figures f_1v14_mhz 10.01060
+    linearity_near $figures f_1v26_mhz 9.99290
+    linearity_near $figures pct_per_v -1.4750 0.003
+    linearity_near $figures abs_pct_per_v 1.4750 0.003
+}
+
+# kv = 0.01955: 1.955 + 0.025 = +1.980 %/V, just inside 2.0
+test supplysens_just_inside_2pct_per_v {
+    set figures [supplysens_run inside {stub_kv 0.01955}]
+    linearity_near $figures pct_per_v 1.980 0.003
+    linearity_near $figures abs_pct_per_v 1.980 0.003
+}
+
+# kv = -0.02045: -2.045 + 0.025 = -2.020 %/V, just past 2.0 in magnitude
+test supplysens_just_past_2pct_per_v {
+    set figures [supplysens_run past {stub_kv -0.02045}]
+    linearity_near $figures pct_per_v -2.020 0.003
+    linearity_near $figures abs_pct_per_v 2.020 0.003
+}
+
+# The ring stops below 1.15 V: 1.2 V reads 10.00175 MHz, 1.14 V has no edge,
+# 1.26 V never runs, and the sweep ends after 1.6 + 1.5997 = 3.1997 us
+test supplysens_ring_that_stops_fails {
+    set figures [supplysens_run dead_low {stub_vmin 1.15}]
+    linearity_near $figures abs_pct_per_v 999 1e-9
+    linearity_near $figures pct_per_v 999 1e-9
+    linearity_near $figures f_1v20_mhz 10.00175
+    linearity_near $figures f_1v14_mhz 0 1e-9
+    linearity_near $figures f_1v26_mhz 0 1e-9
+    linearity_near $figures tran_us 3.1997
+}
