@@ -25,8 +25,10 @@ change that followed it.
      - Serious
      - The trim has six binary bits with x = Cu/C0 = 1.05% and default code 25.
        This gives 26% up, 24% down and a largest step of 1.04% (at code 0).
-     - Not yet. Added with the core and the whole clock on the schematic (the
-       trim sweep bench over all 64 codes at the three locked corners).
+     - The trimsweep bench over all 64 codes at the three locked corners, on
+       the schematic: 24.0 to 24.8% up, 22.9 to 23.2% down, largest step
+       0.95 to 0.99% (codes 1 to 2), no reversal (doc/clock.md, Trim). The
+       extracted array follows with the core layout.
    * - R1
      - cmp(1) rises at 0.65 T and starts the discharge of C1, while cmp(3),
        the set input of the output latch, stays high for a further 2.5 to 5 ns
@@ -83,10 +85,11 @@ change that followed it.
        code from 1/(C0 + k Cu) in a few transients, jitter runs at tt only in
        CI, and every bench records its CPU time. The long runs go to
        ``make mc`` and ``make long``.
-     - Not yet. Added with the core and the whole clock on the schematic,
-       where every bench starts to record its CPU time (the CI budget
-       records). The budget is complete once the extracted core and the
-       jitter bench run in CI.
+     - Partly. The full sweep runs at the three corners and the carry bench
+       in the 10 samples of the carry rows, on the schematic (doc/clock.md,
+       Trim). Each bench's run time is summed from its runs in doc/clock.md,
+       Run time, but no bench prints its own CPU time yet, and the CI does
+       not fit two cores (R15).
    * - R5
      - The mismatch rows had 10 samples, where the specification asks for 30
        in CI and 200 in ``make mc``.
@@ -194,9 +197,11 @@ change that followed it.
      - Moderate
      - Each bit's switch and bottom-plate wiring scale with the bit's weight,
        and the carry bench measures that step in every sample.
-     - Not yet. Added with the core laid out whole with the trim array (the
-       carry bench on the extracted array, with the 31 to 32 step in every
-       mismatch sample).
+     - Partly. On the schematic, whose bit switches scale with their
+       weights, the 31 to 32 step is 0.74% at tt and the trimcarry bench
+       holds every carry in the 10 mismatch samples (doc/clock.md, Trim).
+       The bottom-plate wiring comes with the trim array's layout, and the
+       same bench then runs on the extracted array.
    * - R14
      - EN high, C4 at 0.14 V and C1 to C3 at 0 V: only cmp(2) is high, so
        the four comparators are not equal and the stuck detector of R2 says
@@ -230,7 +235,10 @@ change that followed it.
        32 to 41 us of transient a corner in 15 to 17 CPU minutes, about 48
        CPU minutes at the three corners, where the plan counted 24 for it,
        the 15 MHz row and supplysens together (doc/clock.md, Recovery
-       bench). CI is over the budget until that redo.
+       bench). With the trim, linearity and supply benches the CI took 107
+       minutes on 8 cores (commit 007637b), so the budget is still to be
+       redone; a 1 us clock run takes 66 CPU s at the benches' tolerances
+       and 30 s at ngspice's defaults (doc/clock.md, Run time).
    * - R16
      - The plan let every schematic item gate CI from the day its bench
        landed, with no way to list a binding row that the schematic misses,

@@ -82,6 +82,8 @@ The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and expor
 2. The trimmed run of at least 4.4 us, long enough for 41 rising edges: error_pct from the mean of periods 21 to 40, startup_us from EN crossing 0.6 V to the edge after which every one of the first 40 periods stays within 1% of the 40th, rise_ns and fall_ns (10-90%) and duty_pct from the last periods, and idd_ua over periods 21 to 40. If the settled frequency differs from the search's reading of the same code by more than 0.5%, which happens only for a clock that is still settling at the end of a search run, the search figures are scaled by that ratio and the search goes on once more.
 3. A 0.2 us run with EN held low for idd_off_ua.
 4. At a corner not at 27 C, the search again at 27 C, and that code run at the corner's temperature for drift_pct. At 27 C drift_pct is error_pct.
+5. One run at code 63 (0.8 us) and one at code 0 (0.5 us), in which the watchdog must not fire (presets).
+6. One run of 1 us at 1.5 times Icontrol (60 uA into the mirror) with the code of the trim, for error_15mhz_pct against 15 MHz over its last 10 periods.
 
 A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, at reltol 2e-4, abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
 
@@ -113,9 +115,88 @@ The release gate and the keeper were characterised on their own at the three cor
 | ss, 0 C | 0.629 V | 0.831 V | 1.64 uA |
 | ff, 85 C | 0.441 V | 0.690 V | 1.84 uA |
 
+## Trim
+
+The figures of this section and of the three that follow come from the CI run on commit 007637b (`signoff run signoff/clock.toml` in .ci/run on a clean clone with an empty HOME, 8 cores).
+
+The trimsweep bench (xschem/tb_trimsweep.sch, measurement bench/trim.ctl) runs all 64 codes in one transient at Icontrol 40 uA. The clock starts at code 0, and after 2 us the block stops the transient at each code's fifth rising edge, sets the six trim sources to the next code with `alter` and resumes. Each code gets two periods to settle and three measured, so the sweep takes about 36 us. range_up_pct is f(0)/f(25) - 1, range_down_pct is 1 - f(63)/f(25), step_max_pct is the largest step between neighbouring codes over the lower of the two, and reversals counts the steps that rise with the code. The trimcarry bench runs the same block over codes 0, 1, 3, 4, 7, 8, 15, 16, 24 to 26, 31, 32, 47, 48, 62 and 63 in the 10 mismatch samples of the carry rows, about 10.6 us each; xschem/cells/tb_trimcarry.tcl writes that list into the block in place of the full one. A code whose five edges do not come within 6.9 predicted periods reads 0 MHz, and step_max_pct and reversals then read 999.
+
+| Figure | Limit | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|---|
+| f at code 0 (MHz) | | 12.183 | 11.087 | 13.488 |
+| f at code 25 (MHz) | | 9.790 | 8.884 | 10.878 |
+| f at code 63 (MHz) | | 7.535 | 6.822 | 8.392 |
+| range_up_pct (%) | at least 20 | 24.44 | 24.79 | 24.00 |
+| range_down_pct (%) | at least 20 | 23.04 | 23.22 | 22.86 |
+| step_max_pct (%) | at most 1.2 | 0.971 (1 to 2) | 0.991 (1 to 2) | 0.951 (1 to 2) |
+| reversals | 0 | 0 | 0 | 0 |
+
+The plan's x = Cu/C0 = 1.05% gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0: the measured 0.962% at code 0 to 1 (tt) gives x = 0.971%, and with that x the ranges come to 24.3% up and 22.9% down, within 0.2% of the sweep. The steps fall from 0.97% at the low codes to 0.60% at 62 to 63. The carries step by 0.86% (15 to 16), 0.74% (31 to 32) and 0.68% (47 to 48) at tt, each within 0.03% of the steps beside it, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.959 to 0.973% (at 0 to 1 or 3 to 4), the 31 to 32 carry 0.731 to 0.763%, and no sample has a reversal.
+
+![Trim curve](trim_curve.svg)
+
+doc/trim_curve.svg is drawn by `make plots` (tools/plot_curves.tcl) from the trimsweep logs of that run.
+
+## Control curve
+
+The linearity bench (xschem/tb_linearity.sch, bench/linearity.ctl) holds code 25 and first runs at 40 uA. From that frequency it aims Icontrol at 15.15 MHz and then at 13.33, 11.67, 8.33, 6.67 and 4.95 MHz, each on the line through the two measured points nearest it, and repeats an end point that misses 5 or 15 MHz. Every point settles for about 5 periods and measures 10. A straight line is fitted by least squares to f against Icontrol, and dev_max_pct is the largest distance from it over f. Icontrol is the current into the bench's mirror, so the mirror's error is part of the curve.
+
+| Figure | Limit | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|---|
+| Icontrol span (uA) | | 19.4 to 63.1 | 21.7 to 69.4 | 17.1 to 56.9 |
+| f span (MHz) | 5 to 15 | 4.94 to 15.14 | 4.94 to 15.15 | 4.93 to 15.14 |
+| slope (MHz/uA) | | 0.2335 | 0.2136 | 0.2566 |
+| intercept (MHz) | | 0.435 | 0.332 | 0.588 |
+| dev_max_pct (%) | at most 1 | 0.49 | 0.34 | 0.80 |
+
+Eq. (23), f = Icontrol / (2 VREF1 Ctot), gives 0.25 MHz/uA with Ctot = 5 pF. The schematic's 0.2335 MHz/uA at tt is 6.6% lower, about what the node capacitance found in the trim above accounts for (8% on C0, 6% on Ctot at code 25). The intercept is positive because a part of each period, about 3 ns, does not scale with Icontrol: the comparator, the release logic and the discharge.
+
+![Control curve](control_curve.svg)
+
+doc/control_curve.svg is drawn by `make plots` from the linearity logs of that run.
+
+## 15 MHz
+
+The clock bench's sixth run sets Icontrol to 1.5 times its value and keeps the code of the trim. The own row frequency_15mhz asks for 15 MHz within 1.5% at every locked corner, and the schematic misses it.
+
+| Figure | Limit | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|---|
+| code of the trim | | 23 | 11 | 36 |
+| error_pct at 40 uA (%) | -1.5 to 1.5 | -0.52 | -0.01 | +0.16 |
+| error_15mhz_pct (%) | -1.5 to 1.5 | -2.12 | -1.27 | -2.06 |
+
+Two parts add up. The trim leaves up to half a step at 10 MHz, -0.52% at tt. The rest, about 1.6%, is the same fixed time as the intercept above: with f = 1 / (a / Icontrol + t) through the two runs at tt, t is 3.3 ns, so a 1.5 times larger current gives 1.476 times the frequency. The row needs that fixed time below about 2 ns or the trim's residue taken out at 15 MHz. No change to the circuit has been tried yet, and signoff prints the row as missed. An own row cannot join signoff/pending, so frequency_15mhz stands as a stretch row without a goal until the core meets it.
+
+## Supply sensitivity
+
+The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 25 at 40 uA at 1.14, 1.2 and 1.26 V. The frequency falls as VDD rises, because VREF1 is a third of VDD and a ramp takes longer to reach it.
+
+| Figure | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|
+| f at 1.14 V (MHz) | 10.204 | 9.259 | 11.318 |
+| f at 1.20 V (MHz) | 9.794 | 8.890 | 10.877 |
+| f at 1.26 V (MHz) | 9.421 | 8.550 | 10.478 |
+| pct_per_v (%/V) | -66.6 | -66.4 | -64.4 |
+
+The stretch row asks for 2 %/V, and the block alone cannot meet it, as the plan says. The plan estimated -83 %/V from f proportional to 1/VREF1. The schematic gives less, and the cause has not been separated; the mirror's current, which rises with the voltage of the ICTL pin, and the fixed time are the candidates.
+
 ## Run time
 
 Each run of the clock bench is one ngspice process on one thread. In the run above the 33 runs took 14,828 s in all for 323 us of transient, 45.9 s per us. The three corners take 414 to 636 s each (9.6 to 14.4 us, with the 27 C search at ss and ff), a sample at tt 359 to 497 s. One search run of 1.2 us at tt, timed alone with /usr/bin/time on the same deck, took 54.4 CPU s, so the rate is about 45 CPU s per us; reltol 2e-4 costs about twice the 25 s per us that the bench took at reltol 1e-3. The spec check of the run took 2,168 s on 8 cores, and the whole `.ci/run`, with the primitives' sign-off and our tests, 2,203 s (36.7 minutes).
 
 This is about seven times the plan's assumed 6 s per us for the extracted clock. On two cores the clock bench alone would take about 2 hours, so the budget of review R15 has to be redone before more benches join CI.
 
+With the trim, linearity, supply and 15 MHz benches the CI run on commit 007637b took 107 minutes on 8 cores, 6,274 s of it in the spec check; other simulations shared the machine for its first 20 minutes. Summed over the runs of each bench (wall time of each one-thread run, so the shared minutes count too):
+
+| Bench | Runs | Transient | Run time summed | Per us |
+|---|---|---|---|---|
+| clock | 33 | 398.7 us | 25,091 s | 62.9 s |
+| trimsweep | 3 | 109.2 us | 6,088 s | 55.8 s |
+| trimcarry | 10 | 106.2 us | 6,546 s | 61.7 s |
+| recovery | 3 | 111.8 us | 3,727 s | 33.4 s |
+| linearity | 3 | 41.4 us | 2,339 s | 56.5 s |
+| supplysens | 3 | 14.6 us | 916 s | 62.7 s |
+
+That is about 745 minutes of runs, against 300 minutes in the run on commit f016e0a, which had only the clock and recovery benches and also shared the machine in its last 20 minutes. On two cores the spec check would take several hours, so the plan's budget of 60 minutes with DRC, LVS and extraction is far from met. The CI was not run held to two cores.
+
+A 1 us run of the clock at code 25 and tt, timed with /usr/bin/time while the CI run above held the other cores, took 66 CPU s at the clock bench's tolerances, 48 s at reltol 1e-3 with trtol 1, and 30 s at ngspice's default tolerances with Gear. With each group of a stage's unit capacitors merged into one cap_cmim it took 58 s, and f moved by 4.4% because the merged capacitors lose fringe. The cost lies in the tolerances and the devices, not in the number of capacitor units.
