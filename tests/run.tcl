@@ -63,6 +63,51 @@ proc expect_error {pattern script} {
     }
 }
 
+# A bench deck of tests/cases with its control block from bench/ written in
+# place of its include, as the sign-off does; edits are pairs of text in the
+# block and its replacement
+proc bench_deck {deck_name block_name {edits {}}} {
+    set deck [case_text tests cases $deck_name]
+    set block [case_text bench $block_name]
+    foreach {old new} $edits {
+        if {[string first $old $block] < 0} {
+            error "$block_name has no text '[string trim $old]'"
+        }
+        set block [string map [list $old $new] $block]
+    }
+    set include "\n.include $block_name\n"
+    if {[string first $include $deck] < 0} {
+        error "$deck_name does not include $block_name"
+    }
+    return [string map [list $include "\n$block"] $deck]
+}
+
+# A stand-in of tests/cases without the lines that start with the element
+# named by drop
+proc stub_text {stub_name {drop ""}} {
+    set text [case_text tests cases $stub_name]
+    if {$drop eq ""} {
+        return $text
+    }
+    set kept {}
+    foreach line [split $text \n] {
+        if {![string match "$drop *" $line]} {
+            lappend kept $line
+        }
+    }
+    if {[llength $kept] == [llength [split $text \n]]} {
+        error "the stand-in has no line $drop"
+    }
+    return [join $kept \n]
+}
+
+proc case_text {args} {
+    set handle [open [file join $::nr_root {*}$args] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Runs a script once for each key and gives every later caller its result,
 # or raises its error again, so that several tests share one simulation
 proc once {key script} {

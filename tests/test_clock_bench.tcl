@@ -12,24 +12,6 @@ set clock_nominal {
     stub_rise 70 stub_fall 50 stub_d 0 stub_idd_on 123u stub_idd_off 3.5u stub_p 1
 }
 
-# The deck with bench/clock.ctl written in place of its include, as the
-# sign-off does. ngspice in batch mode calls a deck whose .control block comes
-# from an include an empty netlist, and there takes a $ after a space for the
-# start of a comment.
-proc clock_deck {} {
-    set handle [open [file join $::nr_root tests cases clock_bench.sp] r]
-    set deck [read $handle]
-    close $handle
-    set handle [open [file join $::nr_root bench clock.ctl] r]
-    set block [read $handle]
-    close $handle
-    set include "\n.include clock.ctl\n"
-    if {[string first $include $deck] < 0} {
-        error "clock_bench.sp does not include clock.ctl"
-    }
-    return [string map [list $include "\n$block"] $deck]
-}
-
 # Runs a case once, in its own folder, and returns its figures
 proc clock_run {name temp changes {stub clock_stub.sp}} {
     return [once clock_bench:$name {
@@ -39,13 +21,10 @@ proc clock_run {name temp changes {stub clock_stub.sp}} {
             lappend lines ".param $key=$value"
         }
         set folder [file join $::clock_root $name]
-        set handle [open [file join $::nr_root tests cases $stub] r]
-        set stub_text [read $handle]
-        close $handle
         file mkdir $folder
-        nr::spice::write_file $folder/bench.sp [clock_deck]
+        nr::spice::write_file $folder/bench.sp [bench_deck clock_bench.sp clock.ctl]
         nr::spice::run $folder $folder/bench.sp \
-            [dict create clock_stub.sp $stub_text stub.param "[join $lines \n]\n"] $::clock_names
+            [dict create clock_stub.sp [stub_text $stub] stub.param "[join $lines \n]\n"] $::clock_names
     }]
 }
 

@@ -23,22 +23,6 @@ set linearity_nominal {
     stub_istop 1e6 stub_vmin 0 stub_life 0
 }
 
-# The deck with its control block written in place of the include, as the
-# sign-off does
-proc linearity_deck {deck_name block_name} {
-    set handle [open [file join $::nr_root tests cases $deck_name] r]
-    set deck [read $handle]
-    close $handle
-    set handle [open [file join $::nr_root bench $block_name] r]
-    set block [read $handle]
-    close $handle
-    set include "\n.include $block_name\n"
-    if {[string first $include $deck] < 0} {
-        error "$deck_name does not include $block_name"
-    }
-    return [string map [list $include "\n$block"] $deck]
-}
-
 # Runs a case of one bench once, in its own folder, and returns its figures.
 # A stub_drop entry names a line of the stand-in that the case leaves out.
 proc linearity_case {bench name changes} {
@@ -53,27 +37,12 @@ proc linearity_case {bench name changes} {
         dict for {key value} $params {
             lappend lines ".param $key=$value"
         }
-        set handle [open [file join $::nr_root tests cases linearity_stub.sp] r]
-        set stub_text [read $handle]
-        close $handle
-        if {$drop ne ""} {
-            set kept {}
-            foreach line [split $stub_text \n] {
-                if {![string match "$drop *" $line]} {
-                    lappend kept $line
-                }
-            }
-            if {[llength $kept] == [llength [split $stub_text \n]]} {
-                error "the stand-in has no line $drop"
-            }
-            set stub_text [join $kept \n]
-        }
         set folder [file join $::linearity_root $bench $name]
         file mkdir $folder
-        nr::spice::write_file $folder/bench.sp [linearity_deck ${bench}_bench.sp $bench.ctl]
+        nr::spice::write_file $folder/bench.sp [bench_deck ${bench}_bench.sp $bench.ctl]
         set names [set ::${bench}_names]
         nr::spice::run $folder $folder/bench.sp \
-            [dict create linearity_stub.sp $stub_text stub.param "[join $lines \n]\n"] $names
+            [dict create linearity_stub.sp [stub_text linearity_stub.sp $drop] stub.param "[join $lines \n]\n"] $names
     }]
 }
 

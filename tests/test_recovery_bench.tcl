@@ -17,22 +17,6 @@ set recovery_nominal {
     stub_wd 0.25 stub_late 0.21
 }
 
-# The deck with bench/recovery.ctl written in place of its include, as the
-# sign-off does
-proc recovery_deck {} {
-    set handle [open [file join $::nr_root tests cases recovery_bench.sp] r]
-    set deck [read $handle]
-    close $handle
-    set handle [open [file join $::nr_root bench recovery.ctl] r]
-    set block [read $handle]
-    close $handle
-    set include "\n.include recovery.ctl\n"
-    if {[string first $include $deck] < 0} {
-        error "recovery_bench.sp does not include recovery.ctl"
-    }
-    return [string map [list $include "\n$block"] $deck]
-}
-
 # Runs a case once, in its own folder, and returns its figures. A stub_drop
 # entry names a line of the stand-in that the case leaves out.
 proc recovery_run {name changes} {
@@ -47,26 +31,11 @@ proc recovery_run {name changes} {
         dict for {key value} $params {
             lappend lines ".param $key=$value"
         }
-        set handle [open [file join $::nr_root tests cases recovery_stub.sp] r]
-        set stub_text [read $handle]
-        close $handle
-        if {$drop ne ""} {
-            set kept {}
-            foreach line [split $stub_text \n] {
-                if {![string match "$drop *" $line]} {
-                    lappend kept $line
-                }
-            }
-            if {[llength $kept] == [llength [split $stub_text \n]]} {
-                error "the stand-in has no line $drop"
-            }
-            set stub_text [join $kept \n]
-        }
         set folder [file join $::recovery_root $name]
         file mkdir $folder
-        nr::spice::write_file $folder/bench.sp [recovery_deck]
+        nr::spice::write_file $folder/bench.sp [bench_deck recovery_bench.sp recovery.ctl]
         nr::spice::run $folder $folder/bench.sp \
-            [dict create recovery_stub.sp $stub_text stub.param "[join $lines \n]\n"] $::recovery_names
+            [dict create recovery_stub.sp [stub_text recovery_stub.sp $drop] stub.param "[join $lines \n]\n"] $::recovery_names
     }]
 }
 

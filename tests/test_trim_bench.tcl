@@ -15,28 +15,9 @@ set trim_nominal {
 # block's code list and any other of its lines replaced, as the testbench
 # generator does for the carry bench
 proc trim_deck {codes changes} {
-    set handle [open [file join $::nr_root tests cases trim_bench.sp] r]
-    set deck [read $handle]
-    close $handle
-    set handle [open [file join $::nr_root bench trim.ctl] r]
-    set block [read $handle]
-    close $handle
-    set include "\n.include trim.ctl\n"
-    if {[string first $include $deck] < 0} {
-        error "trim_bench.sp does not include trim.ctl"
-    }
-    set line "\ncompose codes values [join $::trim_sweep_codes { }]\n"
-    if {[string first $line $block] < 0} {
-        error "trim.ctl has no line listing the codes 0 to 63"
-    }
-    set block [string map [list $line "\ncompose codes values [join $codes { }]\n"] $block]
-    foreach {old new} $changes {
-        if {[string first $old $block] < 0} {
-            error "trim.ctl has no line '$old'"
-        }
-        set block [string map [list $old $new] $block]
-    }
-    return [string map [list $include "\n$block"] $deck]
+    set sweep "\ncompose codes values [join $::trim_sweep_codes { }]\n"
+    set list "\ncompose codes values [join $codes { }]\n"
+    return [bench_deck trim_bench.sp trim.ctl [list $sweep $list {*}$changes]]
 }
 
 # The figures a list of codes gives
@@ -66,13 +47,10 @@ proc trim_run {name changes {codes {}} {block_changes {}}} {
             lappend lines ".param $key=$value"
         }
         set folder [file join $::trim_root $name]
-        set handle [open [file join $::nr_root tests cases trim_stub.sp] r]
-        set stub_text [read $handle]
-        close $handle
         file mkdir $folder
         nr::spice::write_file $folder/bench.sp [trim_deck $codes $block_changes]
         nr::spice::run $folder $folder/bench.sp \
-            [dict create trim_stub.sp $stub_text stub.param "[join $lines \n]\n"] [trim_names $codes]
+            [dict create trim_stub.sp [stub_text trim_stub.sp] stub.param "[join $lines \n]\n"] [trim_names $codes]
     }]
 }
 
@@ -289,16 +267,13 @@ test trim_refuses_a_missing_clk {
     expect_error "*clk*" {
         set folder [file join $::trim_root no_clk]
         file mkdir $folder
-        set handle [open [file join $::nr_root tests cases trim_stub.sp] r]
-        set stub_text [read $handle]
-        close $handle
         set lines {}
         dict for {key value} $::trim_nominal {
             lappend lines ".param $key=$value"
         }
         nr::spice::write_file $folder/bench.sp [string map {" CLK " " OUT "} [trim_deck $::trim_sweep_codes {}]]
         nr::spice::run $folder $folder/bench.sp \
-            [dict create trim_stub.sp $stub_text stub.param "[join $lines \n]\n"] [trim_names $::trim_sweep_codes]
+            [dict create trim_stub.sp [stub_text trim_stub.sp] stub.param "[join $lines \n]\n"] [trim_names $::trim_sweep_codes]
     }
 }
 

@@ -88,8 +88,8 @@ proc nr::schematic::cell {name body} {
 # Testbench of the whole clock with the measurement of bench/CONTROL.ctl:
 # the user's NMOS sink on ICTL, EN rising at 50 ns, the trim set by b0 to b5
 # and 1 pF on CLK. Each pair of edits replaces one whole line of the
-# measurement.
-proc nr::schematic::clock_bench {name control {edits {}}} {
+# measurement, and changes replaces instances by name in place.
+proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
     variable root
     set path [file join $root bench $control.ctl]
     if {[catch {open $path r} handle]} {
@@ -127,6 +127,12 @@ proc nr::schematic::clock_bench {name control {edits {}}} {
 .param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
 .nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12
 .option cshunt=1e-16}}]
+    dict for {instance device} $changes {
+        if {![dict exists $instances $instance]} {
+            fail $name "the clock testbench has no instance $instance to change"
+        }
+        dict set instances $instance $device
+    }
     dict set instances MEASURE [list code text $text]
     return [cell $name [list ports {} instances $instances]]
 }

@@ -7,27 +7,15 @@
 # at VDD, since its current has no DC path, so every case would start with
 # a preset that the watchdog never had to find (design review R17).
 
-set handle [open [file join $nr::schematic::root bench recovery.ctl] r]
-set control [read -nonewline $handle]
-close $handle
-
-nr::schematic::cell tb_recovery [list \
-    ports {} \
-    instances [list \
-        VVDD {vsource P VDD M 0 value {{vdd}}} \
-        IREF {isource P 0 M NREF value {{ictl}}} \
-        MREF {nmos D NREF G NREF S 0 B 0 w 16 l 4 ng 4} \
-        MSINK {nmos D ICTL G NREF S 0 B 0 w 16 l 4 ng 4} \
-        VEN {vsource P EN M 0 value {PWL(0 {vdd} {pulse_at} {vdd} {pulse_at+0.1n} 0 {pulse_at+pulse_width} 0 {pulse_at+pulse_width+0.1n} {vdd})}} \
-        VT5 {vsource P T[5] M 0 value 0} \
-        VT4 {vsource P T[4] M 0 value {{vdd}}} \
-        VT3 {vsource P T[3] M 0 value {{vdd}}} \
-        VT2 {vsource P T[2] M 0 value 0} \
-        VT1 {vsource P T[1] M 0 value 0} \
-        VT0 {vsource P T[0] M 0 value {{vdd}}} \
-        CLOAD {capacitor P CLK M 0 value 1p} \
-        XDUT {ninramp_clock VDD VDD VSS 0 ICTL ICTL EN EN TRIM[5:0] T[5:0] CLK CLK} \
-        MODELS {code text {.lib cornerMOSlv.lib mos_tt
+nr::schematic::clock_bench tb_recovery recovery {} [dict create \
+    VEN {vsource P EN M 0 value {PWL(0 {vdd} {pulse_at} {vdd} {pulse_at+0.1n} 0 {pulse_at+pulse_width} 0 {pulse_at+pulse_width+0.1n} {vdd})}} \
+    VT5 {vsource P T[5] M 0 value 0} \
+    VT4 {vsource P T[4] M 0 value {{vdd}}} \
+    VT3 {vsource P T[3] M 0 value {{vdd}}} \
+    VT2 {vsource P T[2] M 0 value 0} \
+    VT1 {vsource P T[1] M 0 value 0} \
+    VT0 {vsource P T[0] M 0 value {{vdd}}} \
+    MODELS {code text {.lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
@@ -37,5 +25,4 @@ nr::schematic::cell tb_recovery [list \
 .ic v(XXDUT.XXCORE.C1)={c1_ic} v(XXDUT.XXCORE.C2)={c2_ic} v(XXDUT.XXCORE.C3)={c3_ic} v(XXDUT.XXCORE.C4)={c4_ic}
 + v(XXDUT.IWD)=0 v(XXDUT.XXCORE.PRESET)={vdd*latch_ic} v(XXDUT.XXCORE.HELD)={vdd*(1-latch_ic)}
 + v(XXDUT.Q)=0 v(XXDUT.XXLATCH.QB)={vdd}
-.option cshunt=1e-16}} \
-        MEASURE [list code text $control]]]
+.option cshunt=1e-16}}]

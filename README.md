@@ -53,7 +53,7 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | tools/ | machine set-up, and the SVG plots of the trim and control curves (`make plots`) |
 | .ci/ | the CI entry point |
 
-The other folders of the plan (layout/blocks, model/ and views/) arrive with the blocks that need them.
+The other folders of ninramp architecture (Flow and repository), layout/blocks, model/ and views/, arrive with the blocks that need them.
 
 ## Open items
 

@@ -24,7 +24,7 @@ The schematics are drawn from the descriptions in xschem/cells (doc/schematics.m
 | nr_outlatch | SR latch of a NOR3 and a NOR2, set by dis(3), reset by dis(1) and held reset while EN is low |
 | nr_driver | four inverters, 0.3/0.75 to 6/15 um, into 1 pF |
 
-The pair and the tail are the sizing's choice, nr_pair_l and the 40/1 um unit of nr_mirror1_l, not the nr_pair_m and 20/1 um unit that the plan first named: with those the tail has no headroom at 36 uA at ss and 0 C (design review, S2). Rail A feeds stages 1 and 3, rail B stages 2 and 4.
+The pair and the tail are the sizing's choice, nr_pair_l and the 40/1 um unit of nr_mirror1_l, not the nr_pair_m and 20/1 um unit that ninramp architecture (Operating point and budgets) first named: with those the tail has no headroom at 36 uA at ss and 0 C (design review, S2). Rail A feeds stages 1 and 3, rail B stages 2 and 4.
 
 ## One period
 
@@ -32,11 +32,11 @@ Stage k's comparator, cmp(k), is high while C(k) is above VREF2. Stage i ramps w
 
     dis(i) = cmp(i+2) and not cmp(i+3)
 
-so dis(1) = cmp(3) and not cmp(4), and dis(3) = cmp(1) and not cmp(2). (The plan numbers the comparators by the stage that they discharge; here each comparator sits in the stage whose capacitor it reads.) Each dis(i) is a NOR of cmpb(i+2) and cmp(i+3), then a gate that adds the preset, then an inverter into M3. The output latch is set by dis(3), which rises when C1 crosses VREF2, and reset by dis(1), which rises when C3 crosses VREF2, so each half of the output period holds two ramps.
+so dis(1) = cmp(3) and not cmp(4), and dis(3) = cmp(1) and not cmp(2). (ninramp architecture numbers the comparators by the stage that they discharge; here each comparator sits in the stage whose capacitor it reads.) Each dis(i) is a NOR of cmpb(i+2) and cmp(i+3), then a gate that adds the preset, then an inverter into M3. The output latch is set by dis(3), which rises when C1 crosses VREF2, and reset by dis(1), which rises when C3 crosses VREF2, so each half of the output period holds two ramps.
 
 ## Enable and the preset latch
 
-With EN low the rails sit at VDD, the user's sink on ICTL draws from VSS through a clamp, the comparator outputs are held low and the output latch is held reset, so CLK is low. The preset latch is set, so M3 of stages 1 to 3 is held on and C4 is pulled up. The pull-up is a 1/0.13 um PMOS that is on only until the release gate sees C4 above its threshold. A 0.3/8 um keeper then holds C4 where M1 of stage 4 starts to conduct backwards, about VREF1 + |Vtp| (0.69 V at ff and 85 C to 0.83 V at ss and 0 C). The keeper gives about half a microamp, less than the plan's few microamps: C4's level depends only on the logarithm of the keeper current, and the EN-low supply current has little room (design review, C1).
+With EN low the rails sit at VDD, the user's sink on ICTL draws from VSS through a clamp, the comparator outputs are held low and the output latch is held reset, so CLK is low. The preset latch is set, so M3 of stages 1 to 3 is held on and C4 is pulled up. The pull-up is a 1/0.13 um PMOS that is on only until the release gate sees C4 above its threshold. A 0.3/8 um keeper then holds C4 where M1 of stage 4 starts to conduct backwards, about VREF1 + |Vtp| (0.69 V at ff and 85 C to 0.83 V at ss and 0 C). The keeper gives about half a microamp, less than the few microamps of ninramp architecture (Stuck states and recovery): C4's level depends only on the logarithm of the keeper current, and the EN-low supply current has little room (design review, C1).
 
 The release gate (nr_level) is three NMOS in series, gates on C4, against a 0.3/16 um PMOS load that is on only while the preset is set. Its threshold lies near 0.55 V at tt, 0.44 V at ff and 85 C and 0.63 V at ss and 0 C (a scratch DC sweep, not a project run), above VREF1 at every corner and below C4's hold level.
 
@@ -69,7 +69,7 @@ Recovery times from the CI run on commit f016e0a (`signoff run signoff/clock.tom
 | late edge | 0.481 us | 0.524 us | 0.445 us | 0.928 us | 1.015 us | 0.801 us |
 | late edge, C2 found | 0.269 V | 0.281 V | 0.244 V | 0.281 V | 0.294 V | 0.263 V |
 
-With the latch clear every state waits for the watchdog, about 2.5 periods, and the late edge for two timeouts and a period, as the plan expects. Every state with the latch set recovered within 3.5 ns, and every EN pulse within 4.4 ns. worst_us is 0.928 us at tt, 1.015 us at ss and 0 C and 0.801 us at ff and 85 C, each the late edge at 5 MHz, against the limit of 2 us. presets is 0 at every corner. The all-low case at 10 MHz fired the watchdog after 0.252 us at tt (2.44 measured periods), 0.281 us at ss and 0 C (2.48) and 0.222 us at ff and 85 C (2.41), against 2.40 to 2.52 periods from `make sizing`. The runs took 38.5, 41.2 and 32.1 us of transient, about 16 minutes each on one core.
+With the latch clear every state waits for the watchdog, about 2.5 periods, and the late edge for two timeouts and a period, as ninramp architecture (Stuck states and recovery) expects. Every state with the latch set recovered within 3.5 ns, and every EN pulse within 4.4 ns. worst_us is 0.928 us at tt, 1.015 us at ss and 0 C and 0.801 us at ff and 85 C, each the late edge at 5 MHz, against the limit of 2 us. presets is 0 at every corner. The all-low case at 10 MHz fired the watchdog after 0.252 us at tt (2.44 measured periods), 0.281 us at ss and 0 C (2.48) and 0.222 us at ff and 85 C (2.41), against 2.40 to 2.52 periods from `make sizing`. The runs took 38.5, 41.2 and 32.1 us of transient, about 16 minutes each on one core.
 
 The bench's measurement has its own tests (tests/test_recovery_bench.tcl) on a stand-in clock from ideal sources (tests/cases/recovery_stub.sp), which holds every capacitor above VREF1 for a set time after the start or the pulse: each recovery time, the worst of each point and of both (with the worst case first, in the middle and last of the list, and at either point), the late edge's bisection, the preset count, a case just inside and just past 2 us, a case that never recovers, a missing node and a garbled log. The clock bench counted no preset at any locked corner (clock.presets 0 at tt, ss and 0 C, ff and 85 C, CI run on commit 446b98e).
 
@@ -131,7 +131,7 @@ The trimsweep bench (xschem/tb_trimsweep.sch, measurement bench/trim.ctl) runs a
 | step_max_pct (%) | at most 1.2 | 0.971 (1 to 2) | 0.991 (1 to 2) | 0.951 (1 to 2) |
 | reversals | 0 | 0 | 0 | 0 |
 
-The plan's x = Cu/C0 = 1.05% gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0: the measured 0.962% at code 0 to 1 (tt) gives x = 0.971%, and with that x the ranges come to 24.3% up and 22.9% down, within 0.2% of the sweep. The steps fall from 0.97% at the low codes to 0.60% at 62 to 63. The carries step by 0.86% (15 to 16), 0.74% (31 to 32) and 0.68% (47 to 48) at tt, each within 0.03% of the steps beside it, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.959 to 0.973% (at 0 to 1 or 3 to 4), the 31 to 32 carry 0.731 to 0.763%, and no sample has a reversal.
+The x = Cu/C0 = 1.05% of ninramp architecture (Trim) gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0: the measured 0.962% at code 0 to 1 (tt) gives x = 0.971%, and with that x the ranges come to 24.3% up and 22.9% down, within 0.2% of the sweep. The steps fall from 0.97% at the low codes to 0.60% at 62 to 63. The carries step by 0.86% (15 to 16), 0.74% (31 to 32) and 0.68% (47 to 48) at tt, each within 0.03% of the steps beside it, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.959 to 0.973% (at 0 to 1 or 3 to 4), the 31 to 32 carry 0.731 to 0.763%, and no sample has a reversal.
 
 ![Trim curve](trim_curve.svg)
 
@@ -178,13 +178,13 @@ The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 
 | f at 1.26 V (MHz) | 9.421 | 8.550 | 10.478 |
 | pct_per_v (%/V) | -66.6 | -66.4 | -64.4 |
 
-The stretch row asks for 2 %/V, and the block alone cannot meet it, as the plan says. The plan estimated -83 %/V from f proportional to 1/VREF1. The schematic gives less, and the cause has not been separated; the mirror's current, which rises with the voltage of the ICTL pin, and the fixed time are the candidates.
+The stretch row asks for 2 %/V, and the block alone cannot meet it, as ninramp architecture (Operating point and budgets) says. It estimated -83 %/V from f proportional to 1/VREF1. The schematic gives less, and the cause has not been separated; the mirror's current, which rises with the voltage of the ICTL pin, and the fixed time are the candidates.
 
 ## Run time
 
 Each run of the clock bench is one ngspice process on one thread. In the run above the 33 runs took 14,828 s in all for 323 us of transient, 45.9 s per us. The three corners take 414 to 636 s each (9.6 to 14.4 us, with the 27 C search at ss and ff), a sample at tt 359 to 497 s. One search run of 1.2 us at tt, timed alone with /usr/bin/time on the same deck, took 54.4 CPU s, so the rate is about 45 CPU s per us; reltol 2e-4 costs about twice the 25 s per us that the bench took at reltol 1e-3. The spec check of the run took 2,168 s on 8 cores, and the whole `.ci/run`, with the primitives' sign-off and our tests, 2,203 s (36.7 minutes).
 
-This is about seven times the plan's assumed 6 s per us for the extracted clock. On two cores the clock bench alone would take about 2 hours, so the budget of review R15 has to be redone before more benches join CI.
+This is about seven times the 6 s per us that ninramp architecture (Benches, CI budget) assumes for the extracted clock. On two cores the clock bench alone would take about 2 hours, so the budget of review R15 has to be redone before more benches join CI.
 
 With the trim, linearity, supply and 15 MHz benches the CI run on commit 007637b took 107 minutes on 8 cores, 6,274 s of it in the spec check; other simulations shared the machine for its first 20 minutes. Summed over the runs of each bench (wall time of each one-thread run, so the shared minutes count too):
 
@@ -197,6 +197,6 @@ With the trim, linearity, supply and 15 MHz benches the CI run on commit 007637b
 | linearity | 3 | 41.4 us | 2,339 s | 56.5 s |
 | supplysens | 3 | 14.6 us | 916 s | 62.7 s |
 
-That is about 745 minutes of runs, against 300 minutes in the run on commit f016e0a, which had only the clock and recovery benches and also shared the machine in its last 20 minutes. On two cores the spec check would take several hours, so the plan's budget of 60 minutes with DRC, LVS and extraction is far from met. The CI was not run held to two cores.
+That is about 745 minutes of runs, against 300 minutes in the run on commit f016e0a, which had only the clock and recovery benches and also shared the machine in its last 20 minutes. On two cores the spec check would take several hours, so the budget of 60 minutes with DRC, LVS and extraction is far from met. The CI was not run held to two cores.
 
 A 1 us run of the clock at code 25 and tt, timed with /usr/bin/time while the CI run above held the other cores, took 66 CPU s at the clock bench's tolerances, 48 s at reltol 1e-3 with trtol 1, and 30 s at ngspice's default tolerances with Gear. With each group of a stage's unit capacitors merged into one cap_cmim it took 58 s, and f moved by 4.4% because the merged capacitors lose fringe. The cost lies in the tolerances and the devices, not in the number of capacitor units.
