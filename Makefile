@@ -28,7 +28,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
 	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
 
-.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots check test setup clean
+.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare check test setup clean
 .DELETE_ON_ERROR:
 
 all: layout sizing netlists signoff
@@ -149,3 +149,13 @@ test: setup
 
 clean:
 	rm -rf $(BUILD)
+
+# the one-transient clock and tracking benches against the clock bench of
+# commit 45f360c, at tt on the schematic (doc/clock.md, Clock bench)
+SIM_RUNS := $(BUILD)/signoff
+clock-compare: netlists
+	signoff sim signoff/study.toml clock_reference --schematic --corner tt
+	signoff sim signoff/clock.toml clock --schematic --corner tt --samples 0
+	signoff sim signoff/clock.toml tracking --schematic --corner tt
+	tclsh tools/compare_clock.tcl $(SIM_RUNS)/study.sim.clock_reference/spec/clock_reference/tt/run.log \
+		$(SIM_RUNS)/clock.sim.clock/spec/clock/tt/run.log $(SIM_RUNS)/clock.sim.tracking/spec/tracking/tt/run.log

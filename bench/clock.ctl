@@ -1,37 +1,42 @@
 .control
-* constants
+* f follows 1 / (trim_a + code); the testbench writes the sizing's ratio here
 let trim_a = 95
+
+* constants
 let target_hz = 10e6
 let first_code = 25
 let last_code = 63
-let walk_limit = 8
 let mid_level = 0.6
-let search_time = 1.2u
-let trimmed_time = 4.4u
-let off_time = 0.2u
+let low_fraction = 0.1
+let high_fraction = 0.9
 let max_step = 0.5n
-let search_periods = 10
+let run_limit = 40u
+let off_from = 30n
+let off_to = 50n
+let first_period = 100n
+let start_limit = 2.5u
+let start_band = 0.002
+let startup_band = 0.01
+let settle_band = 0.0003
+let settle_limit = 12
+let retry_pct = 0.6
+let stop_lead = 0.1
+let stop_slack = 1n
+let slow_margin = 1.3
+let tail_time = 200n
+let stop_limit = 400
 let ictl_base = 40u
 let fast_ratio = 1.5
-let fast_time = 1u
 let fast_hz = 15e6
-let settle_band = 0.01
-let settled_band = 0.005
 
-* stages
-let stage_done = 0
-let stage_search = 1
-let stage_trimmed = 2
-let stage_off = 3
-let stage_drift = 4
-let stage_watch = 5
-let stage_fast = 6
+* 0 for the clock bench; the tracking bench writes 1 here
+let track = 0
 
-* watchdog presets in a running clock at both ends of the trim range
-compose watch_codes values 63 0
-compose watch_times values 0.8u 0.5u
-let watch = 0
-let fast_done = 0
+* window purposes
+let for_trim = 1
+let for_retry = 2
+let for_drift = 3
+let for_fast = 4
 
 * temperature of the corner: .temp sets the variable temp, and a deck
 * without one runs at 27 C
@@ -41,408 +46,504 @@ if $?temp
 end
 let at_room = abs(corner_temp - 27) lt 0.01
 
-* search state: codes 0 to 63 at the corner's temperature, 64 to 127 at 27 C
-let f_found = vector(128) * 0
-let tried = vector(128) * 0
-let stage = stage_search
-let room = 0
-let trial = first_code
-let low = 0
-let high = -1
-let walked = 0
-let best = first_code
-let f_trim = 0
-let f_scale = 1
-let calibrated = 0
-let run_time = 0
+* Away from 27 C the tracking bench first trims at 27 C (pass 0), then at
+* the corner (pass 1)
+let pass = 1
+if track and not at_room
+  let pass = 0
+end
+let room_code = first_code
+let room_ok = 0
 let tran_time = 0
+let presets = 0
 
 * figures, failing until measured
 let code = first_code
-let drift_code = first_code
+let codes_run = 0
+let f_start_mhz = 0
 let error_pct = -100
-let drift_pct = -100
 let startup_us = 999
 let rise_ns = 999
 let fall_ns = 999
 let duty_pct = 0
 let idd_ua = 0
 let idd_off_ua = 0
-let presets = 0
+let icontrol_ua = 0
+let drift_code = first_code
+let drift_pct = -100
 let error_15mhz_pct = -100
+let pin_ratio = 0
+let icontrol_15_ua = 0
 
-while stage ne stage_done
-  * trim code and enable
-  let bit0 = trial % 2
-  let bit1 = floor(trial / 2) % 2
-  let bit2 = floor(trial / 4) % 2
-  let bit3 = floor(trial / 8) % 2
-  let bit4 = floor(trial / 16) % 2
-  let bit5 = floor(trial / 32) % 2
-  let enable_level = stage ne stage_off
-  let ictl_now = ictl_base
-  if stage = stage_fast
-    let ictl_now = fast_ratio * ictl_base
-  end
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  alterparam b5 = $&bit5
-  alterparam enable = $&enable_level
-  alterparam ictl = $&ictl_now
+while pass le 1
+  alterparam b0 = 1
+  alterparam b1 = 0
+  alterparam b2 = 0
+  alterparam b3 = 1
+  alterparam b4 = 1
+  alterparam b5 = 0
+  alterparam enable = 1
+  alterparam ictl = $&ictl_base
   reset
 
-  * reset brings back the deck's temperature and options, and forgets the saves.
-  * With ngspice's default trtol of 7 and 0.5 ns steps the clock's periods
-  * scatter by 0.5%, its output latch can flip within one long step, and its
-  * 0.5 ns edges into 1 pF read 40% long. trtol=1 removes the first two for
-  * about 70% more time, and the trimmed run, whose edges are measured, takes
-  * trtol=0.5, which reads them within 1%. Gear integration, because the
-  * trapezoidal rule rings on the stiff inner node of every cap_cmim.
+  * Gear, because the trapezoidal rule rings on the stiff inner node of
+  * every cap_cmim. reset brings back the deck's options and temperature.
   option method=gear
   option trtol=1
-
-  * At ngspice's default reltol of 1e-3 about one mismatch sample in ten
-  * stopped on a time step too small at a logic edge, whatever node ngspice
-  * named and at any abstol or number of iterations: a point accepted at that
-  * tolerance left Newton nowhere to go. reltol=2e-4 lets those runs through.
-  * abstol 100 pA and vntol 10 uV stay far below the microamps and millivolts
-  * that the figures rest on.
   option reltol=2e-4
   option abstol=1e-10
   option vntol=1e-5
-  if stage = stage_trimmed
-    option trtol=0.5
-  end
-  if room
+  if pass = 0
     option temp=27
   end
-  save clk en vdd vvdd#branch v(xxdut.xxcore.wd)
+  save clk en vdd vvdd#branch vpin#branch v(xxdut.xxcore.wd)
 
-  * run, the trimmed one stretched for a slow clock so that it still holds 41 edges
-  let run_time = search_time
-  if stage = stage_trimmed
-    let run_time = trimmed_time
-    if f_trim > 0
-      if 0.5u + 41 / f_trim > trimmed_time
-        let run_time = 0.5u + 41 / f_trim
+  * pass state
+  let edges = vector(600) * 0
+  let edge_count = 0
+  let slot_point = 0
+  let enable_time = -1
+  let phase_start = 1
+  let phase_window = 2
+  let phase_done = 3
+  let phase = phase_start
+  let dead = 0
+  let now_code = first_code
+  let now_ictl = ictl_base
+  let want_switch = 0
+  let next_code = first_code
+  let next_ictl = ictl_base
+  let purpose = for_trim
+  let switch_count = 0
+  let switch_time = 0
+  let deadline = 0
+  let period_guess = first_period
+  let f_start = 0
+
+  * windows: trim, retry, drift and fast, each code, error, period, pin current,
+  * supply current, edges and duty
+  let window_code = vector(5) * 0
+  let window_error = vector(5) * 0 - 100
+  let window_ok = vector(5) * 0
+  let window_pin = vector(5) * 0
+  let window_idd = vector(5) * 0
+  let window_hz = vector(5) * 0
+  let window_rise = vector(5) * 0 + 999
+  let window_fall = vector(5) * 0 + 999
+  let window_duty = vector(5) * 0
+  let kept = for_trim
+
+  let until = off_to + first_period
+  stop when time > $&until
+  tran 0.1n $&run_limit 0 $&max_step
+
+  let running = 1
+  let stops = 0
+  while running
+    * a transient that failed leaves no vectors, and a count of stops ends
+    * the loop that would follow
+    let stops = stops + 1
+    if stops gt stop_limit
+      let dead = 1
+      break
+    end
+    let points = length(time)
+    let now = time[points - 1]
+
+    * A transient that ended short of its stop has failed. $& writes six
+    * significant digits, so a stop can come a little before the time asked.
+    if now lt until - stop_slack
+      let dead = 1
+      break
+    end
+
+    * EN crossing mid_level, and the supply current with EN still low
+    if enable_time lt 0
+      let en_level = v(en)
+      let en_high = en_level ge mid_level
+      let en_rise = en_high[1, points - 1] gt en_high[0, points - 2]
+      if vecmax(en_rise) gt 0
+        let en_before = en_level[0, points - 2]
+        let en_after = en_level[1, points - 1]
+        let time_before = time[0, points - 2]
+        let time_after = time[1, points - 1]
+        let en_cross = time_before + (mid_level - en_before) * (time_after - time_before) / (en_rise * (en_after - en_before) + 1 - en_rise)
+        let enable_time = vecmin(en_cross + 1 - en_rise)
+        let supply = -i(vvdd)
+        meas tran idd_off_mean avg supply from=$&off_from to=$&off_to
+        let idd_off_ua = idd_off_mean * 1e6
+      end
+    end
+
+    * rising CLK edges since the last stop, interpolated between points,
+    * appended in order
+    if enable_time gt 0 and points - slot_point ge 2
+      let level = v(clk)
+      let level_before = level[slot_point, points - 2]
+      let level_after = level[slot_point + 1, points - 1]
+      let time_before = time[slot_point, points - 2]
+      let time_after = time[slot_point + 1, points - 1]
+      let rising = (level_before lt mid_level) * (level_after ge mid_level)
+      let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
+      let fresh = rising * (crossing gt enable_time)
+      let seen = floor(mean(fresh) * length(fresh) + 0.5)
+      let later = crossing + 1 - fresh
+      let added = 0
+      while added lt seen and edge_count lt length(edges)
+        let edges[edge_count] = vecmin(later)
+        let later = later + (later le edges[edge_count])
+        let edge_count = edge_count + 1
+        let added = added + 1
+      end
+      let slot_point = points - 1
+    end
+
+    * start at code 25: the ring has until start_limit after EN for its
+    * first edge, and then runs until two periods in a row agree within
+    * start_band, or at least two periods once past the start limit
+    if phase = phase_start and enable_time gt 0
+      let past_limit = now ge enable_time + start_limit
+      let settled = 0
+      if edge_count ge 3
+        let period_last = edges[edge_count - 1] - edges[edge_count - 2]
+        let period_before = edges[edge_count - 2] - edges[edge_count - 3]
+        let settled = abs(period_last / period_before - 1) lt start_band
+      end
+      if edge_count ge 3 and (settled or past_limit)
+        let f_start = 1 / period_last
+        let f_start_mhz = f_start / 1e6
+
+        * start-up ends at the edge that closes the last period at code 25
+        * more than startup_band off the last one
+        let startup_edge = 0
+        let edge = 1
+        while edge lt edge_count
+          let period_now = edges[edge] - edges[edge - 1]
+          if abs(period_now / period_last - 1) gt startup_band
+            let startup_edge = edge
+          end
+          let edge = edge + 1
+        end
+        let startup_us = (edges[startup_edge] - enable_time) * 1e6
+
+        * the trim code from f proportional to 1 / (trim_a + code)
+        let estimate = floor((trim_a + first_code) * f_start / target_hz - trim_a + 0.5)
+        if estimate lt 0
+          let estimate = 0
+        end
+        if estimate gt last_code
+          let estimate = last_code
+        end
+        let want_switch = 1
+        let next_code = estimate
+        let next_ictl = ictl_base
+        let purpose = for_trim
+      end
+      if edge_count = 0 and past_limit
+        let dead = 1
+        let phase = phase_done
+      end
+      if edge_count gt 0 and want_switch = 0
+        let period_now = first_period
+        if edge_count ge 2
+          let period_now = edges[edge_count - 1] - edges[edge_count - 2]
+        end
+        if now ge edges[edge_count - 1] + 3 * slow_margin * period_now
+          let dead = 1
+          let phase = phase_done
+        end
+      end
+    end
+
+    * a window: the period in which the switch falls, one settling period,
+    * then the first period within settle_band of the one before it
+    if phase = phase_window
+      let after_switch = edge_count - switch_count
+      let measured = 0
+      if after_switch ge 3
+        let step = 2
+        while step lt after_switch and measured = 0
+          let period_now = edges[switch_count + step] - edges[switch_count + step - 1]
+          let period_before = edges[switch_count + step - 1] - edges[switch_count + step - 2]
+          if abs(period_now / period_before - 1) lt settle_band or step ge settle_limit
+            let measured = step
+          end
+          let step = step + 1
+        end
+      end
+      if measured gt 0
+        let window_from = edges[switch_count + measured - 1]
+        let window_to = edges[switch_count + measured]
+        let hz = 1 / (window_to - window_from)
+        let window_code[purpose] = now_code
+        let window_hz[purpose] = hz
+        let window_error[purpose] = (hz / target_hz - 1) * 100
+        let window_ok[purpose] = 1
+
+        * supply and pin current over the period
+        let supply = -i(vvdd)
+        meas tran idd_window avg supply from=$&window_from to=$&window_to
+        let window_idd[purpose] = idd_window * 1e6
+        let pin = i(vpin)
+        meas tran pin_window avg pin from=$&window_from to=$&window_to
+        let window_pin[purpose] = pin_window * 1e6
+
+        * the falling edge inside the period, and 10-90% of it and of the
+        * rising edges at both ends, where CLK swings rail to rail
+        let level = v(clk)
+        let supply_now = v(vdd)
+        let supply_level = supply_now[points - 1]
+        let low_level = low_fraction * supply_level
+        let high_level = high_fraction * supply_level
+        let level_before = level[0, points - 2]
+        let level_after = level[1, points - 1]
+        let time_before = time[0, points - 2]
+        let time_after = time[1, points - 1]
+        let span = time_after - time_before
+        let step_level = level_after - level_before
+        let falls = (level_before gt mid_level) * (level_after le mid_level)
+        let fall_mid = time_before + (mid_level - level_before) * span / (falls * step_level + 1 - falls)
+        let falls = falls * (fall_mid gt window_from) * (fall_mid lt window_to)
+        let ups_low = (level_before lt low_level) * (level_after ge low_level)
+        let up_low = time_before + (low_level - level_before) * span / (ups_low * step_level + 1 - ups_low)
+        let ups_high = (level_before lt high_level) * (level_after ge high_level)
+        let up_high = time_before + (high_level - level_before) * span / (ups_high * step_level + 1 - ups_high)
+        let downs_high = (level_before gt high_level) * (level_after le high_level)
+        let down_high = time_before + (high_level - level_before) * span / (downs_high * step_level + 1 - downs_high)
+        let downs_low = (level_before gt low_level) * (level_after le low_level)
+        let down_low = time_before + (low_level - level_before) * span / (downs_low * step_level + 1 - downs_low)
+        let edges_missed = 0
+        let fall_count = floor(mean(falls) * length(falls) + 0.5)
+        if fall_count ne 1
+          let edges_missed = 1
+        end
+        let fall_at = vecmax(falls * fall_mid)
+        if fall_count = 1
+          let window_duty[purpose] = (fall_at - window_from) * hz * 100
+        end
+        let rise_sum = 0
+        let side = 0
+        while side lt 2
+          let edge_at = window_from
+          if side = 1
+            let edge_at = window_to
+          end
+          let low_before = ups_low * (up_low le edge_at) * (up_low gt edge_at - 0.25 / hz)
+          let high_after = ups_high * (up_high ge edge_at) * (up_high lt edge_at + 0.25 / hz)
+          if vecmax(low_before) lt 1 or vecmax(high_after) lt 1
+            let edges_missed = 1
+          else
+            let rise_sum = rise_sum + vecmin(up_high + 1 - high_after) - vecmax(up_low * low_before)
+          end
+          let side = side + 1
+        end
+        let high_before = downs_high * (down_high le fall_at) * (down_high gt fall_at - 0.25 / hz)
+        let low_after = downs_low * (down_low ge fall_at) * (down_low lt fall_at + 0.25 / hz)
+        if vecmax(high_before) lt 1 or vecmax(low_after) lt 1
+          let edges_missed = 1
+        end
+        if edges_missed = 0
+          let window_rise[purpose] = rise_sum / 2 * 1e9
+          let window_fall[purpose] = (vecmin(down_low + 1 - low_after) - vecmax(down_high * high_before)) * 1e9
+        end
+
+        * what comes after this window
+        let phase = phase_done
+        if purpose = for_trim
+          let kept = for_trim
+          if abs(window_error[for_trim]) gt retry_pct
+            let next_code = now_code + 1
+            if window_error[for_trim] lt 0
+              let next_code = now_code - 1
+            end
+            if next_code ge 0 and next_code le last_code
+              let want_switch = 1
+              let next_ictl = ictl_base
+              let purpose = for_retry
+            end
+          end
+        else
+          if purpose = for_retry
+            let kept = for_retry
+            if abs(window_error[for_trim]) le abs(window_error[for_retry])
+              let kept = for_trim
+            end
+          end
+        end
+        if purpose = for_drift
+          let drift_pct = window_error[for_drift]
+        end
+        if purpose = for_fast
+          let error_15mhz_pct = (hz * fast_ratio * window_pin[kept] / window_pin[for_fast] / fast_hz - 1) * 100
+          let pin_ratio = window_pin[for_fast] / window_pin[kept]
+          let icontrol_15_ua = window_pin[for_fast]
+        end
+
+        * the trim is done: 27 C code, drift code and 15 MHz for the tracking bench
+        if want_switch = 0 and (purpose = for_trim or purpose = for_retry)
+          let code = window_code[kept]
+          if pass = 0
+            let room_code = code
+            let room_ok = 1
+          end
+          if pass = 1 and track
+            let drift_code = code
+            let drift_pct = window_error[kept]
+            if at_room = 0
+              let drift_code = room_code
+              let drift_pct = -100
+              if room_ok and drift_code = window_code[for_trim]
+                let drift_pct = window_error[for_trim]
+              end
+              if room_ok and window_ok[for_retry] and drift_code = window_code[for_retry]
+                let drift_pct = window_error[for_retry]
+              end
+              if room_ok and drift_pct = -100
+                let want_switch = 1
+                let next_code = drift_code
+                let next_ictl = ictl_base
+                let purpose = for_drift
+              end
+            end
+          end
+        end
+        if pass = 1 and track and want_switch = 0 and purpose ne for_fast
+          let want_switch = 1
+          let next_code = code
+          let next_ictl = fast_ratio * ictl_base
+          let purpose = for_fast
+        end
+      end
+
+      * a window whose edges stop coming has lost its ring
+      let last_seen = switch_time
+      if edge_count gt switch_count
+        let last_seen = edges[edge_count - 1]
+      end
+      if measured = 0 and (now ge deadline or now ge last_seen + 3 * slow_margin * period_guess)
+        let dead = 1
+        let phase = phase_done
+      end
+    end
+
+    * switch to the next code and Icontrol, a tenth of a period after an edge
+    if want_switch
+      let want_switch = 0
+      if next_code ne now_code
+        let supply_now = v(vdd)
+        let supply_level = supply_now[points - 1]
+        let level0 = (next_code % 2) * supply_level
+        let level1 = (floor(next_code / 2) % 2) * supply_level
+        let level2 = (floor(next_code / 4) % 2) * supply_level
+        let level3 = (floor(next_code / 8) % 2) * supply_level
+        let level4 = (floor(next_code / 16) % 2) * supply_level
+        let level5 = (floor(next_code / 32) % 2) * supply_level
+        alter vt0 dc = $&level0
+        alter vt1 dc = $&level1
+        alter vt2 dc = $&level2
+        alter vt3 dc = $&level3
+        alter vt4 dc = $&level4
+        alter vt5 dc = $&level5
+      end
+      if next_ictl ne now_ictl
+        alter iref dc = $&next_ictl
+      end
+      let period_guess = (trim_a + next_code) / (trim_a + first_code) / f_start * ictl_base / next_ictl
+      let now_code = next_code
+      let now_ictl = next_ictl
+      let codes_run = codes_run + (pass eq 1) * (purpose eq for_trim or purpose eq for_retry)
+      let switch_count = edge_count
+      let switch_time = now
+      let deadline = now + (settle_limit + 2) * slow_margin * period_guess
+      let phase = phase_window
+    end
+
+    * next stop: a tenth of a period after the edge that may complete the
+    * step, never past the deadline; a period on before the ring starts
+    if phase = phase_done
+      let running = 0
+    else
+      let period_now = period_guess
+      if phase = phase_start
+        let period_now = first_period
+      end
+      if edge_count - switch_count ge 2
+        let period_now = edges[edge_count - 1] - edges[edge_count - 2]
+      end
+      let reference = now
+      if edge_count gt switch_count
+        let reference = edges[edge_count - 1]
+      end
+      let until = reference + (1 + stop_lead) * period_now
+      if until lt now + stop_lead * period_now
+        let until = now + stop_lead * period_now
+      end
+      if phase = phase_start and enable_time gt 0 and edge_count = 0
+        if until gt enable_time + start_limit
+          let until = enable_time + start_limit + stop_slack
+        end
+      end
+      if phase = phase_window and until gt deadline
+        let until = deadline + stop_slack
+      end
+      delete all
+      stop when time > $&until
+      resume
+    end
+  end
+  delete all
+
+  * figures of the trim at the corner's own temperature
+  let points = length(time)
+  let end_time = time[points - 1]
+  let tran_time = tran_time + end_time
+  if pass = 1
+    if dead = 0 and window_ok[kept]
+      let error_pct = window_error[kept]
+      let rise_ns = window_rise[kept]
+      let fall_ns = window_fall[kept]
+      let duty_pct = window_duty[kept]
+      let idd_ua = window_idd[kept]
+      let icontrol_ua = window_pin[kept]
+    else
+      * A dead ring fails every figure but the currents, read over the
+      * end of the run
+      let tail_from = end_time - tail_time
+      let supply = -i(vvdd)
+      meas tran idd_tail avg supply from=$&tail_from to=$&end_time
+      let idd_ua = idd_tail * 1e6
+      let pin = i(vpin)
+      meas tran pin_tail avg pin from=$&tail_from to=$&end_time
+      let icontrol_ua = pin_tail * 1e6
+      let startup_us = 999
+      let code = now_code
+      if track
+        let drift_pct = -100
+        let error_15mhz_pct = -100
       end
     end
   end
-  if stage = stage_off
-    let run_time = off_time
+  if pass = 0 and dead
+    let room_ok = 0
   end
-  if stage = stage_watch
-    let run_time = watch_times[watch]
-  end
-  if stage = stage_fast
-    let run_time = fast_time
-  end
-  tran 0.1n $&run_time 0 $&max_step
-  let tran_time = tran_time + run_time
-  let ran = stage
-  let supply = -i(vvdd)
 
-  * rising CLK edges after EN, counted first so that no measure below can fail
-  if ran ne stage_off
-    meas tran enable_time when v(en)=$&mid_level rise=1
-    let points = length(time)
-    let clk_high = v(clk) gt mid_level
-    let after_enable = time gt enable_time
-    let rising = (clk_high[1, points - 1] gt clk_high[0, points - 2]) * after_enable[1, points - 1]
-    let rises = floor(mean(rising) * length(rising) + 0.5)
-
-    * every rise of the watchdog after EN is a preset in normal running
+  * every rise of the watchdog after EN is a preset in normal running
+  if enable_time gt 0
     let wd_high = v(xxdut.xxcore.wd) gt mid_level
+    let after_enable = time gt enable_time
     let wd_rising = (wd_high[1, points - 1] gt wd_high[0, points - 2]) * after_enable[1, points - 1]
     let presets = presets + floor(mean(wd_rising) * length(wd_rising) + 0.5)
   end
-
-  * frequency over the last 10 periods of a short run, fewer for a slow clock,
-  * and never from the first two edges
-  if ran = stage_search or ran = stage_drift or ran = stage_fast
-    let f_now = 0
-    let periods = rises - 3
-    if periods > search_periods
-      let periods = search_periods
-    end
-    if periods >= 3
-      let first_rise = rises - periods
-      let edge_first = -1
-      meas tran edge_first when v(clk)=$&mid_level rise=$&first_rise td=enable_time
-      let edge_last = -1
-      meas tran edge_last when v(clk)=$&mid_level rise=$&rises td=enable_time
-      let spacing = (edge_last - edge_first) / periods
-
-      * a ring that stopped before the end of the run counts as dead
-      if edge_first > 0 and edge_last > run_time - 2 * spacing
-        let f_now = 1 / spacing
-      end
-    end
-  end
-
-  * search step
-  if ran = stage_search
-    let f_found[trial + 64 * room] = f_now / f_scale
-    let tried[trial + 64 * room] = 1
-
-    * window around the estimate from the first run
-    if high < low
-      let low = trial
-      let high = trial
-      if f_now > 0
-        let estimate = floor((trim_a + trial) * f_now / target_hz - trim_a + 0.5)
-        if estimate < 0
-          let estimate = 0
-        end
-        if estimate > last_code
-          let estimate = last_code
-        end
-        let low = estimate - 1
-        let high = estimate + 1
-        if low < 0
-          let low = 0
-        end
-        if high > last_code
-          let high = last_code
-        end
-      end
-    end
-
-    * next untried code in the window
-    let next = -1
-    let probe = low
-    while probe <= high
-      if tried[probe + 64 * room] = 0
-        let next = probe
-        break
-      end
-      let probe = probe + 1
-    end
-
-    * closest to 10 MHz, and a walk while 10 MHz is not bracketed
-    if next < 0
-      let best = low
-      let probe = low
-      while probe <= high
-        if abs(f_found[probe + 64 * room] - target_hz) < abs(f_found[best + 64 * room] - target_hz)
-          let best = probe
-        end
-        let probe = probe + 1
-      end
-      let f_best = f_found[best + 64 * room]
-      if walked < walk_limit and f_best > 0
-        if best = high and f_best > target_hz and high < last_code
-          let high = high + 1
-          let next = high
-          let walked = walked + 1
-        end
-        if best = low and f_best < target_hz and low > 0
-          let low = low - 1
-          let next = low
-          let walked = walked + 1
-        end
-      end
-    end
-
-    * the code kept: the trim at the corner, or the code of the 27 C trim
-    if next >= 0
-      let trial = next
-    else
-      if room
-        let drift_code = best
-        let room = 0
-        let trial = best
-        let stage = stage_done
-        if f_best > 0 and drift_code = code
-          let drift_pct = error_pct
-        end
-        if f_best > 0 and drift_code ne code and tried[drift_code]
-          let drift_pct = (f_found[drift_code] / target_hz - 1) * 100
-        end
-        if f_best > 0 and drift_code ne code and not tried[drift_code]
-          let stage = stage_drift
-        end
-      else
-        let code = best
-        let f_trim = f_best
-        let trial = best
-        let stage = stage_trimmed
-      end
-    end
-  end
-
-  * the trimmed clock over its first 40 periods
-  if ran = stage_trimmed
-    let idd_from = run_time - 2u
-    let idd_to = run_time
-    let edges_found = 0
-    if rises >= 41
-      let edges = vector(41)
-      let edge = 1
-      while edge <= 41
-        let edge_up = -1
-        meas tran edge_up when v(clk)=$&mid_level rise=$&edge td=enable_time
-        let edges[edge - 1] = edge_up
-        let edge = edge + 1
-      end
-      let edges_found = vecmin(edges) > 0
-    end
-    if edges_found
-      let period = edges[1, 40] - edges[0, 39]
-      let error_pct = (20 / (edges[40] - edges[20]) / target_hz - 1) * 100
-
-      * startup ends at the edge that closes the last period off the 40th by more than 1%
-      let outside = abs(period / period[39] - 1) gt settle_band
-      let last_outside = vecmax(outside * (vector(40) + 1))
-      let startup_us = (edges[last_outside] - enable_time) * 1e6
-
-      let idd_from = edges[20]
-      let idd_to = edges[40]
-
-      * duty over periods 31 to 40
-      let falls = vector(10)
-      let period_index = 0
-      while period_index < 10
-        let after_rise = edges[30 + period_index]
-        let edge_down = -1
-        meas tran edge_down when v(clk)=$&mid_level fall=1 td=after_rise
-        let falls[period_index] = edge_down
-        let period_index = period_index + 1
-      end
-      if vecmin(falls) > 0
-        let duty_pct = 100 * mean(falls - edges[30, 39]) / mean(period[30, 39])
-      end
-
-      * 10-90% edges around edges 37 to 40, where CLK swings rail to rail
-      let supply_level = mean(v(vdd))
-      let low_level = 0.1 * supply_level
-      let high_level = 0.9 * supply_level
-      let late = time ge edges[35]
-      let late_min = vecmin(v(clk) + 10 * (1 - late))
-      let late_max = vecmax(v(clk) - 10 * (1 - late))
-      if vecmin(falls) > 0 and late_min < low_level and late_max > high_level
-        let rise_sum = 0
-        let fall_sum = 0
-        let missed = 0
-        let edge = 36
-        while edge <= 39
-          let after_fall = falls[edge - 31]
-          let rise_edge = -1
-          meas tran rise_edge trig v(clk) val=$&low_level rise=1 td=after_fall targ v(clk) val=$&high_level rise=1 td=after_fall
-          let rise_sum = rise_sum + rise_edge
-          let missed = missed + (rise_edge le 0)
-          let after_rise = edges[edge]
-          let fall_edge = -1
-          meas tran fall_edge trig v(clk) val=$&high_level fall=1 td=after_rise targ v(clk) val=$&low_level fall=1 td=after_rise
-          let fall_sum = fall_sum + fall_edge
-          let missed = missed + (fall_edge le 0)
-          let edge = edge + 1
-        end
-        if missed = 0
-          let rise_ns = rise_sum / 4 * 1e9
-          let fall_ns = fall_sum / 4 * 1e9
-        end
-      end
-    end
-    meas tran idd_mean avg supply from=idd_from to=idd_to
-    let idd_ua = idd_mean * 1e6
-    let stage = stage_off
-
-    * A clock still settling at the end of the short searches reads fast or
-    * slow there. Once, when the settled frequency of this run differs from the
-    * search's reading of the same code, every search figure is scaled by that
-    * ratio and the search goes on from the code that the settled frequency gives.
-    if edges_found and calibrated = 0
-      let f_settled = 20 / (edges[40] - edges[20])
-      let reading = f_found[code] / f_settled
-      if abs(reading - 1) > settled_band
-        let calibrated = 1
-        let f_scale = reading
-        let f_found = f_found / reading
-        let estimate = floor((trim_a + code) * f_settled / target_hz - trim_a + 0.5)
-        if estimate < 0
-          let estimate = 0
-        end
-        if estimate > last_code
-          let estimate = last_code
-        end
-        let low = estimate - 1
-        let high = estimate + 1
-        if low < 0
-          let low = 0
-        end
-        if high > last_code
-          let high = last_code
-        end
-        let tried[estimate] = 0
-        let trial = estimate
-        let walked = 0
-        let stage = stage_search
-      end
-    end
-  end
-
-  * supply current with EN held low
-  if ran = stage_off
-    let off_from = run_time - 100n
-    meas tran idd_off_mean avg supply from=off_from to=run_time
-    let idd_off_ua = idd_off_mean * 1e6
-
-    * at 27 C the trim is its own drift figure; elsewhere the search runs again at 27 C
-    let stage = stage_done
-    if at_room
-      let drift_code = code
-      let drift_pct = error_pct
-    else
-      let room = 1
-      let f_scale = 1
-      let trial = first_code
-      let low = 0
-      let high = -1
-      let walked = 0
-      let stage = stage_search
-    end
-  end
-
-  * the code of the 27 C trim at the corner's temperature
-  if ran = stage_drift
-    let drift_pct = (f_now / target_hz - 1) * 100
-    let stage = stage_done
-  end
-
-  * after the trim, one run at each end of the trim range
-  if ran = stage_watch
-    let watch = watch + 1
-    let stage = stage_done
-  end
-  if stage = stage_done and watch < length(watch_codes)
-    let stage = stage_watch
-    let trial = watch_codes[watch]
-  end
-
-  * and one at 1.5 times Icontrol with the code of the trim
-  if ran = stage_fast
-    let fast_done = 1
-    let stage = stage_done
-    if f_now > 0
-      let error_15mhz_pct = (f_now / fast_hz - 1) * 100
-    end
-  end
-  if stage = stage_done and watch >= length(watch_codes) and fast_done = 0
-    let stage = stage_fast
-    let trial = code
-  end
-
   destroy all
+  let pass = pass + 1
 end
 
 * figures
 let tran_us = tran_time * 1e6
 let temp_c = corner_temp
 print code
+print codes_run
+print f_start_mhz
 print error_pct
 print startup_us
 print rise_ns
@@ -450,10 +551,16 @@ print fall_ns
 print duty_pct
 print idd_ua
 print idd_off_ua
+print icontrol_ua
 print presets
-print error_15mhz_pct
-print drift_code
-print drift_pct
+if track
+  print drift_code
+  print drift_pct
+  print error_15mhz_pct
+  print pin_ratio
+  print icontrol_15_ua
+end
 print temp_c
 print tran_us
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc

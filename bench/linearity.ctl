@@ -27,6 +27,7 @@ let bottom_point = points - 1
 
 * sweep state
 let point_ictl = vector(points) * 0
+let point_pin = vector(points) * 0
 let point_hz = vector(points) * 0
 let point = 0
 let filled = 0
@@ -38,6 +39,7 @@ let dead = 0
 let run_time = 0
 let tran_time = 0
 let f_now = 0
+let pin_now = 0
 let periods = 0
 let target = 0
 let nearest = 0
@@ -70,7 +72,7 @@ while point < points
   option reltol=2e-4
   option abstol=1e-10
   option vntol=1e-5
-  save clk en
+  save clk en vpin#branch
 
   * about 5 periods to settle, then 10 to measure
   let run_time = enable_at + (settle_periods + measured_periods + 0.5) / expected_hz
@@ -106,12 +108,25 @@ while point < points
       let f_now = 1 / spacing
     end
   end
+
+  * pin current over the measured periods, or over the run's last 100 ns
+  * for a ring that has stopped
+  let pin = i(vpin)
+  let pin_from = run_time - 100n
+  let pin_to = run_time
+  if f_now > 0
+    let pin_from = edge_first
+    let pin_to = edge_last
+  end
+  meas tran pin_measured avg pin from=$&pin_from to=$&pin_to
+  let pin_now = pin_measured
   destroy all
 
   * a dead ring ends the sweep, its point kept at 0 MHz
   if f_now = 0
     let dead = 1
     let point_ictl[point] = ictl_now
+    let point_pin[point] = pin_now
     let point_hz[point] = 0
     break
   end
@@ -123,6 +138,7 @@ while point < points
   else
     let stretched = 0
     let point_ictl[point] = ictl_now
+    let point_pin[point] = pin_now
     let point_hz[point] = f_now
     let filled = point + 1
 
@@ -185,8 +201,9 @@ while point < points
   end
 end
 
-* points in order of Icontrol
-let sorted_ictl = point_ictl
+* points in order of the pin current, which the fit is made against; the
+* mirror's input only aims each point
+let sorted_ictl = point_pin
 let sorted_hz = point_hz
 let slot = 0
 while slot < points - 1
@@ -244,4 +261,5 @@ while slot < points
   let slot = slot + 1
 end
 print tran_us
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc

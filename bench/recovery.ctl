@@ -282,4 +282,5 @@ print presets
 print watchdog_us
 print watchdog_periods
 print tran_us
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc

@@ -125,4 +125,5 @@ print f_1v26_mhz
 print pct_per_v
 print abs_pct_per_v
 print tran_us
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc

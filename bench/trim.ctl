@@ -44,7 +44,7 @@ option reltol=2e-4
 option trtol=1
 option abstol=1e-10
 option vntol=1e-5
-save clk vdd
+save clk vdd en v(xxdut.xxcore.wd)
 
 * One transient for the whole list. The clock starts at the first code and
 * runs until start_time; after that each code holds until the fifth rising
@@ -285,6 +285,15 @@ if where_25 >= 0
   end
 end
 
+* every rise of the watchdog after EN is a preset, which a running clock
+* must never see at any code
+let points = length(time)
+let en_high = v(en) ge mid_level
+let after_enable = en_high[1, points - 1]
+let wd_high = v(xxdut.xxcore.wd) gt mid_level
+let wd_rising = (wd_high[1, points - 1] gt wd_high[0, points - 2]) * after_enable
+let presets = floor(mean(wd_rising) * length(wd_rising) + 0.5)
+
 * figures
 let tran_us = end_time * 1e6
 if where_0 >= 0 and where_25 >= 0
@@ -295,6 +304,7 @@ if where_25 >= 0 and where_63 >= 0
 end
 print step_max_pct
 print reversals
+print presets
 let index = 0
 while index < code_count
   let code = codes[index]
@@ -303,4 +313,5 @@ while index < code_count
   let index = index + 1
 end
 print tran_us
+shell tclsh $ROOT/bench/cpu_time.tcl
 .endc

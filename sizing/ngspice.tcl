@@ -152,13 +152,18 @@ proc nr::spice::run {folder deck_path files names} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: not found on PATH"
     }
+    if {[auto_execok stdbuf] eq ""} {
+        error "ngspice: stdbuf, which runs it line-buffered, not found on PATH"
+    }
     # stderr goes to its own file and is appended after stdout. Merged, the
     # unbuffered notes of ngspice can land inside a printed figure once the
     # buffered stdout passes a few kilobytes.
     set here [pwd]
     cd $folder
     file delete ngspice.stderr
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>ngspice.stderr} output]
+    # stdout line-buffered, as sign-off runs it, so that a line printed by a
+    # shell command lands between two of ngspice's lines
+    set status [catch {exec env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b deck.sp 2>ngspice.stderr} output]
     cd $here
     if {[file exists $folder/ngspice.stderr]} {
         set handle [open $folder/ngspice.stderr r]

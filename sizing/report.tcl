@@ -30,7 +30,8 @@ proc nr::report::sizes {table} {
             vref1_units [dict get $table plan string vref1_units] vref2_units [dict get $table plan string vref2_units] \
             w [dict get $string width] l [dict get $string unit_length] decoupling [dict get $table plan string decoupling]] \
         capacitor [dict create unit_side [dict get $capacitor unit_side] c0_units [dict get $capacitor c0_units] \
-            bits [dict get $table plan trim bits] default_code [dict get $table plan trim default]] \
+            bits [dict get $table plan trim bits] default_code [dict get $table plan trim default] \
+            trim_ratio [format %.2f [expr {1.0 / [dict get $capacitor x_effective]}]]] \
         watchdog [dict create w [dict get $table watchdog w] l [dict get $table watchdog l] \
             units [dict get $table watchdog units]] \
         bias [dict create icontrol [dict get $table plan icontrol] vref1 [format %.6g [dict get $string vref1]] \
@@ -118,6 +119,7 @@ proc nr::report::markdown {table opchecks} {
         [nr::report::row C0 "whole units" "[dict get $capacitor c0_units] Cu = [nr::report::si [dict get $capacitor c0] F]"] \
         [nr::report::row x "Cu / C0" [format %.3f%% [expr {100 * [dict get $capacitor x]}]]] \
         [nr::report::row "x with Cpar" "Cu / (C0 + Cpar)" [format %.3f%% [expr {100 * [dict get $capacitor x_effective]}]]] \
+        [nr::report::row "Trim ratio, for the clock bench's code" "(C0 + Cpar) / Cu" [format %.2f [expr {1.0 / [dict get $capacitor x_effective]}]]] \
         [nr::report::row "f at code [dict get $plan trim default], tt" "eq. (23)" [nr::report::si [dict get $capacitor f_default] Hz]] \
         ""
 

@@ -79,6 +79,9 @@ proc bench_deck {deck_name block_name {edits {}}} {
     if {[string first $include $deck] < 0} {
         error "$deck_name does not include $block_name"
     }
+
+    # sign-off writes the project's root for $ROOT
+    set block [string map [list {$ROOT} $::nr_root] $block]
     return [string map [list $include "\n$block"] $deck]
 }
 

@@ -2,8 +2,9 @@
 # tests/cases/linearity_stub.sp, whose frequency is a set function of the
 # ICTL current and of VDD, so that every figure below is worked by hand.
 #
-# Rictl's 100 MOhm sits at VDD - 0.5 V, so the stand-in reads (VDD - 0.5) / 100
-# uA on top of Icontrol: 0.007 uA at 1.2 V. Every run lasts 50 ns and 15.5
+# The testbench's mirror is ideal unless a case sets stub_g0 and stub_g1, so
+# the pin carries the mirror's input, and the fit is made against the pin
+# current that the bench reads. Every run lasts 50 ns and 15.5
 # periods at the frequency expected of it, 10 MHz in the first run and the
 # target in the others. The seven runs of a sweep without retries, at 10,
 # 15.15, 13.333, 11.667, 8.333, 6.667 and 4.95 MHz, take 1.6 + 1.0731 +
@@ -20,7 +21,7 @@ set supplysens_names {f_1v14_mhz f_1v20_mhz f_1v26_mhz pct_per_v abs_pct_per_v t
 # f = Icontrol / (2 VREF1 Ctot), 0.25 MHz/uA, at any supply and for good
 set linearity_nominal {
     stub_vref 0.4 stub_ctot 5p stub_f0 0 stub_kv 0 stub_kq 0 stub_kc 0 stub_i0 40
-    stub_istop 1e6 stub_vmin 0 stub_life 0
+    stub_istop 1e6 stub_vmin 0 stub_life 0 stub_g0 1 stub_g1 0
 }
 
 # Runs a case of one bench once, in its own folder, and returns its figures.
@@ -91,20 +92,33 @@ proc linearity_nominal_run {} {
     return [linearity_run nominal {}]
 }
 
-# f = 0.25 (I + 0.007) MHz, 10.00175 MHz at 40 uA. The top is aimed at
-# 40 x 15.15 / 10.00175 = 60.589 uA and runs at 15.149 MHz. The line through
-# the two points nearest each target then hits it: 53.325, 46.661, 33.325,
-# 26.661 and 19.793 uA. Every point lies on 0.25 MHz/uA and 0.00175 MHz.
+# f = 0.25 I MHz, 10 MHz at 40 uA. The top is aimed at 40 x 15.15 / 10 =
+# 60.6 uA and runs at 15.15 MHz. The line through the two points nearest
+# each target then hits it: 53.332, 46.668, 33.332, 26.668 and 19.8 uA.
+# Every point lies on 0.25 MHz/uA through the origin.
 test linearity_straight_line_by_hand {
     set figures [linearity_nominal_run]
     linearity_near $figures dev_max_pct 0 0.001
     linearity_near $figures slope_mhz_per_ua 0.25 0.0001
-    linearity_near $figures intercept_mhz 0.00175 0.001
+    linearity_near $figures intercept_mhz 0 0.001
     linearity_near $figures f_min_mhz 4.95
-    linearity_near $figures f_max_mhz 15.1491
-    linearity_points $figures {19.793 26.661 33.325 40 46.661 53.325 60.5894} \
-        {4.95 6.667 8.333 10.00175 11.667 13.333 15.1491}
+    linearity_near $figures f_max_mhz 15.15
+    linearity_points $figures {19.8 26.668 33.332 40 46.668 53.332 60.6} \
+        {4.95 6.667 8.333 10 11.667 13.333 15.15}
     linearity_near $figures tran_us 12.7304
+}
+
+# The testbench's mirror gives 1.023 times its input at 40 uA and 1.00617
+# times at 60 uA. The stand-in follows its pin, so against the pin current
+# the points still lie on 0.25 MHz/uA through the origin, and the 40 uA
+# point reads 40.92 uA and 10.23 MHz.
+test linearity_fit_against_the_pin_current {
+    set figures [linearity_run mirror {stub_g0 1.023 stub_g1 -0.016833}]
+    linearity_near $figures dev_max_pct 0 0.001
+    linearity_near $figures slope_mhz_per_ua 0.25 0.0001
+    linearity_near $figures intercept_mhz 0 0.001
+    linearity_near $figures ictl_4_ua 40.92 0.002
+    linearity_near $figures f_4_mhz 10.23 0.0005
 }
 
 # Eq. (23): 1 / (2 x 0.4 V x 5 pF) = 2.5e11 Hz/A = 0.25 MHz/uA. Half or
@@ -118,109 +132,107 @@ test linearity_slope_is_icontrol_over_2_vref1_ctot {
     }
 }
 
-# Ctot = 10 pF: 0.125 MHz/uA, 5.0009 MHz at 40 uA. The 1.6 us run holds 8
+# Ctot = 10 pF: 0.125 MHz/uA, 5 MHz at 40 uA. The 1.6 us run holds 8
 # rises, 5 periods after the first two, so it runs again for 50 ns + 15.5 /
-# 5.0009 MHz = 3.1494 us. The top is then aimed at 121.18 uA and the bottom
-# lands at 39.593 uA, next to the 40 uA point: 15.8799 us in all.
+# 5 MHz = 3.15 us. The top is then aimed at 121.2 uA and the bottom lands at
+# 39.6 uA, next to the 40 uA point: 15.8804 us in all.
 test linearity_slow_clock_runs_the_40ua_point_again {
     set figures [linearity_run ctot_10p {stub_ctot 10p}]
     linearity_near $figures dev_max_pct 0 0.001
     linearity_near $figures slope_mhz_per_ua 0.125 0.0001
-    linearity_near $figures intercept_mhz 0.000875 0.001
-    linearity_points $figures {39.593 40 53.329 66.657 93.329 106.657 121.179} \
-        {4.95 5.00088 6.667 8.333 11.667 13.333 15.1482}
-    linearity_near $figures tran_us 15.8799
+    linearity_near $figures intercept_mhz 0 0.001
+    linearity_points $figures {39.6 40 53.336 66.664 93.336 106.664 121.2} \
+        {4.95 5 6.667 8.333 11.667 13.333 15.15}
+    linearity_near $figures tran_us 15.8804
 }
 
-# f = 0.25 (I + 0.007) (1 + 2.56e-5 (I - 40)^2) MHz. 40 uA reads 10.0018 MHz
-# and 60.589 uA 15.3136 MHz. The lines through the nearest points give
-# 52.912, 46.546, 33.377, 26.585 and 19.583 uA, at 13.2864, 11.6511, 8.3553,
-# 6.6787 and 4.9497 MHz. The fit through the seven is 0.25210 MHz/uA and
-# -0.03573 MHz, with the points +0.980, +0.182, -0.280, -0.467, -0.409,
-# -0.130 and +0.486% off it in order of Icontrol: the lowest point is the
-# worst, just inside 1%.
+# f = 0.25 I (1 + 2.56e-5 (I - 40)^2) MHz. 40 uA reads 10 MHz and 60.6 uA
+# 15.3146 MHz. The lines through the nearest points give 52.919, 46.553,
+# 33.384, 26.592 and 19.590 uA, at 13.2863, 11.6511, 8.3553, 6.6786 and
+# 4.9497 MHz. The fit through the seven is 0.25211 MHz/uA and -0.03754 MHz,
+# with the points +0.980, +0.182, -0.280, -0.467, -0.409, -0.131 and +0.487%
+# off it in order of Icontrol: the lowest point is the worst, just inside 1%.
 test linearity_curvature_just_inside_1pct {
     set figures [linearity_run curve_inside {stub_kq 2.56e-5}]
-    linearity_near $figures dev_max_pct 0.9798 0.003
-    linearity_near $figures slope_mhz_per_ua 0.25210 0.0001
-    linearity_near $figures intercept_mhz -0.03573 0.002
+    linearity_near $figures dev_max_pct 0.9801 0.003
+    linearity_near $figures slope_mhz_per_ua 0.25211 0.0001
+    linearity_near $figures intercept_mhz -0.03754 0.002
     linearity_near $figures f_min_mhz 4.9497
-    linearity_near $figures f_max_mhz 15.3136
+    linearity_near $figures f_max_mhz 15.3146
     expect_equal 1 [linearity_worst_point $figures] "worst point"
     linearity_near $figures tran_us 12.7304
 }
 
-# As above with 2.665e-5: the fit is 0.25219 MHz/uA and -0.03719 MHz, and the
-# lowest point, 19.574 uA at 4.9497 MHz, is 1.020% above it
+# As above with 2.665e-5: the fit is 0.25219 MHz/uA and -0.03900 MHz, and the
+# lowest point, 19.581 uA at 4.9497 MHz, is 1.021% above it
 test linearity_curvature_just_past_1pct {
     set figures [linearity_run curve_past {stub_kq 2.665e-5}]
-    linearity_near $figures dev_max_pct 1.0201 0.003
+    linearity_near $figures dev_max_pct 1.0205 0.003
     linearity_near $figures slope_mhz_per_ua 0.25219 0.0001
-    linearity_near $figures intercept_mhz -0.03719 0.002
-    linearity_near $figures ictl_1_ua 19.574 0.002
+    linearity_near $figures intercept_mhz -0.03900 0.002
+    linearity_near $figures ictl_1_ua 19.581 0.002
     expect_equal 1 [linearity_worst_point $figures] "worst point"
 }
 
-# f = 0.25 (I + 0.007) (1 + (-2.26e-5 + 4.52e-6 u) u^2), u = I - 40. The top,
-# the second run, reads 15.6021 MHz at 60.589 uA, and the others 13.1278,
-# 11.6362, 8.3171, 6.6098 and 4.9036 MHz at 52.247, 46.524, 33.339, 26.815 and
-# 20.472 uA. The fit is 0.26295 MHz/uA and -0.48930 MHz, and the points lie
-# +0.196, +0.727, +0.478, -0.271, -0.930, -0.925 and +1.021% off it: the
-# highest is the worst, just past 1%.
+# f = 0.25 I (1 + (-2.26e-5 + 4.52e-6 u) u^2), u = I - 40. The top, the
+# second run, reads 15.6033 MHz at 60.6 uA, and the others 13.1277, 11.6362,
+# 8.3171, 6.6098 and 4.9036 MHz at 52.253, 46.531, 33.346, 26.822 and 20.479
+# uA. The fit is 0.26296 MHz/uA and -0.49129 MHz, and the points lie +0.197,
+# +0.727, +0.478, -0.270, -0.930, -0.926 and +1.021% off it: the highest is
+# the worst, just past 1%.
 test linearity_worst_at_the_highest_point {
     set figures [linearity_run curve_top {stub_kq -2.26e-5 stub_kc 4.52e-6}]
-    linearity_near $figures dev_max_pct 1.0207 0.003
-    linearity_near $figures slope_mhz_per_ua 0.26295 0.0001
-    linearity_near $figures intercept_mhz -0.48930 0.002
-    linearity_near $figures f_max_mhz 15.6021
+    linearity_near $figures dev_max_pct 1.0212 0.003
+    linearity_near $figures slope_mhz_per_ua 0.26296 0.0001
+    linearity_near $figures intercept_mhz -0.49129 0.002
+    linearity_near $figures f_max_mhz 15.6033
     expect_equal 7 [linearity_worst_point $figures] "worst point"
 }
 
-# f = 0.25 (I + 0.007) + 1 MHz, 11.0017 MHz at 40 uA. In proportion the top is
-# aimed at 40 x 15.15 / 11.0017 = 55.082 uA, which runs at only 14.772 MHz, so
-# it runs again on the line through both points, 56.593 uA at 15.15 MHz. The
-# other points follow on the same line, down to 4.95 MHz at 15.793 uA: dev 0,
-# 0.25 MHz/uA and 1.00175 MHz, in 12.7304 + 1.0731 = 13.8035 us.
+# f = 0.25 I + 1 MHz, 11 MHz at 40 uA. In proportion the top is aimed at
+# 40 x 15.15 / 11 = 55.091 uA, which runs at only 14.773 MHz, so it runs
+# again on the line through both points, 56.6 uA at 15.15 MHz. The other
+# points follow on the same line, down to 4.95 MHz at 15.8 uA: dev 0, 0.25
+# MHz/uA and 1 MHz, in 12.7304 + 1.0731 = 13.8035 us.
 test linearity_intercept_retries_the_top {
     set figures [linearity_run intercept_up {stub_f0 1e6}]
     linearity_near $figures dev_max_pct 0 0.001
     linearity_near $figures slope_mhz_per_ua 0.25 0.0001
-    linearity_near $figures intercept_mhz 1.00175 0.001
+    linearity_near $figures intercept_mhz 1 0.001
     linearity_near $figures f_min_mhz 4.95
     linearity_near $figures f_max_mhz 15.15
-    linearity_points $figures {15.793 22.661 29.325 40 42.661 49.325 56.593} \
-        {4.95 6.667 8.333 11.00175 11.667 13.333 15.15}
+    linearity_points $figures {15.8 22.668 29.332 40 42.668 49.332 56.6} \
+        {4.95 6.667 8.333 11 11.667 13.333 15.15}
     linearity_near $figures tran_us 13.8035
 }
 
-# f = 0.25 (I + 0.007) - 1 MHz, 9.0017 MHz at 40 uA. The top, aimed at
-# 67.320 uA, overshoots to 15.832 MHz and stays. The bottom lands at 23.793
-# uA, 4.95 MHz: -0.99825 MHz, and the seven runs of 12.7304 us.
+# f = 0.25 I - 1 MHz, 9 MHz at 40 uA. The top, aimed at 67.333 uA,
+# overshoots to 15.833 MHz and stays. The bottom lands at 23.8 uA, 4.95 MHz:
+# -1 MHz, and the seven runs of 12.7304 us.
 test linearity_negative_intercept_overshoots_the_top {
     set figures [linearity_run intercept_down {stub_f0 -1e6}]
     linearity_near $figures dev_max_pct 0 0.001
     linearity_near $figures slope_mhz_per_ua 0.25 0.0001
-    linearity_near $figures intercept_mhz -0.99825 0.001
+    linearity_near $figures intercept_mhz -1 0.001
     linearity_near $figures f_min_mhz 4.95
-    linearity_near $figures f_max_mhz 15.8318
-    linearity_near $figures ictl_7_ua 67.320 0.002
+    linearity_near $figures f_max_mhz 15.8333
+    linearity_near $figures ictl_7_ua 67.333 0.002
     linearity_near $figures tran_us 12.7304
 }
 
-# f = 0.25 (I + 0.007) (1 - 6e-6 (I - 40)^3) flattens near 15 MHz. The top
-# reads 14.355, 14.694 and 14.771 MHz at 60.589, 64.350 and 66.715 uA and
-# stops after its two retries. The bottom reads 5.0243 MHz at 19.039 uA and
-# again 4.9505 MHz at 18.713 uA. The fit is 0.21316 MHz/uA and 1.23127 MHz,
-# with the lowest point 5.444% under it, and f_max_mhz shows the missed
+# f = 0.25 I (1 - 6e-6 (I - 40)^3) flattens near 15 MHz. The top stops at
+# 14.771 MHz and 66.723 uA after its two retries, and the bottom reads 4.9505
+# MHz at 18.720 uA after one. The fit is 0.21315 MHz/uA and 1.22989 MHz,
+# with the lowest point 5.445% under it, and f_max_mhz shows the missed
 # 15 MHz. Ten runs: 12.7304 + 2 x 1.0731 + 3.1813 = 18.0580 us.
 test linearity_clock_short_of_15mhz_says_so {
     set figures [linearity_run flat_top {stub_kc -6e-6}]
-    linearity_near $figures dev_max_pct 5.4440 0.005
-    linearity_near $figures slope_mhz_per_ua 0.21316 0.0002
-    linearity_near $figures intercept_mhz 1.23127 0.003
+    linearity_near $figures dev_max_pct 5.4445 0.005
+    linearity_near $figures slope_mhz_per_ua 0.21315 0.0002
+    linearity_near $figures intercept_mhz 1.22989 0.003
     linearity_near $figures f_min_mhz 4.9505
     linearity_near $figures f_max_mhz 14.7708
-    linearity_near $figures ictl_7_ua 66.715 0.003
+    linearity_near $figures ictl_7_ua 66.723 0.003
     linearity_near $figures tran_us 18.0580
 }
 
@@ -242,17 +254,18 @@ test linearity_dead_ring_fails_every_figure {
 }
 
 # The ring stops above 50 uA, where a faulty discharge switch would lock it:
-# the 40 uA point reads 10.00175 MHz, the top run at 60.589 uA has no edge,
-# and the sweep ends after 1.6 + 1.0731 = 2.6731 us
+# the 40 uA point reads 10 MHz, the top run at 60.6 uA has no edge, and the
+# sweep ends after 1.6 + 1.0731 = 2.6731 us. The dead point's pin current is
+# read over the last 100 ns of its run.
 test linearity_ring_dead_at_the_top_fails {
     set figures [linearity_run dead_top {stub_istop 50}]
     linearity_dead $figures
-    linearity_points $figures {0 0 0 0 0 40 60.5894} {0 0 0 0 0 10.00175 0}
+    linearity_points $figures {0 0 0 0 0 40 60.6} {0 0 0 0 0 10 0}
     linearity_near $figures tran_us 2.6731
 }
 
 # Above 50 uA the ring stops 0.9 us after EN. The top run still holds 14
-# rises, the last at 50.1 ns + 13.25 / 15.149 MHz = 0.925 us, but its run
+# rises, the last at 50.1 ns + 13.25 / 15.15 MHz = 0.925 us, but its run
 # ends at 1.0731 us, more than 1.5 periods later, so the ring counts as dead
 test linearity_ring_that_stops_late_fails {
     set figures [linearity_run late_stop {stub_istop 50 stub_life 0.9}]

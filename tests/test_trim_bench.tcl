@@ -8,7 +8,7 @@ set trim_sweep_codes [lsearch -all [lrepeat 64 x] x]
 
 # f = stub_f / (stub_a + code), 10 MHz at code 25, times stub_scale at code stub_at
 set trim_nominal {
-    stub_f 1.2e9 stub_a 95 stub_life 1e3 stub_edge 60 stub_at -10 stub_scale 1
+    stub_f 1.2e9 stub_a 95 stub_life 1e3 stub_edge 60 stub_at -10 stub_scale 1 stub_wd_at 1
 }
 
 # The deck with bench/trim.ctl written in place of its include, and the
@@ -22,7 +22,7 @@ proc trim_deck {codes changes} {
 
 # The figures a list of codes gives
 proc trim_names {codes} {
-    set names {step_max_pct reversals tran_us}
+    set names {step_max_pct reversals presets tran_us}
     if {0 in $codes && 25 in $codes} {
         lappend names range_up_pct
     }
@@ -94,6 +94,15 @@ test trim_sweep_nominal_by_hand {
         reversals 0 f_0_mhz 12.6316 f_1_mhz 12.5 f_25_mhz 10.0 f_26_mhz 9.91736
         f_62_mhz 7.64331 f_63_mhz 7.59494}
     trim_near $figures tran_us 35.7112 0.002
+}
+
+# The stand-in's watchdog never rises in the nominal sweep, and rises once
+# at 20 us, amid the codes, when told to: the sweep counts that as a preset
+test trim_sweep_counts_watchdog_presets {
+    trim_near [trim_run nominal {}] presets 0 1e-9
+    set figures [trim_run watchdog {stub_wd_at 20u}]
+    trim_near $figures presets 1 1e-9
+    trim_near $figures f_25_mhz 10.0 0.0005
 }
 
 # Every code of the list is printed, each once, and none reads 0

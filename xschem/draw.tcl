@@ -86,7 +86,8 @@ proc nr::schematic::cell {name body} {
 }
 
 # Testbench of the whole clock with the measurement of bench/CONTROL.ctl:
-# the user's NMOS sink on ICTL, EN rising at 50 ns, the trim set by b0 to b5
+# the user's NMOS sink on ICTL through a 0 V source (VPIN) that reads the
+# pin current, EN rising at 50 ns, the trim set by b0 to b5
 # and 1 pF on CLK. Each pair of edits replaces one whole line of the
 # measurement, and changes replaces instances by name in place.
 proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
@@ -110,7 +111,8 @@ proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
         VVDD {vsource P VDD M 0 value {{vdd}}} \
         IREF {isource P 0 M NREF value {{ictl}}} \
         MREF {nmos D NREF G NREF S 0 B 0 w 16 l 4 ng 4} \
-        MSINK {nmos D ICTL G NREF S 0 B 0 w 16 l 4 ng 4} \
+        MSINK {nmos D NSINK G NREF S 0 B 0 w 16 l 4 ng 4} \
+        VPIN {vsource P ICTL M NSINK value 0} \
         VEN {vsource P EN M 0 value {PWL(0 0 50n 0 50.2n {vdd*enable})}} \
         VT5 {vsource P T[5] M 0 value {{vdd*b5}}} \
         VT4 {vsource P T[4] M 0 value {{vdd*b4}}} \

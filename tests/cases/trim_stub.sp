@@ -22,4 +22,11 @@ Bclk clk vss V = v(vdd, vss) / 2 * (1 + tanh(stub_edge * -cos(2 * pi * v(phase))
 
 * the bench sinks ICTL from VDD
 Victl vdd ictl 0.5
+
+* the core's watchdog output, which the bench counts, pulses once at stub_wd_at
+XXCORE vss stub_core
+.ends
+
+.subckt stub_core vss
+Vwd wd vss PULSE(0 1.2 {stub_wd_at} 1n 1n 5n 1)
 .ends

@@ -1,5 +1,6 @@
-# Clock testbench: EN rises, the trim search runs, then the trimmed clock
-# drives 1 pF; the measurement is bench/clock.ctl
+# Clock testbench: EN low for 50 ns, start-up at code 25, the trim code
+# switched in, then the trimmed clock into 1 pF, all in one transient; the
+# measurement is bench/clock.ctl
 #
 # At ss and 0 C the operating point went singular in the VREF string with
 # some orderings of the netlist; nodesets on VREF1 and VREF2 settle it. A
@@ -16,4 +17,7 @@
 # 100 MOhm beside it, transients stopped on a time step too small in about
 # one mismatch sample in ten, each time blamed on ICTL.
 
-nr::schematic::clock_bench tb_clock clock
+set sizes [nr::schematic::sizes]
+set ratio [dict get $sizes capacitor trim_ratio]
+
+nr::schematic::clock_bench tb_clock clock [list "let trim_a = 95" "let trim_a = $ratio"]
