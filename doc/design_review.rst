@@ -5,8 +5,9 @@ This table keeps the findings of the design review of the ninramp plan, made
 before any design work. Each row gives the failing case worked through the
 plan, how the design changed or why it did not, and the test or run that
 covers it. T1 was found while the plan was written, R1 to R13 by the review,
-and R14 to R19 by a second reading of the plan and the review of the recovery
-change that followed it.
+R14 to R19 by a second reading of the plan and the review of the recovery
+change that followed it, and R20 to R26 by measuring the schematic benches
+against the CI budget (last table).
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +283,12 @@ change that followed it.
      - The 15 MHz row had two names, error_15mhz_pct in the bench table and
        frequency_15mhz in the fault table.
      - Minor
-     - The row is frequency_15mhz and its figure clock.error_15mhz_pct.
-     - Not yet. The row comes with the trim and linearity benches.
+     - The row is frequency_15mhz. Its figure is now
+       tracking.error_15mhz_pct, since the 15 MHz step moved to the
+       tracking bench (R22).
+     - The locked row frequency_15mhz, held on the schematic as
+       frequency_15mhz/schematic by the tracking bench at the three locked
+       corners.
 
 The sizing run found two more cases in the plan's numbers. Both are
 worked with the EKV fits of the same run and held to its ngspice operating
@@ -432,6 +437,92 @@ run, and each is covered by the clock bench now.
      - The watchdog is held empty by the inverse of the latch's second
        output, so WD stays high until the latch has flipped.
      - The recovery bench's cases with the latch clear.
+
+Measuring the schematic benches found two faults in the benches and three
+in the CI budget. The change that followed was reviewed once more, which
+added R22 to R26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R20
+     - The benches read Icontrol at the input of the testbench's NMOS mirror,
+       whose output moves with the pin voltage. A 40 uA input gave about
+       40.9 uA at the pin and 60 uA about 60.4 uA, a ratio of 1.475. Read as
+       a property of the clock, this looked like a fixed 3.3 ns in each
+       period, and frequency_15mhz missed by 1.3 to 2.1% on the schematic.
+     - Serious
+     - A 0 V source between the pin and the mirror reads the pin current.
+       The clock bench prints it (icontrol_ua), the linearity fit is made
+       against it, and the 15 MHz figure is scaled by the pin currents
+       (R23).
+     - The tracking bench in ``signoff run signoff/clock.toml`` at the three
+       locked corners (CI_RUN): pin_ratio PIN_RATIOS, and
+       frequency_15mhz/schematic met at FIFTEEN. Against the pin current the
+       linearity fit's intercept fell from 0.44 MHz to INTERCEPT_TT MHz at
+       tt, a fixed time of about FIXED_TT ns instead of 3.3 ns
+       (doc/clock.md, 15 MHz and Control curve).
+   * - R21
+     - The CI budget assumed 6 CPU s per us of transient. The schematic runs
+       at 25 to 30 s/us on an idle core, about 70% of it in the kit's PSP
+       model, and with benches of 12 to 36 us a run CI took 107 minutes on
+       8 cores.
+     - Serious
+     - Every bench gets a short form in one transient for CI and a long form
+       for ``make long``, with a budget in microseconds per bench, and every
+       bench prints its transient and CPU time.
+     - Partly. The clock and tracking benches run in one transient each
+       (about 1 us a run for the clock) and every bench prints tran_us and
+       cpu_s (CI_RUN). The short forms of the other benches come next.
+   * - R22
+     - The first short-form budget came to 162 us against its own 150,
+       counted the clock run at 1.5 us although it needs 1.3 us before its
+       15 MHz step, and would read a ring that starts legally in 1.5 us as
+       dead.
+     - Serious
+     - The 15 MHz and drift figures move to a tracking bench that runs at
+       the corners only, the clock bench waits 2.5 us for a first edge, and
+       the budget is 149 us.
+     - The clock bench's stand-in tests of a ring that starts 1.9 and 2.0 us
+       after EN and of a dead ring, and the tracking bench at the corners
+       only (CI_RUN).
+   * - R23
+     - One step of the mirror's input cannot set the pin current to 1.5
+       times; the pin ratio comes out near 1.475, so the row reads about
+       -2.1% at tt for a clock that is 0.5% off.
+     - Serious
+     - The bench steps once and scales f by 1.5 I10/I15 from the two
+       measured pin currents, and prints the ratio.
+     - The tracking bench's stand-in test with a ratio of 1.4753 and its
+       figures at the three locked corners (CI_RUN).
+   * - R24
+     - A step of VDD inside one transient leaves VREF1 unsettled for several
+       periods, so supplysens would read -54 to -57 %/V against -67 %/V
+       settled.
+     - Moderate (stretch row)
+     - Each supply runs as a transient of its own from its own operating
+       point.
+     - Not yet. The supplysens bench already runs one transient a supply;
+       its short form comes with the other short forms.
+   * - R25
+     - The short recovery set started the late edge with C2 at 0.14 V, which
+       recovers after one timeout, about half the true worst.
+     - Moderate
+     - The short form bisects C2 in three steps and the long form in six.
+     - Not yet. Comes with the short form of the recovery bench.
+   * - R26
+     - The rms of 60 periods spreads by about 9%, so a 260 ppm clock reads
+       213 to 307 ppm at 95%.
+     - Minor (stretch row)
+     - The jitter bench prints the 95% interval with the figure, and
+       ``make long`` measures the numerical floor without trnoise.
+     - Not yet. Comes with the jitter bench.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

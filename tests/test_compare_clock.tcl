@@ -4,7 +4,7 @@ source $::nr_root/tools/compare_clock.tcl
 
 proc compare_logs {} {
     return [lmap name {reference clock tracking} {
-        nr::compare::read_log [file join $::nr_root tests cases compare_$name.log]
+        nr::compare::read_log [file join $::nr_root tests cases compare_$name.txt]
     }]
 }
 
@@ -56,7 +56,7 @@ test compare_clock_refuses_missing_and_garbled_logs {
     lassign [compare_logs] reference clock tracking
     dict unset tracking error_15mhz_pct
     expect_error "*tracking log has no error_15mhz_pct*" {nr::compare::rows $reference $clock $tracking}
-    expect_error "*cannot read*" {nr::compare::read_log [file join $::nr_root tests cases no_such.log]}
+    expect_error "*cannot read*" {nr::compare::read_log [file join $::nr_root tests cases no_such.txt]}
     set path [file join $::nr_root build tests compare_garbled.log]
     file mkdir [file dirname $path]
     nr::spice::write_file $path "duty_pct = 4x.9\n"
@@ -68,13 +68,13 @@ test compare_clock_refuses_missing_and_garbled_logs {
 # The script fails when a figure lies outside, and prints the table
 test compare_clock_script_exit_status {
     set cases [file join $::nr_root tests cases]
-    set status [catch {exec tclsh $::nr_root/tools/compare_clock.tcl $cases/compare_reference.log \
-        $cases/compare_clock.log $cases/compare_tracking.log} output]
+    set status [catch {exec tclsh $::nr_root/tools/compare_clock.tcl $cases/compare_reference.txt \
+        $cases/compare_clock.txt $cases/compare_tracking.txt} output]
     if {$status || ![string match "*| error_pct |*within*" $output]} {
         error "status $status: $output"
     }
-    set status [catch {exec tclsh $::nr_root/tools/compare_clock.tcl $cases/compare_reference.log \
-        $cases/compare_reference.log $cases/compare_clock.log} output]
+    set status [catch {exec tclsh $::nr_root/tools/compare_clock.tcl $cases/compare_reference.txt \
+        $cases/compare_reference.txt $cases/compare_clock.txt} output]
     if {!$status} {
         error "a tracking log without error_15mhz_pct passed: $output"
     }

@@ -76,16 +76,58 @@ The bench's measurement has its own tests (tests/test_recovery_bench.tcl) on a s
 
 ## Clock bench
 
-The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and exported to build/bench/tb_clock.spice. Its measurement is bench/clock.ctl, pasted into the testbench as a code block, and tests/test_clock_bench.tcl runs the same block on a behavioural stand-in whose figures are worked by hand. The bench sinks Icontrol from ICTL through an NMOS mirror of 16/4 um fed with 40 uA, raises EN at 50 ns and loads CLK with 1 pF. The mirror gives about 1 to 3% more than its input at the pin's 0.57 V, which the trim takes up like any other error of Icontrol.
+The bench is xschem/tb_clock.sch, drawn from xschem/cells/tb_clock.tcl and exported to build/bench/tb_clock.spice. Its measurement is bench/clock.ctl, pasted into the testbench as a code block, and tests/test_clock_bench.tcl runs the same block on a behavioural stand-in whose figures are worked by hand. The testbench sinks Icontrol from ICTL through an NMOS mirror of 16/4 um fed with 40 uA, as a user would, and reads the pin current through a 0 V source (VPIN) between the pin and the mirror. EN rises at 50 ns and CLK drives 1 pF.
 
-1. Trim search at the corner's own temperature. A 1.2 us run at code 25 gives f over its last periods; the code follows from f proportional to 1/(95 + k), and that code and its two neighbours are run. The search walks on, at most eight codes, until 10 MHz is bracketed, and keeps the closest.
-2. The trimmed run of at least 4.4 us, long enough for 41 rising edges: error_pct from the mean of periods 21 to 40, startup_us from EN crossing 0.6 V to the edge after which every one of the first 40 periods stays within 1% of the 40th, rise_ns and fall_ns (10-90%) and duty_pct from the last periods, and idd_ua over periods 21 to 40. If the settled frequency differs from the search's reading of the same code by more than 0.5%, which happens only for a clock that is still settling at the end of a search run, the search figures are scaled by that ratio and the search goes on once more.
-3. A 0.2 us run with EN held low for idd_off_ua.
-4. At a corner not at 27 C, the search again at 27 C, and that code run at the corner's temperature for drift_pct. At 27 C drift_pct is error_pct.
-5. One run at code 63 (0.8 us) and one at code 0 (0.5 us), in which the watchdog must not fire (presets).
-6. One run of 1 us at 1.5 times Icontrol (60 uA into the mirror) with the code of the trim, for error_15mhz_pct against 15 MHz over its last 10 periods.
+Each run is one transient of about 1 us. The trim code is switched in by stopping the transient, altering the six trim sources and resuming it.
 
-A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0. The bench integrates with Gear at trtol=1, and at trtol=0.5 in the trimmed run, at reltol 2e-4, abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3).
+1. EN is low for 50 ns from an operating point with EN low. idd_off_ua is the supply current over its last 20 ns.
+2. The ring starts at code 25. A ring with no edge 2.5 us after EN is dead. Once two periods in a row agree within 0.2%, the last one gives f at code 25 (f_start_mhz), and startup_us runs from EN crossing 0.6 V to the edge that closes the last period more than 1% off that one.
+3. The code follows from f proportional to 1/(a + k), with a = (C0 + Cpar)/Cu = 95.17 from `make sizing`, and is switched in a tenth of a period after an edge.
+4. The period in which the switch falls is dropped, and so is the one after it. The next period that lies within 0.03% of the one before it is measured, which at 10 MHz is the first. error_pct, idd_ua and icontrol_ua come from that period, duty_pct from its falling edge, and rise_ns and fall_ns (10-90%) from the two rising edges that bound it and the falling edge inside.
+5. If the error exceeds 0.6%, the neighbouring code in the direction of 10 MHz runs the same way, and the closer of the two is kept with all its figures.
+
+The count of watchdog rises after EN (presets) covers the whole run. A ring that stops prints error_pct = -100, startup_us, rise_ns and fall_ns = 999 and duty_pct = 0, and its currents are read over the last 0.2 us of the run. Every run prints its transient (tran_us) and the CPU time of its ngspice process (cpu_s). ngspice 45's rusage reports elapsed time only, so bench/cpu_time.tcl, called from the block's shell command, reads the user and system time of the ngspice process from /proc. tests/test_cpu_time.tcl holds it to bash's times for the same run.
+
+The tracking bench (xschem/tb_tracking.sch) runs the same block with its tracking part switched on. After the trim it switches the mirror's input to 1.5 times, 60 uA, keeps the code and measures the first period that lies within 0.03% of the one before, the fifth to the seventh after the step. The pin current does not follow the input exactly, because the mirror's output moves with the pin voltage, so error_15mhz_pct scales the frequency by 1.5 I10/I15 with both pin currents taken over their own measured periods, and pin_ratio prints I15/I10. Away from 27 C the bench first trims at 27 C in a transient of its own, then trims at the corner, runs the 27 C code at the corner's temperature for drift_pct (unless it has measured that code already) and then takes the 15 MHz step. At 27 C drift_pct is error_pct. No sampled row names a tracking figure, so signoff runs the tracking bench at the three corners only.
+
+The bench integrates with Gear at trtol=1, reltol 2e-4, abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3). The earlier bench read its edges at trtol=0.5. With the edges now found by interpolating the stored points, a scratch run at tt (not a project run) read the rise at 0.457 to 0.459 ns at trtol=1 and 0.455 to 0.456 ns at trtol=0.5, and the period within 10 ppm, for 17% less CPU time, so the whole run stays at trtol=1.
+
+### Settling and the number of periods
+
+The period study (bench/period_study.ctl, `signoff sim signoff/study.toml period_study --schematic`) runs code 25 for 2.4 us after EN and then steps the mirror's input to 60 uA for 1.2 us more. In its run on commit d7a6256 the periods settle as follows, each against the last period at its current.
+
+| Period | After EN, tt | ss, 0 C | ff, 85 C | After the step to 60 uA, tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|---|---|---|
+| 1 | -4.81% | -3.72% | -4.98% | +0.59% | +0.47% | +0.10% |
+| 2 | -1.41% | -1.03% | -1.57% | +0.38% | +0.34% | +0.13% |
+| 3 | -0.63% | -0.46% | -0.70% | +0.24% | +0.22% | +0.09% |
+| 4 | -0.31% | -0.23% | -0.33% | +0.15% | +0.14% | +0.05% |
+| 5 | -0.16% | -0.13% | -0.16% | +0.09% | +0.09% | +0.03% |
+| 6 | -0.08% | -0.07% | -0.08% | +0.05% | +0.05% | +0.02% |
+| 7 | -0.05% | -0.04% | -0.04% | +0.03% | +0.03% | +0.01% |
+| 8 | -0.03% | -0.03% | -0.02% | +0.02% | +0.02% | +0.01% |
+
+The first periods are short because VREF1 is pulled down when the tails start (it averages 14 mV low over the first period) and recovers through the 53 kOhm tap resistance into the 2.09 pF of decoupling, a time constant near 110 ns (0.3859 V over the first period and 0.3997 V from the ninth on, in a scratch run at tt). The step of Icontrol kicks VREF1 up by about 2.7 mV in the same way. This settling, not the arithmetic, sets how long each window must run. In the settled periods 12 to 22 of the same run the scatter about a straight line is 6.7 ppm at tt, 4.1 ppm at ss and 0 C and 6.5 ppm at ff and 85 C, with a drift of 1 to 8 ppm a period. error_pct must resolve about half a trim step, 0.5%, so a tenth of it is 500 ppm, and one period is enough by the rule of ninramp architecture (Benches). The bench therefore measures one period, and waits for it by the 0.03% rule of step 4, which leaves it within about 0.03% of its settled value.
+
+### Against the earlier bench
+
+tools/compare_clock.tcl holds one run of the clock and tracking benches against the earlier clock bench (bench/clock_reference.ctl, the block of commit 45f360c with the pin current read in its trimmed and 15 MHz runs and the 15 MHz figure scaled as above). `make clock-compare` runs all three at tt. The tolerances were written into the script before the first comparison was run. On commit d7a6256 (`signoff sim` at tt, schematic):
+
+| Figure | Earlier bench (11.9 us) | One transient | Difference | Tolerance | |
+|---|---|---|---|---|---|
+| code | 23 | 23 | 0 | equal | within |
+| error_pct | -0.520 | -0.485 | +0.035 | 0.05 | within |
+| startup_us | 0.2255 | 0.2289 | +0.0034 | 0.02 | within |
+| rise_ns | 0.4564 | 0.4584 | +0.43% | 2% | within |
+| fall_ns | 0.4988 | 0.5001 | +0.26% | 2% | within |
+| duty_pct | 50.163 | 50.184 | +0.021 | 0.1 | within |
+| idd_ua | 193.48 | 192.58 | -0.47% | 0.5% | within |
+| icontrol_ua | 40.924 | 40.924 | 0 | 0.01 | within |
+| error_15mhz_pct | -0.474 | -0.660 | -0.186 | 0.1 | OUTSIDE |
+
+The 15 MHz figure lies outside its tolerance. The earlier bench starts its 15 MHz run from EN and averages its last 10 of about 15 periods, which still carry the start-up settling of the table above. Two scratch runs at code 23 and 60 uA (not project runs), one from an operating point at code 23 and one with the code switched in at 0.6 us, both settled at 68.218 ns after 1.2 us, while the tracking bench's measured period, worked back from its figure, is 68.238 ns (+0.03%) and the earlier bench's 68.110 ns (-0.16%). So the earlier bench read the 15 MHz frequency 0.16% high, and the one-transient bench stays within its stated 0.03% of the settled value. The tolerance stays as it was written, and the row is printed as outside.
+
+The start-up rule has a weakness for a clock that settles over many periods. The stand-in test clock_startup_of_a_slowly_settling_clock_is_past_2us, a clock whose period comes within 1% of its settled value only 2.06 us after EN, reads 1.66 us, because the last period at code 25 is itself still 1% short. It is listed in tests/misses. The schematic's deviation shrinks by a factor of 0.45 to 0.6 a period, so its last period at code 25 lies within 0.16% of the settled one.
 
 ## Figures
 
