@@ -28,7 +28,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
 	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
 
-.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare check test setup clean
+.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
 .DELETE_ON_ERROR:
 
 all: layout sizing netlists signoff
@@ -124,11 +124,11 @@ signoff: layout netlists
 	signoff run signoff/primitives.toml
 	signoff run signoff/clock.toml
 
-# trim and control curves of the last clock run, for doc/clock.md
-SPEC_RUNS := $(BUILD)/signoff/clock/spec
+# trim and control curves from the long forms of make long, for doc/clock.md
+SIM_RUNS := $(BUILD)/signoff
 plots:
-	tclsh tools/plot_curves.tcl trim doc/trim_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SPEC_RUNS)/trimsweep/$(corner)/run.log)
-	tclsh tools/plot_curves.tcl control doc/control_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SPEC_RUNS)/linearity/$(corner)/run.log)
+	tclsh tools/plot_curves.tcl trim doc/trim_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SIM_RUNS)/long.sim.trimsweep/spec/trimsweep/$(corner)/run.log)
+	tclsh tools/plot_curves.tcl control doc/control_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SIM_RUNS)/long.sim.linearity/spec/linearity/$(corner)/run.log)
 
 check:
 	tclsh tests/run.tcl
@@ -152,10 +152,29 @@ clean:
 
 # the one-transient clock and tracking benches against the clock bench of
 # commit 45f360c, at tt on the schematic (doc/clock.md, Clock bench)
-SIM_RUNS := $(BUILD)/signoff
 clock-compare: netlists
 	signoff sim signoff/study.toml clock_reference --schematic --corner tt
 	signoff sim signoff/clock.toml clock --schematic --corner tt --samples 0
 	signoff sim signoff/clock.toml tracking --schematic --corner tt
 	tclsh tools/compare_clock.tcl $(SIM_RUNS)/study.sim.clock_reference/spec/clock_reference/tt/run.log \
 		$(SIM_RUNS)/clock.sim.clock/spec/clock/tt/run.log $(SIM_RUNS)/clock.sim.tracking/spec/tracking/tt/run.log
+
+# long forms of the clock's benches at the locked corners (the carry bench in
+# its 10 samples), outside CI, and the full trim sweep held against the short
+# set at each corner; make -j4 long runs four benches at a time
+CORNERS := tt ss_cold ff_hot
+LONG_BENCHES := clock tracking trimsweep trimcarry linearity supplysens recovery
+long: long-compare-trim
+
+$(LONG_BENCHES:%=long-%): long-%: netlists
+	signoff sim signoff/long.toml $* --schematic $(if $(filter trimcarry,$*),,--samples 0)
+
+long-short-trimsweep: netlists
+	signoff sim signoff/clock.toml trimsweep --schematic --samples 0
+
+long-compare-trim: $(LONG_BENCHES:%=long-%) long-short-trimsweep
+	tclsh tools/compare_trim.tcl $(foreach corner,$(CORNERS),$(corner) \
+		$(SIM_RUNS)/clock.sim.trimsweep/spec/trimsweep/$(corner)/run.log \
+		$(SIM_RUNS)/long.sim.trimsweep/spec/trimsweep/$(corner)/run.log)
+
+.PHONY: $(LONG_BENCHES:%=long-%) long-short-trimsweep long-compare-trim

@@ -43,8 +43,14 @@ compose pulse_widths values 2n 5n 20n 2n 5n 20n
 compose pulse_delays values 1.3 1.3 1.3 1.8 1.8 1.8
 let pulses = length(pulse_widths)
 
-* bisection steps of the late edge's C2 between 0 V and VREF1
-let late_steps = 6
+* The short form runs at the 5 MHz point all_low and c4 with the latch
+* clear, the late edge bisected in three steps, all_low with the latch set
+* and a 5 ns pulse, by their places in casenames. The long form (make long)
+* runs every case at both points and bisects in six steps.
+let run_10 = 0
+let run_5 = 1
+compose run_cases values 0 6 7 8 17
+let late_steps = 3
 
 set casenames = ( all_low_clear all_high_clear two_ramp_clear c1_clear c2_clear c3_clear c4_clear late_edge_clear all_low_set all_high_set two_ramp_set c1_set c2_set c3_set c4_set late_edge_set pulse_2ns_a pulse_5ns_a pulse_20ns_a pulse_2ns_b pulse_5ns_b pulse_20ns_b )
 
@@ -61,11 +67,18 @@ let watchdog_us = never_us
 let watchdog_periods = 0
 let tran_time = 0
 let measured_cases = 0
-let recovery_10 = vector(cases) * 0 + never_us
-let recovery_5 = vector(cases) * 0 + never_us
+let recovery_10 = vector(cases) * 0
+let recovery_5 = vector(cases) * 0
+let ran_10 = 0
+let ran_5 = 0
 
 let point = 0
 while point < 2
+  let point_runs = (point = 0) * run_10 + (point = 1) * run_5
+  if point_runs = 0
+    let point = point + 1
+    continue
+  end
   let ictl_now = point_ictl[point]
   let period_now = point_period[point]
   let chunk = period_now
@@ -114,9 +127,13 @@ while point < 2
   let late_c2 = late_high
   let state_c2[late_state] = late_c2
   echo "late_edge_c2_$pointlevel = $&late_c2"
-  let index = 0
-  while index < cases
-    * the case's start state and pulse
+  let case_index = 0
+  while case_index < length(run_cases)
+    * the case's start state and pulse; ngspice cannot index a list of one
+    let index = run_cases
+    if length(run_cases) > 1
+      let index = run_cases[case_index]
+    end
     let state = index % states
     let latch = 0
     if index >= states
@@ -227,8 +244,10 @@ while point < 2
     end
     if point = 0
       let recovery_10[index] = case_us
+      let ran_10 = 1
     else
       let recovery_5[index] = case_us
+      let ran_5 = 1
     end
     let caseindex = index + 1
     set caseindex = "$&caseindex"
@@ -242,9 +261,9 @@ while point < 2
       let presets = presets + wd_rises
     end
 
-    * the timeout, from the all-low case with the latch clear at 10 MHz, and
-    * the period over the last two periods of that case
-    if point = 0 and index = 0 and recovered and wd_rises > 0
+    * the timeout, from the all-low case with the latch clear at the first
+    * point that runs, and the period over the last two periods of that case
+    if (point = 0 or run_10 = 0) and index = 0 and recovered and wd_rises > 0
       let wd_first = vecmin(step_time + 1 - (wd_high[1, points - 1] gt wd_high[0, points - 2]))
       let cycle_time = in_cycle * step_time
       let rank = 0
@@ -258,26 +277,35 @@ while point < 2
     end
 
     destroy all
-    let index = index + 1
+    let case_index = case_index + 1
   end
   let point = point + 1
 end
 
-* worst case of each point and of both
-if measured_cases = 2 * cases
-  let worst_10_us = vecmax(recovery_10)
-  let worst_5_us = vecmax(recovery_5)
-  let worst_us = worst_10_us
-  if worst_5_us > worst_us
-    let worst_us = worst_5_us
+* worst case of each point that ran and of both
+if measured_cases = (run_10 + run_5) * length(run_cases)
+  let worst_us = 0
+  if ran_10
+    let worst_10_us = vecmax(recovery_10)
+    let worst_us = worst_10_us
+  end
+  if ran_5
+    let worst_5_us = vecmax(recovery_5)
+    if worst_5_us > worst_us
+      let worst_us = worst_5_us
+    end
   end
 end
 
 * figures
 let tran_us = tran_time * 1e6
 print worst_us
-print worst_10_us
-print worst_5_us
+if ran_10
+  print worst_10_us
+end
+if ran_5
+  print worst_5_us
+end
 print presets
 print watchdog_us
 print watchdog_periods

@@ -2,38 +2,42 @@
 * constants
 let mid_level = 0.6
 let max_step = 0.5n
-let enable_at = 50n
-let nominal_hz = 10e6
-let settle_periods = 5
-let measured_periods = 10
-let fewest_periods = 3
+let run_limit = 10u
+let first_period = 100n
+let start_limit = 2.5u
+let measured_edge = 5
+let stop_lead = 0.1
+let stop_slack = 1n
+let slow_margin = 1.3
+let stop_limit = 400
 let dead_pct = 999
 
-* 1.2 V first, so that the other two runs are sized for its frequency
+* Each supply runs from its own operating point, since VREF1 settles with
+* about 150 ns after a step of VDD. Every run is measured over the same
+* period after EN, its fifth, so that the start-up settling, alike at the
+* three supplies, drops out of the difference.
 compose supplies values 1.2 1.14 1.26
 let runs = length(supplies)
 let supply_step = supplies[2] - supplies[1]
 
 * sweep state
 let run_hz = vector(runs) * 0
+let run_pin = vector(runs) * 0
 let run = 0
-let supply = 0
-let expected_hz = nominal_hz
-let stretched = 0
 let dead = 0
-let run_time = 0
 let tran_time = 0
-let f_now = 0
-let periods = 0
 
 * figures, failing until measured
 let f_1v20_mhz = 0
 let f_1v14_mhz = 0
 let f_1v26_mhz = 0
+let ictl_1v20_ua = 0
+let ictl_1v14_ua = 0
+let ictl_1v26_ua = 0
 let pct_per_v = dead_pct
 let abs_pct_per_v = dead_pct
 
-while run < runs
+while run lt runs
   let supply = supplies[run]
   alterparam vdd = $&supply
   alterparam ictl = 40u
@@ -46,82 +50,134 @@ while run < runs
   alterparam b5 = 0
   reset
 
-  * reset brings back the deck's options; these are the clock bench's search runs
+  * reset brings back the deck's options; these are the clock bench's
   option method=gear
   option trtol=1
   option reltol=2e-4
   option abstol=1e-10
   option vntol=1e-5
-  save clk en
+  save clk en vpin#branch
 
-  * about 5 periods to settle, then 10 to measure
-  let run_time = enable_at + (settle_periods + measured_periods + 0.5) / expected_hz
-  tran 0.1n $&run_time 0 $&max_step
-  let tran_time = tran_time + run_time
-
-  * rising CLK edges after EN, counted first so that no measure below can fail
-  meas tran enable_time when v(en)=$&mid_level rise=1
-  let samples = length(time)
-  let clk_high = v(clk) gt mid_level
-  let after_enable = time gt enable_time
-  let rising = (clk_high[1, samples - 1] gt clk_high[0, samples - 2]) * after_enable[1, samples - 1]
-  let rises = floor(mean(rising) * length(rising) + 0.5)
-
-  * frequency over the last 10 periods, fewer for a clock slower than expected,
-  * and never from the first two edges
-  let f_now = 0
-  let periods = rises - 3
-  if periods > measured_periods
-    let periods = measured_periods
-  end
-  if periods >= fewest_periods
-    let first_rise = rises - periods
-    let edge_first = -1
-    meas tran edge_first when v(clk)=$&mid_level rise=$&first_rise td=enable_time
-    let edge_last = -1
-    meas tran edge_last when v(clk)=$&mid_level rise=$&rises td=enable_time
-    let spacing = (edge_last - edge_first) / periods
-
-    * A ring that stopped more than a period and a half before the end of
-    * the run counts as dead, even with enough edges before it stopped.
-    if edge_first > 0 and edge_last > run_time - 1.5 * spacing
-      let f_now = 1 / spacing
+  * stop a tenth of a period after each edge until the measured one
+  let until = first_period
+  let stops = 0
+  let measured = 0
+  stop when time > $&until
+  tran 0.1n $&run_limit 0 $&max_step
+  let running = 1
+  while running
+    let stops = stops + 1
+    if stops gt stop_limit
+      break
     end
+    let samples = length(time)
+    let now = time[samples - 1]
+    if now lt until - stop_slack
+      break
+    end
+
+    * EN and the rising CLK edges after it, interpolated between points
+    let level = v(en)
+    let level_before = level[0, samples - 2]
+    let level_after = level[1, samples - 1]
+    let time_before = time[0, samples - 2]
+    let time_after = time[1, samples - 1]
+    let rising = (level_before lt mid_level) * (level_after ge mid_level)
+    let enable_time = -1
+    if vecmax(rising) gt 0
+      let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
+      let enable_time = vecmin(crossing + 1 - rising)
+    end
+    let edge_count = 0
+    let period_now = first_period
+    let last_edge = enable_time
+    if enable_time gt 0
+      let level = v(clk)
+      let level_before = level[0, samples - 2]
+      let level_after = level[1, samples - 1]
+      let rising = (level_before lt mid_level) * (level_after ge mid_level)
+      let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
+      let fresh = rising * (crossing gt enable_time)
+      let edge_count = floor(mean(fresh) * length(fresh) + 0.5)
+      if edge_count gt 0
+        let last_edge = vecmax(fresh * crossing)
+      end
+      if edge_count gt 1
+        let earlier = fresh * crossing * (crossing lt last_edge)
+        let period_now = last_edge - vecmax(earlier)
+      end
+    end
+
+    * the measured period is the measured_edge-th after the first edge
+    if edge_count ge measured_edge + 1
+      let later = crossing + 1 - fresh
+      let edge = 0
+      while edge lt measured_edge - 1
+        let later = later + (later le vecmin(later))
+        let edge = edge + 1
+      end
+      let window_from = vecmin(later)
+      let window_to = vecmin(later + (later le window_from))
+      let run_hz[run] = 1 / (window_to - window_from)
+      let pin = i(vpin)
+      meas tran pin_window avg pin from=$&window_from to=$&window_to
+      let run_pin[run] = pin_window
+      let measured = 1
+      let running = 0
+      break
+    end
+
+    * a ring with no edge by the start limit, or none for 3.9 periods, is dead
+    if edge_count = 0 and enable_time gt 0 and now ge enable_time + start_limit
+      break
+    end
+    if edge_count gt 0 and now ge last_edge + 3 * slow_margin * period_now
+      break
+    end
+    let reference = now
+    if edge_count gt 0
+      let reference = last_edge
+    end
+    let until = reference + (1 + stop_lead) * period_now
+    if until lt now + stop_lead * period_now
+      let until = now + stop_lead * period_now
+    end
+    delete all
+    stop when time > $&until
+    resume
   end
+  delete all
+  let tran_time = tran_time + now
   destroy all
 
   * a dead ring ends the sweep
-  if f_now = 0
+  if measured = 0
     let dead = 1
     break
   end
-
-  * a clock slower than expected runs once more, long enough for it
-  if periods < measured_periods and stretched = 0
-    let stretched = 1
-    let expected_hz = f_now
-  else
-    let stretched = 0
-    let run_hz[run] = f_now
-    if run = 0
-      let expected_hz = f_now
-    end
-    let run = run + 1
-  end
+  let run = run + 1
 end
 
-* figures
+* figures, the sensitivity from f over the pin current, so that the
+* mirror's error with the pin voltage does not enter it
 let f_1v20_mhz = run_hz[0] / 1e6
 let f_1v14_mhz = run_hz[1] / 1e6
 let f_1v26_mhz = run_hz[2] / 1e6
+let ictl_1v20_ua = run_pin[0] * 1e6
+let ictl_1v14_ua = run_pin[1] * 1e6
+let ictl_1v26_ua = run_pin[2] * 1e6
 if dead = 0
-  let pct_per_v = (run_hz[2] - run_hz[1]) / run_hz[0] / supply_step * 100
+  let ratio = run_hz / run_pin
+  let pct_per_v = (ratio[2] - ratio[1]) / ratio[0] / supply_step * 100
   let abs_pct_per_v = abs(pct_per_v)
 end
 let tran_us = tran_time * 1e6
 print f_1v14_mhz
 print f_1v20_mhz
 print f_1v26_mhz
+print ictl_1v14_ua
+print ictl_1v20_ua
+print ictl_1v26_ua
 print pct_per_v
 print abs_pct_per_v
 print tran_us

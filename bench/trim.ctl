@@ -1,25 +1,31 @@
 .control
-* constants
+* f follows 1 / (trim_a + code), which predicts each code's period
 let trim_a = 95
+
+* constants
 let mid_level = 0.6
 let max_step = 0.5n
-let start_time = 2u
 let run_limit = 200u
 let first_period = 100n
 let first_period_code = 25
-let settle_periods = 2
-let measured_periods = 3
+let start_limit = 2.5u
+let settle_band = 0.0005
+let measured_periods = 2
+let slide_limit = 3
 let stop_lead = 0.1
-let slow_margin = 1.15
 let stop_slack = 1n
+let slow_margin = 1.3
+let stop_limit = 4000
 let failed_step = 999
 let failed_range = -100
 
-* codes in the order they run
-compose codes values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+* Codes in the order they run. The short set holds both sides of every
+* carry of the binary array and the range's ends; the first code starts
+* the clock and absorbs its start-up, and the steps that matter most come
+* last, when VREF1 has settled.
+compose codes values 63 25 31 32 15 16 7 8 4 3 2 1 0
 
 let code_count = length(codes)
-let edges_needed = settle_periods + measured_periods
 let f_code = vector(code_count) * 0
 
 * first code through the deck's trim parameters, so that the operating point has it
@@ -46,27 +52,36 @@ option abstol=1e-10
 option vntol=1e-5
 save clk vdd en v(xxdut.xxcore.wd)
 
-* One transient for the whole list. The clock starts at the first code and
-* runs until start_time; after that each code holds until the fifth rising
-* edge after its switch, and the next code is altered in at that stop. A code
-* settles over the period its switch falls in and the one after, and is
-* measured over the next three. run_limit is only a ceiling.
-let index = -1
-let slot_start = 0
+* One transient for the whole list. Each code drops the period in which
+* its switch falls and one settling period, then takes the first two
+* periods in a row that agree within settle_band; at most slide_limit
+* periods more, or until start_limit after EN for the first code, before
+* it counts as failed. A code without an edge for 3.9 predicted periods
+* has stopped, and the next code is switched in all the same.
+let edges = vector(2000) * 0
+let edge_count = 0
 let slot_point = 0
-let last_edge = -1
+let enable_time = -1
+let index = 0
+let switch_count = 0
+let switch_time = 0
 let period_ref = first_period
 let code_ref = first_period_code
-let period_guess = first_period
-let deadline = run_limit
-let at_deadline = 0
+let period_guess = first_period * (trim_a + code) / (trim_a + code_ref)
 let end_time = 0
-let until = start_time
+let until = first_period
+let stops = 0
 stop when time > $&until
 tran 0.1n $&run_limit 0 $&max_step
 
 let running = 1
 while running
+  * a transient that failed leaves no vectors, and a count of stops ends
+  * the loop that would follow
+  let stops = stops + 1
+  if stops gt stop_limit
+    break
+  end
   let points = length(time)
   let now = time[points - 1]
   let end_time = now
@@ -74,120 +89,135 @@ while running
   * A transient that ended short of its stop has failed, and so has every
   * code not yet measured. $& writes six significant digits, so a stop can
   * come a little before the time asked for.
-  if now < until - stop_slack
-    let running = 0
+  if now lt until - stop_slack
     break
   end
 
-  * rising CLK edges since the slot began, interpolated between points
-  let level = v(clk)
-  let level_before = level[slot_point, points - 2]
-  let level_after = level[slot_point + 1, points - 1]
-  let time_before = time[slot_point, points - 2]
-  let time_after = time[slot_point + 1, points - 1]
-  let rising = (level_before lt mid_level) * (level_after ge mid_level)
-  let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
-  let fresh = rising * (crossing gt slot_start)
-  let seen = floor(mean(fresh) * length(fresh) + 0.5)
-  if vecmax(rising) > 0
-    let last_edge = vecmax(rising * crossing)
-  end
-
-  * the fresh edges in order, every other point pushed 1 s later
-  let edge_times = vector(edges_needed) * 0
-  let later = crossing + 1 - fresh
-  let edge = 0
-  while edge < edges_needed and edge < seen
-    let edge_times[edge] = vecmin(later)
-    let later = later + (later le edge_times[edge])
-    let edge = edge + 1
-  end
-
-  * end of the lead-in: its last three periods stand for the first prediction
-  let next_code = 0
-  if index < 0
-    if seen >= 4
-      let earlier = rising * crossing
-      let lead_last = vecmax(earlier)
-      let skipped = 0
-      while skipped < 3
-        let earlier = earlier * (earlier lt vecmax(earlier))
-        let skipped = skipped + 1
-      end
-      let period_ref = (lead_last - vecmax(earlier)) / 3
-      let code_ref = codes[0]
+  * EN crossing mid_level
+  if enable_time lt 0
+    let en_level = v(en)
+    let en_high = en_level ge mid_level
+    let en_rise = en_high[1, points - 1] gt en_high[0, points - 2]
+    if vecmax(en_rise) gt 0
+      let en_before = en_level[0, points - 2]
+      let en_after = en_level[1, points - 1]
+      let time_before = time[0, points - 2]
+      let time_after = time[1, points - 1]
+      let en_cross = time_before + (mid_level - en_before) * (time_after - time_before) / (en_rise * (en_after - en_before) + 1 - en_rise)
+      let enable_time = vecmin(en_cross + 1 - en_rise)
+      let switch_time = enable_time
     end
-    let next_code = 1
   end
 
-  * a code done or out of time
-  if index >= 0
-    if seen >= edges_needed
-      let window = edge_times[edges_needed - 1] - edge_times[settle_periods - 1]
+  * rising CLK edges since the last stop, interpolated between points,
+  * appended in order
+  if enable_time gt 0 and points - slot_point ge 2
+    let level = v(clk)
+    let level_before = level[slot_point, points - 2]
+    let level_after = level[slot_point + 1, points - 1]
+    let time_before = time[slot_point, points - 2]
+    let time_after = time[slot_point + 1, points - 1]
+    let rising = (level_before lt mid_level) * (level_after ge mid_level)
+    let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
+    let fresh = rising * (crossing gt enable_time)
+    let seen = floor(mean(fresh) * length(fresh) + 0.5)
+    let later = crossing + 1 - fresh
+    let added = 0
+    while added lt seen and edge_count lt length(edges)
+      let edges[edge_count] = vecmin(later)
+      let later = later + (later le edges[edge_count])
+      let edge_count = edge_count + 1
+      let added = added + 1
+    end
+    let slot_point = points - 1
+  end
+
+  * the code's measured periods: the first two in a row that agree, from
+  * the second period after its switch
+  let next_code = 0
+  if enable_time gt 0
+    let after_switch = edge_count - switch_count
+    let last_start = 2 + slide_limit
+    if index = 0
+      let last_start = after_switch
+    end
+    let measured = -1
+    let start = 2
+    while start + measured_periods le after_switch and start le last_start and measured lt 0
+      let first_edge = edges[switch_count + start - 1]
+      let middle_edge = edges[switch_count + start]
+      let last_edge_now = edges[switch_count + start + 1]
+      if abs((last_edge_now - middle_edge) / (middle_edge - first_edge) - 1) lt settle_band
+        let measured = start
+      end
+      let start = start + 1
+    end
+    if measured ge 0
+      let window = edges[switch_count + measured + 1] - edges[switch_count + measured - 1]
       let f_code[index] = measured_periods / window
       let period_ref = window / measured_periods
       let code_ref = codes[index]
       let next_code = 1
     end
-    if seen < edges_needed and at_deadline
-      let next_code = 1
+
+    * a code that settles too slowly, or whose ring has stopped, has failed
+    if measured lt 0
+      if index gt 0 and after_switch ge 2 + last_start + measured_periods
+        let next_code = 1
+      end
+      if index = 0 and now ge enable_time + start_limit
+        let next_code = 1
+      end
+      let last_seen = switch_time
+      if edge_count gt switch_count
+        let last_seen = edges[edge_count - 1]
+      end
+      if (index gt 0 or edge_count gt 0) and now ge last_seen + 3 * slow_margin * period_guess
+        let next_code = 1
+      end
     end
   end
 
-  * next code, predicted from the last measured one as f proportional to 1 / (trim_a + code)
+  * next code, its period predicted from the last measured one, switched in
+  * a tenth of a period after an edge
   if next_code
     let index = index + 1
-    if index >= code_count
+    if index ge code_count
       let running = 0
       break
     end
     let code = codes[index]
-    if index > 0
-      let supply = v(vdd)
-      let supply_level = supply[points - 1]
-      let level0 = (code % 2) * supply_level
-      let level1 = (floor(code / 2) % 2) * supply_level
-      let level2 = (floor(code / 4) % 2) * supply_level
-      let level3 = (floor(code / 8) % 2) * supply_level
-      let level4 = (floor(code / 16) % 2) * supply_level
-      let level5 = (floor(code / 32) % 2) * supply_level
-      alter vt0 dc = $&level0
-      alter vt1 dc = $&level1
-      alter vt2 dc = $&level2
-      alter vt3 dc = $&level3
-      alter vt4 dc = $&level4
-      alter vt5 dc = $&level5
-    end
-    let slot_start = now
-    let slot_point = points - 1
-    let seen = 0
+    let supply = v(vdd)
+    let supply_level = supply[points - 1]
+    let level0 = (code % 2) * supply_level
+    let level1 = (floor(code / 2) % 2) * supply_level
+    let level2 = (floor(code / 4) % 2) * supply_level
+    let level3 = (floor(code / 8) % 2) * supply_level
+    let level4 = (floor(code / 16) % 2) * supply_level
+    let level5 = (floor(code / 32) % 2) * supply_level
+    alter vt0 dc = $&level0
+    alter vt1 dc = $&level1
+    alter vt2 dc = $&level2
+    alter vt3 dc = $&level3
+    alter vt4 dc = $&level4
+    alter vt5 dc = $&level5
+    let switch_count = edge_count
+    let switch_time = now
     let period_guess = period_ref * (trim_a + code) / (trim_a + code_ref)
-    let deadline = slot_start + (edges_needed + 1) * slow_margin * period_guess
   end
 
-  * Next stop: a tenth of a period after the edge that completes the code,
-  * or a period on when that edge is late. A code that has not had its five
-  * edges by its deadline, six periods of a clock 15% slower than predicted,
-  * counts as a ring that stopped.
+  * next stop: a tenth of a period after the next edge
   let period_now = period_guess
-  if seen >= 2
-    let period_now = (edge_times[seen - 1] - edge_times[0]) / (seen - 1)
-    if seen > edges_needed
-      let period_now = (edge_times[edges_needed - 1] - edge_times[0]) / (edges_needed - 1)
-    end
+  if edge_count - switch_count ge 2
+    let period_now = edges[edge_count - 1] - edges[edge_count - 2]
   end
-  let reference = last_edge
-  if reference < slot_start - period_now
-    let reference = slot_start - period_now
+  let reference = now
+  if edge_count gt switch_count
+    let reference = edges[edge_count - 1]
   end
-  let until = reference + (edges_needed - seen + stop_lead) * period_now
-  if until < now + stop_lead * period_now
-    let until = now + period_now
-  end
-  let at_deadline = 0
-  if until >= deadline
-    let until = deadline
-    let at_deadline = 1
+  let until = reference + (1 + stop_lead) * period_now
+  if until lt now + stop_lead * period_now
+    let until = now + stop_lead * period_now
   end
   delete all
   stop when time > $&until
@@ -197,7 +227,7 @@ delete all
 
 * frequency of each code in MHz
 let index = 0
-while index < code_count
+while index lt code_count
   let code = codes[index]
   set label = "$&code"
   let f_{$label}_mhz = f_code[index] / 1e6
@@ -215,27 +245,27 @@ let step_max_pct = failed_step
 let reversals = failed_step
 let largest = 0
 let index = 0
-while index < code_count - 1
+while index lt code_count - 1
   if abs(codes[index + 1] - codes[index]) = 1
     let f_low = f_code[index]
     let f_high = f_code[index + 1]
-    if codes[index + 1] < codes[index]
+    if codes[index + 1] lt codes[index]
       let f_low = f_code[index + 1]
       let f_high = f_code[index]
     end
     let steps = steps + 1
-    if f_low <= 0 or f_high <= 0
+    if f_low le 0 or f_high le 0
       let broken = 1
     else
       let lower = f_low
-      if f_high < lower
+      if f_high lt lower
         let lower = f_high
       end
       let step = abs(f_low - f_high) / lower * 100
-      if step > largest
+      if step gt largest
         let largest = step
       end
-      if f_high < f_low
+      if f_high lt f_low
         let falls = falls + 1
       else
         let rises = rises + 1
@@ -244,10 +274,10 @@ while index < code_count - 1
   end
   let index = index + 1
 end
-if steps > 0 and broken = 0
+if steps gt 0 and broken = 0
   let step_max_pct = largest
   let reversals = rises
-  if falls < rises
+  if falls lt rises
     let reversals = falls
   end
 end
@@ -257,7 +287,7 @@ let where_0 = -1
 let where_25 = -1
 let where_63 = -1
 let index = 0
-while index < code_count
+while index lt code_count
   if codes[index] = 0
     let where_0 = index
   end
@@ -271,15 +301,15 @@ while index < code_count
 end
 let range_up_pct = failed_range
 let range_down_pct = failed_range
-if where_25 >= 0
+if where_25 ge 0
   let f_default = f_code[where_25]
-  if where_0 >= 0
-    if f_default > 0 and f_code[where_0] > 0
+  if where_0 ge 0
+    if f_default gt 0 and f_code[where_0] gt 0
       let range_up_pct = (f_code[where_0] / f_default - 1) * 100
     end
   end
-  if where_63 >= 0
-    if f_default > 0 and f_code[where_63] > 0
+  if where_63 ge 0
+    if f_default gt 0 and f_code[where_63] gt 0
       let range_down_pct = (1 - f_code[where_63] / f_default) * 100
     end
   end
@@ -296,17 +326,17 @@ let presets = floor(mean(wd_rising) * length(wd_rising) + 0.5)
 
 * figures
 let tran_us = end_time * 1e6
-if where_0 >= 0 and where_25 >= 0
+if where_0 ge 0 and where_25 ge 0
   print range_up_pct
 end
-if where_25 >= 0 and where_63 >= 0
+if where_25 ge 0 and where_63 ge 0
   print range_down_pct
 end
 print step_max_pct
 print reversals
 print presets
 let index = 0
-while index < code_count
+while index lt code_count
   let code = codes[index]
   set label = "$&code"
   print f_{$label}_mhz

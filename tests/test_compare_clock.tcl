@@ -79,3 +79,53 @@ test compare_clock_script_exit_status {
         error "a tracking log without error_15mhz_pct passed: $output"
     }
 }
+
+# The short trim set against the full sweep
+
+source $::nr_root/tools/compare_trim.tcl
+
+proc compare_trim_verdict {step_short step_long reversals_short reversals_long} {
+    set row [nr::compare::trim_row tt [dict create step_max_pct $step_short reversals $reversals_short] \
+        [dict create step_max_pct $step_long reversals $reversals_long]]
+    return [lindex $row end]
+}
+
+# 0.049% apart agrees and 0.051% differs, with either set the larger
+test compare_trim_step_tolerance_edges {
+    foreach {short long verdict} {0.971 1.020 agree 0.971 1.022 DIFFER 1.020 0.971 agree 1.022 0.971 DIFFER} {
+        expect_equal $verdict [compare_trim_verdict $short $long 0 0] "verdict at $short and $long"
+    }
+}
+
+# A reversal of the full sweep that the short set misses differs; one that
+# the short set sees too agrees
+test compare_trim_missed_reversal {
+    expect_equal DIFFER [compare_trim_verdict 0.971 0.971 0 1] "missed reversal"
+    expect_equal agree [compare_trim_verdict 0.971 0.971 1 1] "seen reversal"
+}
+
+test compare_trim_refuses_missing_figures {
+    expect_error "*long log of tt has no reversals*" {
+        nr::compare::trim_row tt [dict create step_max_pct 0.97 reversals 0] [dict create step_max_pct 0.97]
+    }
+}
+
+# The script prints a row for each corner and fails once one differs
+test compare_trim_script_exit_status {
+    set cases [file join $::nr_root tests cases]
+    set status [catch {exec tclsh $::nr_root/tools/compare_trim.tcl tt $cases/compare_trim_short.txt \
+        $cases/compare_trim_long.txt ss_cold $cases/compare_trim_short.txt $cases/compare_trim_long.txt} output]
+    if {$status || [llength [regexp -all -inline {\| agree \|} $output]] != 2} {
+        error "status $status: $output"
+    }
+    set status [catch {exec tclsh $::nr_root/tools/compare_trim.tcl tt $cases/compare_trim_short.txt \
+        $cases/compare_clock.txt} output]
+    if {!$status} {
+        error "a long log without step_max_pct passed: $output"
+    }
+    catch {exec tclsh $::nr_root/tools/compare_trim.tcl tt $cases/compare_trim_short.txt} output options
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 2} {
+        error "a corner without its long log ended with '$code'"
+    }
+}

@@ -4,11 +4,12 @@
 #
 # The testbench's mirror is ideal unless a case sets stub_g0 and stub_g1, so
 # the pin carries the mirror's input, and the fit is made against the pin
-# current that the bench reads. Every run lasts 50 ns and 15.5
-# periods at the frequency expected of it, 10 MHz in the first run and the
-# target in the others. The seven runs of a sweep without retries, at 10,
-# 15.15, 13.333, 11.667, 8.333, 6.667 and 4.95 MHz, take 1.6 + 1.0731 +
-# 1.2125 + 1.3785 + 1.9101 + 2.3749 + 3.1813 = 12.7304 us.
+# current that the bench reads. The sweep is one transient. The 40 uA point
+# is measured over the second full period after EN, and the run goes on 0.1
+# of a period after it, 50.1 ns + 2.35 T after the start; every later point
+# is measured over the second full period after its step and takes 3 T from
+# step to step. Without retries the points at 10, 15.15, 13.333, 11.667,
+# 8.333, 6.667 and 4.95 MHz take 50.1 ns + 235 ns + 3 x 698.74 ns = 2.3813 us.
 
 set linearity_root [file join $::nr_root build tests linearity_bench]
 file delete -force $linearity_root
@@ -16,12 +17,13 @@ file delete -force $linearity_root
 set linearity_names {dev_max_pct slope_mhz_per_ua intercept_mhz f_min_mhz f_max_mhz
     ictl_1_ua ictl_2_ua ictl_3_ua ictl_4_ua ictl_5_ua ictl_6_ua ictl_7_ua
     f_1_mhz f_2_mhz f_3_mhz f_4_mhz f_5_mhz f_6_mhz f_7_mhz tran_us}
-set supplysens_names {f_1v14_mhz f_1v20_mhz f_1v26_mhz pct_per_v abs_pct_per_v tran_us}
+set supplysens_names {f_1v14_mhz f_1v20_mhz f_1v26_mhz ictl_1v14_ua ictl_1v20_ua ictl_1v26_ua
+    pct_per_v abs_pct_per_v tran_us}
 
 # f = Icontrol / (2 VREF1 Ctot), 0.25 MHz/uA, at any supply and for good
 set linearity_nominal {
     stub_vref 0.4 stub_ctot 5p stub_f0 0 stub_kv 0 stub_kq 0 stub_kc 0 stub_i0 40
-    stub_istop 1e6 stub_vmin 0 stub_life 0 stub_g0 1 stub_g1 0
+    stub_istop 1e6 stub_vmin 0 stub_life 0 stub_g0 1 stub_g1 0 stub_lambda 0
 }
 
 # Runs a case of one bench once, in its own folder, and returns its figures.
@@ -105,7 +107,7 @@ test linearity_straight_line_by_hand {
     linearity_near $figures f_max_mhz 15.15
     linearity_points $figures {19.8 26.668 33.332 40 46.668 53.332 60.6} \
         {4.95 6.667 8.333 10 11.667 13.333 15.15}
-    linearity_near $figures tran_us 12.7304
+    linearity_near $figures tran_us 2.3813
 }
 
 # The testbench's mirror gives 1.023 times its input at 40 uA and 1.00617
@@ -132,18 +134,17 @@ test linearity_slope_is_icontrol_over_2_vref1_ctot {
     }
 }
 
-# Ctot = 10 pF: 0.125 MHz/uA, 5 MHz at 40 uA. The 1.6 us run holds 8
-# rises, 5 periods after the first two, so it runs again for 50 ns + 15.5 /
-# 5 MHz = 3.15 us. The top is then aimed at 121.2 uA and the bottom lands at
-# 39.6 uA, next to the 40 uA point: 15.8804 us in all.
-test linearity_slow_clock_runs_the_40ua_point_again {
+# Ctot = 10 pF: 0.125 MHz/uA, 5 MHz at 40 uA. The top is aimed at 121.2 uA
+# and the bottom lands at 39.6 uA, next to the 40 uA point: 50.1 ns + 2.35 x
+# 200 ns + 3 x 698.74 ns = 2.6163 us in all.
+test linearity_slow_clock {
     set figures [linearity_run ctot_10p {stub_ctot 10p}]
     linearity_near $figures dev_max_pct 0 0.001
     linearity_near $figures slope_mhz_per_ua 0.125 0.0001
     linearity_near $figures intercept_mhz 0 0.001
     linearity_points $figures {39.6 40 53.336 66.664 93.336 106.664 121.2} \
         {4.95 5 6.667 8.333 11.667 13.333 15.15}
-    linearity_near $figures tran_us 15.8804
+    linearity_near $figures tran_us 2.6163
 }
 
 # f = 0.25 I (1 + 2.56e-5 (I - 40)^2) MHz. 40 uA reads 10 MHz and 60.6 uA
@@ -160,7 +161,7 @@ test linearity_curvature_just_inside_1pct {
     linearity_near $figures f_min_mhz 4.9497
     linearity_near $figures f_max_mhz 15.3146
     expect_equal 1 [linearity_worst_point $figures] "worst point"
-    linearity_near $figures tran_us 12.7304
+    linearity_near $figures tran_us 2.3786
 }
 
 # As above with 2.665e-5: the fit is 0.25219 MHz/uA and -0.03900 MHz, and the
@@ -193,7 +194,8 @@ test linearity_worst_at_the_highest_point {
 # 40 x 15.15 / 11 = 55.091 uA, which runs at only 14.773 MHz, so it runs
 # again on the line through both points, 56.6 uA at 15.15 MHz. The other
 # points follow on the same line, down to 4.95 MHz at 15.8 uA: dev 0, 0.25
-# MHz/uA and 1 MHz, in 12.7304 + 1.0731 = 13.8035 us.
+# MHz/uA and 1 MHz, in 50.1 ns + 2.35 / 11 MHz + 3 x (67.69 + 66.01 + 75.00 +
+# 85.71 + 120.00 + 149.99 + 202.02) ns = 2.5630 us.
 test linearity_intercept_retries_the_top {
     set figures [linearity_run intercept_up {stub_f0 1e6}]
     linearity_near $figures dev_max_pct 0 0.001
@@ -203,12 +205,12 @@ test linearity_intercept_retries_the_top {
     linearity_near $figures f_max_mhz 15.15
     linearity_points $figures {15.8 22.668 29.332 40 42.668 49.332 56.6} \
         {4.95 6.667 8.333 11 11.667 13.333 15.15}
-    linearity_near $figures tran_us 13.8035
+    linearity_near $figures tran_us 2.5630
 }
 
 # f = 0.25 I - 1 MHz, 9 MHz at 40 uA. The top, aimed at 67.333 uA,
 # overshoots to 15.833 MHz and stays. The bottom lands at 23.8 uA, 4.95 MHz:
-# -1 MHz, and the seven runs of 12.7304 us.
+# -1 MHz, in 2.3989 us.
 test linearity_negative_intercept_overshoots_the_top {
     set figures [linearity_run intercept_down {stub_f0 -1e6}]
     linearity_near $figures dev_max_pct 0 0.001
@@ -217,14 +219,14 @@ test linearity_negative_intercept_overshoots_the_top {
     linearity_near $figures f_min_mhz 4.95
     linearity_near $figures f_max_mhz 15.8333
     linearity_near $figures ictl_7_ua 67.333 0.002
-    linearity_near $figures tran_us 12.7304
+    linearity_near $figures tran_us 2.3989
 }
 
 # f = 0.25 I (1 - 6e-6 (I - 40)^3) flattens near 15 MHz. The top stops at
 # 14.771 MHz and 66.723 uA after its two retries, and the bottom reads 4.9505
 # MHz at 18.720 uA after one. The fit is 0.21315 MHz/uA and 1.22989 MHz,
 # with the lowest point 5.445% under it, and f_max_mhz shows the missed
-# 15 MHz. Ten runs: 12.7304 + 2 x 1.0731 + 3.1813 = 18.0580 us.
+# 15 MHz. Ten points in all, 3.3762 us.
 test linearity_clock_short_of_15mhz_says_so {
     set figures [linearity_run flat_top {stub_kc -6e-6}]
     linearity_near $figures dev_max_pct 5.4445 0.005
@@ -233,7 +235,7 @@ test linearity_clock_short_of_15mhz_says_so {
     linearity_near $figures f_min_mhz 4.9505
     linearity_near $figures f_max_mhz 14.7708
     linearity_near $figures ictl_7_ua 66.723 0.003
-    linearity_near $figures tran_us 18.0580
+    linearity_near $figures tran_us 3.3762
 }
 
 # The five summary figures at their failing values
@@ -244,34 +246,37 @@ proc linearity_dead {figures} {
     }
 }
 
-# No edge at 40 uA: the sweep ends after its first run of 1.6 us, with that
+# No edge at 40 uA: the sweep ends 2.5 us after EN, on the first of its stops
+# every 1.1 x 100 ns from 100 ns that lies past 2.5501 us, 2.630 us, with that
 # point at 0 MHz
 test linearity_dead_ring_fails_every_figure {
     set figures [linearity_run dead {stub_istop 0}]
     linearity_dead $figures
     linearity_points $figures {0 0 0 0 0 0 40} {0 0 0 0 0 0 0} 1e-9
-    linearity_near $figures tran_us 1.6
+    linearity_near $figures tran_us 2.6305 0.001
 }
 
 # The ring stops above 50 uA, where a faulty discharge switch would lock it:
-# the 40 uA point reads 10 MHz, the top run at 60.6 uA has no edge, and the
-# sweep ends after 1.6 + 1.0731 = 2.6731 us. The dead point's pin current is
-# read over the last 100 ns of its run.
+# the 40 uA point reads 10 MHz and the top point at 60.6 uA has no edge. Its
+# step comes at 285.1 ns, and with no edge for 3.9 of its 66 ns periods the
+# sweep ends at the first of its stops every 1.1 x 66 ns that lies past
+# 542.5 ns, 575.5 ns. The dead point's pin current is read over its last
+# 100 ns.
 test linearity_ring_dead_at_the_top_fails {
     set figures [linearity_run dead_top {stub_istop 50}]
     linearity_dead $figures
     linearity_points $figures {0 0 0 0 0 40 60.6} {0 0 0 0 0 10 0}
-    linearity_near $figures tran_us 2.6731
+    linearity_near $figures tran_us 0.5755 0.001
 }
 
-# Above 50 uA the ring stops 0.9 us after EN. The top run still holds 14
-# rises, the last at 50.1 ns + 13.25 / 15.15 MHz = 0.925 us, but its run
-# ends at 1.0731 us, more than 1.5 periods later, so the ring counts as dead
-test linearity_ring_that_stops_late_fails {
-    set figures [linearity_run late_stop {stub_istop 50 stub_life 0.9}]
+# Above 50 uA the ring stops 0.6 us after EN. The top point, 60.6 uA from
+# 285.1 to 483.1 ns, is measured; the 13.333 MHz point, 53.33 uA from its
+# step at 483.1 ns, has its edges at 550.6 and 625.6 ns and none at 700.6 ns,
+# so it dies within its measured period, and so does the sweep
+test linearity_ring_that_stops_in_a_measured_period_fails {
+    set figures [linearity_run late_stop {stub_istop 50 stub_life 0.6}]
     linearity_dead $figures
-    linearity_near $figures f_7_mhz 0 1e-9
-    linearity_near $figures tran_us 2.6731
+    linearity_near $figures f_7_mhz 15.15 0.001
 }
 
 # Without the driver of CLK only Cload holds it, and ngspice stops at the
@@ -306,54 +311,66 @@ test linearity_refuses_garbled_output {
     }
 }
 
-# Supply runs at 40 uA: 1.2 V first for 1.6 us, then 1.14 and 1.26 V for
-# 50 ns + 15.5 periods at the 1.2 V frequency. The stand-in reads 40.0064,
-# 40.007 and 40.0076 uA, which alone gives 0.0012 / 40.007 / 0.12 V = +0.025 %/V.
-
-# kv = 0.015: 10.00175 x (1 + 0.015 x 0.06) x 40.0076 / 40.007 = 10.0109 MHz
-# at 1.26 V, 9.9926 MHz at 1.14 V, (10.0109 - 9.9926) / 10.00175 / 0.12 V =
-# +1.525 %/V, over 1.6 + 2 x 1.5997 = 4.7995 us
+# The supply bench runs each supply in a transient of its own and measures
+# its fifth period after EN: 50.1 ns + 5.35 periods a run. kv = 0.015 with an
+# ideal mirror: f = 10 MHz x (1 + 0.015 (VDD - 1.2)), 9.991 MHz at 1.14 V
+# and 10.009 MHz at 1.26 V, 40 uA at the pin each time: 1.5 %/V in
+# (3 x 50.1 + 5.35 x (100 + 100.090 + 99.910)) ns = 1.7553 us
 test supplysens_known_kv {
     set figures [supplysens_run kv_up {stub_kv 0.015}]
-    linearity_near $figures f_1v20_mhz 10.00175
-    linearity_near $figures f_1v14_mhz 9.99260
-    linearity_near $figures f_1v26_mhz 10.01090
-    linearity_near $figures pct_per_v 1.5250 0.003
-    linearity_near $figures abs_pct_per_v 1.5250 0.003
-    linearity_near $figures tran_us 4.7995
+    linearity_near $figures f_1v20_mhz 10.0
+    linearity_near $figures f_1v14_mhz 9.991
+    linearity_near $figures f_1v26_mhz 10.009
+    linearity_near $figures ictl_1v14_ua 40 0.0005
+    linearity_near $figures pct_per_v 1.5 0.003
+    linearity_near $figures abs_pct_per_v 1.5 0.003
+    linearity_near $figures tran_us 1.7553 0.002
 }
 
-# kv = -0.015: 10.0106 MHz at 1.14 V and 9.9929 MHz at 1.26 V, -1.475 %/V
+# kv = -0.015: 10.009 MHz at 1.14 V and 9.991 MHz at 1.26 V, -1.5 %/V
 test supplysens_falling_supply_sense {
     set figures [supplysens_run kv_down {stub_kv -0.015}]
-    linearity_near $figures f_1v14_mhz 10.01060
-    linearity_near $figures f_1v26_mhz 9.99290
-    linearity_near $figures pct_per_v -1.4750 0.003
-    linearity_near $figures abs_pct_per_v 1.4750 0.003
+    linearity_near $figures f_1v14_mhz 10.009
+    linearity_near $figures f_1v26_mhz 9.991
+    linearity_near $figures pct_per_v -1.5 0.003
+    linearity_near $figures abs_pct_per_v 1.5 0.003
 }
 
-# kv = 0.01955: 1.955 + 0.025 = +1.980 %/V, just inside 2.0
+# kv = 0.0198: +1.98 %/V, just inside 2.0
 test supplysens_just_inside_2pct_per_v {
-    set figures [supplysens_run inside {stub_kv 0.01955}]
-    linearity_near $figures pct_per_v 1.980 0.003
-    linearity_near $figures abs_pct_per_v 1.980 0.003
+    set figures [supplysens_run inside {stub_kv 0.0198}]
+    linearity_near $figures pct_per_v 1.98 0.003
+    linearity_near $figures abs_pct_per_v 1.98 0.003
 }
 
-# kv = -0.02045: -2.045 + 0.025 = -2.020 %/V, just past 2.0 in magnitude
+# kv = -0.0202: -2.02 %/V, just past 2.0 in magnitude
 test supplysens_just_past_2pct_per_v {
-    set figures [supplysens_run past {stub_kv -0.02045}]
-    linearity_near $figures pct_per_v -2.020 0.003
-    linearity_near $figures abs_pct_per_v 2.020 0.003
+    set figures [supplysens_run past {stub_kv -0.0202}]
+    linearity_near $figures pct_per_v -2.02 0.003
+    linearity_near $figures abs_pct_per_v 2.02 0.003
 }
 
-# The ring stops below 1.15 V: 1.2 V reads 10.00175 MHz, 1.14 V has no edge,
-# 1.26 V never runs, and the sweep ends after 1.6 + 1.5997 = 3.1997 us
+# A mirror whose output rises 5% for each volt on the pin, which sits at
+# VDD - 0.5 V: 39.88, 40 and 40.12 uA at the three supplies, so f moves
+# 5 %/V with them, while f over the pin current does not move at all
+test supplysens_divides_by_the_pin_current {
+    set figures [supplysens_run mirror {stub_lambda 0.05}]
+    linearity_near $figures ictl_1v14_ua 39.88 0.0005
+    linearity_near $figures ictl_1v26_ua 40.12 0.0005
+    linearity_near $figures f_1v14_mhz 9.97
+    linearity_near $figures f_1v26_mhz 10.03
+    linearity_near $figures pct_per_v 0 0.003
+}
+
+# The ring stops below 1.15 V: 1.2 V reads 10 MHz in 0.5851 us, 1.14 V has
+# no edge until the start limit, on the first of its stops every 110 ns from
+# 100 ns past 2.5501 us, 2.630 us, and 1.26 V never runs: 3.2151 us
 test supplysens_ring_that_stops_fails {
     set figures [supplysens_run dead_low {stub_vmin 1.15}]
     linearity_near $figures abs_pct_per_v 999 1e-9
     linearity_near $figures pct_per_v 999 1e-9
-    linearity_near $figures f_1v20_mhz 10.00175
+    linearity_near $figures f_1v20_mhz 10.0
     linearity_near $figures f_1v14_mhz 0 1e-9
     linearity_near $figures f_1v26_mhz 0 1e-9
-    linearity_near $figures tran_us 3.1997
+    linearity_near $figures tran_us 3.2151 0.002
 }

@@ -9,6 +9,17 @@ file delete -force $recovery_root
 
 set recovery_names {worst_us worst_10_us worst_5_us presets watchdog_us watchdog_periods
     tran_us late_edge_c2_10mhz_v late_edge_c2_5mhz_v}
+set recovery_short_names {worst_us worst_5_us presets watchdog_us watchdog_periods tran_us
+    late_edge_c2_5mhz_v cpu_s}
+
+# the lists of xschem/cells/tb_recovery_long.tcl, which the long form writes
+# in place of the short form's
+set recovery_long_edits {
+    {let run_10 = 0} {let run_10 = 1}
+    {compose run_cases values 0 6 7 8 17}
+    {compose run_cases values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21}
+    {let late_steps = 3} {let late_steps = 6}
+}
 
 # T = 0.1 + 0.05 Icontrol / 40 uA + 0.25 (sum of the four .ic) + 0.2 at a
 # set latch, in microseconds; the EN pulses stay 0.15 and 0.125 us
@@ -18,9 +29,10 @@ set recovery_nominal {
 }
 
 # Runs a case once, in its own folder, and returns its figures. A stub_drop
-# entry names a line of the stand-in that the case leaves out.
-proc recovery_run {name changes} {
-    return [once recovery_bench:$name {
+# entry names a line of the stand-in that the case leaves out. form is long
+# (every case, both points) or short.
+proc recovery_run {name changes {form long}} {
+    return [once recovery_bench:$form:$name {
         set params [dict merge $::recovery_nominal $changes]
         set drop ""
         if {[dict exists $params stub_drop]} {
@@ -31,11 +43,17 @@ proc recovery_run {name changes} {
         dict for {key value} $params {
             lappend lines ".param $key=$value"
         }
-        set folder [file join $::recovery_root $name]
+        set folder [file join $::recovery_root $form $name]
         file mkdir $folder
-        nr::spice::write_file $folder/bench.sp [bench_deck recovery_bench.sp recovery.ctl]
+        set edits $::recovery_long_edits
+        set names $::recovery_names
+        if {$form eq "short"} {
+            set edits {}
+            set names $::recovery_short_names
+        }
+        nr::spice::write_file $folder/bench.sp [bench_deck recovery_bench.sp recovery.ctl $edits]
         nr::spice::run $folder $folder/bench.sp \
-            [dict create recovery_stub.sp [stub_text recovery_stub.sp $drop] stub.param "[join $lines \n]\n"] $::recovery_names
+            [dict create recovery_stub.sp [stub_text recovery_stub.sp $drop] stub.param "[join $lines \n]\n"] $names
     }]
 }
 
@@ -151,7 +169,7 @@ test recovery_refuses_a_missing_node {
 # stop of a transient
 test recovery_refuses_garbled_output {
     recovery_run nominal {}
-    set handle [open [file join $::recovery_root nominal ngspice.log] r]
+    set handle [open [file join $::recovery_root long nominal ngspice.log] r]
     set log [read $handle]
     close $handle
     set where "garbled recovery log"
@@ -171,4 +189,51 @@ test recovery_refuses_garbled_output {
         nr::spice::figures [string map [list $line "doAnalyses: TRAN:  Timestep too small; time = 4.85217e-07\n$line"] $log] \
             $::recovery_names $where
     }
+}
+
+# The short form at 5 MHz, where T = 0.125 us + 0.25 x (sum of the .ic) +
+# 0.2 at a set latch: all_low_clear 0.125, c4_clear 0.125 + 0.035 = 0.16,
+# all_low_set 0.325, the 5 ns pulse 0.125 us. Three halvings of 0 to 0.4 V
+# try 0.2, 0.3 and 0.25 and end on 0.25 V, so the late edge reads 0.125 +
+# 0.0625 = 0.1875 us, 0.016 us less than with the six halvings of the long
+# form (0.2125 V). The worst is all_low_set, and the 10 MHz point is not run.
+test recovery_short_form_by_hand {
+    set figures [recovery_run nominal {} short]
+    recovery_near $figures worst_us 0.325
+    recovery_near $figures worst_5_us 0.325
+    recovery_near $figures recovery_all_low_clear_5mhz_us 0.125
+    recovery_near $figures recovery_c4_clear_5mhz_us 0.16
+    recovery_near $figures recovery_all_low_set_5mhz_us 0.325
+    recovery_near $figures recovery_pulse_5ns_a_5mhz_us 0.125
+    recovery_near $figures late_edge_c2_5mhz_v 0.25 1e-6
+    recovery_near $figures recovery_late_edge_clear_5mhz_us 0.1875
+    recovery_near $figures presets 0 1e-9
+    foreach name {worst_10_us recovery_all_high_clear_5mhz_us recovery_c1_clear_5mhz_us
+            recovery_pulse_20ns_b_5mhz_us late_edge_c2_10mhz_v} {
+        if {[dict exists $figures $name]} {
+            error "the short form prints $name"
+        }
+    }
+}
+
+# The late edge is the worst of the short form once the latch adds nothing
+# and the start state costs 4 us a volt: 0.125 + 4 x 0.25 = 1.125 us, ahead
+# of c4_clear at 0.125 + 0.56 = 0.685 us
+test recovery_short_form_worst_is_the_late_edge {
+    set figures [recovery_run late_worst {stub_tc 4 stub_tl 0} short]
+    recovery_near $figures recovery_late_edge_clear_5mhz_us 1.125
+    recovery_near $figures worst_us 1.125
+}
+
+# all_low_set at 5 MHz reads 1.755 + 0.025 + 0.2 = 1.98 us, just inside the
+# limit, and 2.01 us with 1.785, just past it; each still has three periods
+# of the cycle before its case ends at 2.6 us
+test recovery_short_form_just_inside_2us {
+    set figures [recovery_run inside {stub_t0 1.755} short]
+    recovery_near $figures worst_us 1.98
+}
+
+test recovery_short_form_just_past_2us {
+    set figures [recovery_run past {stub_t0 1.785} short]
+    recovery_near $figures worst_us 2.01
 }

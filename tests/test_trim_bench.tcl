@@ -3,12 +3,16 @@
 set trim_root [file join $::nr_root build tests trim_bench]
 file delete -force $trim_root
 
-set trim_carry_codes {0 1 3 4 7 8 15 16 24 25 26 31 32 47 48 62 63}
-set trim_sweep_codes [lsearch -all [lrepeat 64 x] x]
+# the short sweep as bench/trim.ctl lists it, the carry set that
+# xschem/cells/tb_trimcarry.tcl writes in its place, and the long sweep
+set trim_sweep_codes {63 25 31 32 15 16 7 8 4 3 2 1 0}
+set trim_carry_codes {31 32 15 16 7 8 4 3 2 1 0}
+set trim_long_codes [lreverse [lsearch -all [lrepeat 64 x] x]]
 
 # f = stub_f / (stub_a + code), 10 MHz at code 25, times stub_scale at code stub_at
 set trim_nominal {
     stub_f 1.2e9 stub_a 95 stub_life 1e3 stub_edge 60 stub_at -10 stub_scale 1 stub_wd_at 1
+    stub_lag 1n stub_kick 0 stub_late_at -10 stub_late_scale 1 stub_late_band 0.05
 }
 
 # The deck with bench/trim.ctl written in place of its include, and the
@@ -80,27 +84,28 @@ proc trim_side {figures name relation limit} {
 }
 
 # f(k) = 1200 / (95 + k) MHz. range_up = 25 / 95 = 26.316%, range_down =
-# 1 - 120 / 158 = 24.051%, and the largest step is the first, 1 / 95 = 1.0526%.
-# EN crosses 0.6 V at 50.1 ns and the rising edges fall at phase n + 1/4; the
-# 2 us lead-in ends after edge 24 of code 0, whose fifth edge after it is
-# edge 29 at 50.1 ns + 29.25 x 79.167 ns = 2.3657 us. Each later code runs
-# five periods, 5 x (63 x 95 + 2016) / 1.2e9 = 33.3375 us. A code starts 0.1
-# of the last period after the edge before it, so over the list the edges
-# come 0.1 (T63 - T0) = 5.25 ns early, and the run stops 0.1 T63 = 13.17 ns
-# after the last edge: 35.7112 us.
+# 1 - 120 / 158 = 24.051%, and the largest step is 0/1, 1 / 95 = 1.0526%.
+# EN crosses 0.6 V at 50.1 ns and the rising edges fall at phase n + 1/4.
+# Code 63 drops its first edge and its first period and measures periods 2
+# and 3, up to edge 3 at phase 3.25, and the next code is switched in 0.1 of
+# a period later, 3.35 T63 = 441.08 ns after EN. Every later code starts 0.1
+# of a period after an edge, so its first edge comes 0.9 of its own period
+# on, and it is measured up to 3 periods after that: 4 T(k) from switch to
+# switch. The eleven codes after 63 hold 12 x 95 + 144 = 1284, so 4 x 1284 /
+# 1.2e9 = 4.28 us, and the run ends at 50.1 + 441.08 + 4280 ns = 4.7712 us.
 test trim_sweep_nominal_by_hand {
     set figures [trim_run nominal {}]
     trim_check $figures {range_up_pct 26.3158 range_down_pct 24.0506 step_max_pct 1.0526
-        reversals 0 f_0_mhz 12.6316 f_1_mhz 12.5 f_25_mhz 10.0 f_26_mhz 9.91736
-        f_62_mhz 7.64331 f_63_mhz 7.59494}
-    trim_near $figures tran_us 35.7112 0.002
+        reversals 0 f_0_mhz 12.6316 f_1_mhz 12.5 f_25_mhz 10.0 f_31_mhz 9.52381
+        f_32_mhz 9.44882 f_63_mhz 7.59494}
+    trim_near $figures tran_us 4.7712 0.005
 }
 
 # The stand-in's watchdog never rises in the nominal sweep, and rises once
-# at 20 us, amid the codes, when told to: the sweep counts that as a preset
+# at 2 us, amid the codes, when told to: the sweep counts that as a preset
 test trim_sweep_counts_watchdog_presets {
     trim_near [trim_run nominal {}] presets 0 1e-9
-    set figures [trim_run watchdog {stub_wd_at 20u}]
+    set figures [trim_run watchdog {stub_wd_at 2u}]
     trim_near $figures presets 1 1e-9
     trim_near $figures f_25_mhz 10.0 0.0005
 }
@@ -109,6 +114,19 @@ test trim_sweep_counts_watchdog_presets {
 test trim_sweep_prints_every_code {
     set figures [trim_run nominal {}]
     foreach code $::trim_sweep_codes {
+        trim_near $figures f_${code}_mhz [expr {1200.0 / (95 + $code)}] 0.0005
+    }
+}
+
+# The long sweep runs all 64 codes from 63 down to 0: 4 x (63 x 95 + 1953) /
+# 1.2e9 = 26.46 us after code 63, which ends 50.1 + 441.08 ns after the start,
+# so 26.951 us. Its largest step and its range are those of the short set.
+test trim_long_sweep_by_hand {
+    set figures [trim_run long {} $::trim_long_codes]
+    trim_check $figures {range_up_pct 26.3158 range_down_pct 24.0506 step_max_pct 1.0526
+        reversals 0 f_62_mhz 7.64331 f_40_mhz 8.88889}
+    trim_near $figures tran_us 26.951 0.02
+    foreach code $::trim_long_codes {
         trim_near $figures f_${code}_mhz [expr {1200.0 / (95 + $code)}] 0.0005
     }
 }
@@ -157,65 +175,87 @@ test trim_step_just_past_1_2 {
     trim_side $figures step_max_pct > 1.2
 }
 
-# f(0) x 1.01: step 0/1 = 1.01 x 96 / 95 - 1 = 2.0632%, the first pair of the
-# list; range_up = 1.01 x 120 / 95 - 1 = 27.579%
+# f(32) x 0.985: step 31/32 = 127 / (126 x 0.985) - 1 = 2.3286%, the first
+# pair of the list
 test trim_greatest_step_first_in_the_list {
-    set figures [trim_run step_first {stub_at 0 stub_scale 1.01}]
+    set figures [trim_run step_first {stub_at 32 stub_scale 0.985}]
+    trim_check $figures {step_max_pct 2.3286 reversals 0 f_32_mhz 9.30709}
+}
+
+# f(0) x 1.01: step 0/1 = 1.01 x 96 / 95 - 1 = 2.0632%, the last pair;
+# range_up = 1.01 x 120 / 95 - 1 = 27.579%
+test trim_greatest_step_last_in_the_list {
+    set figures [trim_run step_last {stub_at 0 stub_scale 1.01}]
     trim_check $figures {step_max_pct 2.0632 reversals 0 range_up_pct 27.5789 f_0_mhz 12.7579}
 }
 
-# f(63) x 0.985: step 62/63 = 158 / (157 x 0.985) - 1 = 2.1695%, the last
-# pair; range_down = 1 - 0.985 x 120 / 158 = 25.190%
-test trim_greatest_step_last_in_the_list {
-    set figures [trim_run step_last {stub_at 63 stub_scale 0.985}]
-    trim_check $figures {step_max_pct 2.1695 reversals 0 range_down_pct 25.1899 f_63_mhz 7.48101}
+# f(32) x 1.01 = 9.54331 MHz, above f(31) = 9.52381 MHz: the first pair
+# rises, one reversal, and 0/1 stays the largest step
+test trim_reversal_in_the_first_pair {
+    set figures [trim_run reversal_first {stub_at 32 stub_scale 1.01}]
+    trim_check $figures {reversals 1 step_max_pct 1.0526 f_32_mhz 9.54331}
 }
 
-# f(0) x 0.98 = 12.3789 MHz, below f(1) = 12.5 MHz: one step rises, 62 fall.
+# f(0) x 0.98 = 12.3789 MHz, below f(1) = 12.5 MHz: the last pair rises.
 # Step 0/1 is 12.5 / 12.3789 - 1 = 0.978%, so the largest is 1/2, 1 / 96 =
 # 1.0417%; range_up = 0.98 x 120 / 95 - 1 = 23.789%
-test trim_reversal_at_code_0 {
-    set figures [trim_run reversal_first {stub_at 0 stub_scale 0.98}]
+test trim_reversal_in_the_last_pair {
+    set figures [trim_run reversal_last {stub_at 0 stub_scale 0.98}]
     trim_check $figures {reversals 1 step_max_pct 1.0417 range_up_pct 23.7895 f_0_mhz 12.3789}
 }
 
-# f(63) x 1.01 = 7.67089 MHz, above f(62) = 7.64331 MHz: one reversal, a
-# step of 1.01 x 157 / 158 - 1 = 0.361%; range_down = 1 - 1.01 x 120 / 158 = 23.291%
-test trim_reversal_at_code_63 {
-    set figures [trim_run reversal_last {stub_at 63 stub_scale 1.01}]
-    trim_check $figures {reversals 1 step_max_pct 1.0526 range_down_pct 23.2911 f_63_mhz 7.67089}
-}
-
-# f(30) x 0.87 = 8.352 MHz, 13% slower than code 29 predicts: its fifth edge
-# comes after the first stop, and it is measured at the next. Step 29/30 =
-# 9.67742 / 8.352 - 1 = 15.870%, and 30/31 rises, one reversal.
+# f(16) x 0.87 = 9.40541 MHz, 13% slower than code 15 predicts: its first
+# edge still falls before the first stop, and it is measured as any other.
+# Step 15/16 = 10.9091 / 9.40541 - 1 = 15.987%.
 test trim_slow_code_is_still_measured {
-    set figures [trim_run slow_code {stub_at 30 stub_scale 0.87}]
-    trim_check $figures {f_29_mhz 9.67742 f_30_mhz 8.352 f_31_mhz 9.52381 step_max_pct 15.870
-        reversals 1}
+    set figures [trim_run slow_code {stub_at 16 stub_scale 0.87}]
+    trim_check $figures {f_15_mhz 10.9091 f_16_mhz 9.40541 step_max_pct 15.987 reversals 0}
 }
 
-# The carry bench's list. Its steps are 0/1 3/4 7/8 15/16 24/25 25/26
-# 31/32 47/48 62/63, the largest 1 / 95 = 1.0526%; 1/3 (2.08%) and 16/24
-# (7.2%) are no steps. Range as in the sweep. Transient: code 0 to its fifth
-# edge after 2 us, 2.3657 us, five periods of each other code, 5 x (16 x 95 +
-# 412) / 1.2e9 = 8.05 us, less 5.25 ns and with 13.17 ns at the end as in
-# the sweep: 10.4237 us.
+# After each switch of n codes f is 0.2% x n high and settles with 50 ns, so
+# after 63 to 25 the first periods read far off: the block slides on until
+# two periods agree within 0.05%, and every code still reads within 0.05%
+# of its settled value, with the same largest step and no reversal
+test trim_step_that_settles_late_is_absorbed {
+    set figures [trim_run kick_short {stub_kick 0.002 stub_lag 50n}]
+    foreach code $::trim_sweep_codes {
+        trim_near $figures f_${code}_mhz [expr {1200.0 / (95 + $code)}] [expr {0.0005 * 1200.0 / (95 + $code)}]
+    }
+    trim_check $figures {reversals 0}
+    trim_near $figures step_max_pct 1.0526 0.05
+}
+
+# The same kick settling with 400 ns: no two periods agree within the three
+# periods a code may slide, so the codes fail and so do the figures
+test trim_step_that_does_not_settle_fails {
+    set figures [trim_run kick_long {stub_kick 0.002 stub_lag 400n}]
+    trim_check $figures {f_25_mhz 0 step_max_pct 999 reversals 999 range_up_pct -100 range_down_pct -100}
+}
+
+# Code 16 turns 2% fast only once the lag, 100 ns, has come within 0.1 of
+# it, 230 ns after its switch, which is after its settling period. The first
+# measured pair then disagrees, the block slides on, and code 16 reads
+# 1.02 x 10.8108 = 11.0270 MHz, above code 15: one reversal, and a step of
+# 1.02 x 110 / 111 - 1 = 1.0811%
+test trim_code_that_reads_high_after_settling {
+    set figures [trim_run late_high {stub_lag 100n stub_late_at 16 stub_late_scale 1.02 stub_late_band 0.1}]
+    trim_check $figures {reversals 1 step_max_pct 1.0811 f_16_mhz 11.0270 f_15_mhz 10.9091}
+}
+
+# The carry bench's list. Its steps are 31/32 15/16 7/8 4/3 3/2 2/1 1/0, the
+# largest 1 / 95 = 1.0526%, and it has no range. Code 31 ends 50.1 ns +
+# 3.35 x 105 ns after the start, and the ten codes after it hold 10 x 95 +
+# 88, so 4 x 1038 / 1.2e9 = 3.46 us: 3.8619 us.
 test trim_carry_list_by_hand {
     set figures [trim_run carry {} $::trim_carry_codes]
-    trim_check $figures {step_max_pct 1.0526 reversals 0 range_up_pct 26.3158
-        range_down_pct 24.0506 f_3_mhz 12.2449 f_16_mhz 10.8108 f_24_mhz 10.0840
-        f_31_mhz 9.52381 f_32_mhz 9.44882 f_48_mhz 8.39161}
-    trim_near $figures tran_us 10.4237 0.002
-    if {[dict exists $figures f_2_mhz]} {
-        error "the carry list prints f_2_mhz"
+    trim_check $figures {step_max_pct 1.0526 reversals 0 f_3_mhz 12.2449 f_16_mhz 10.8108
+        f_31_mhz 9.52381 f_32_mhz 9.44882}
+    trim_near $figures tran_us 3.8619 0.005
+    foreach name {f_25_mhz f_63_mhz range_up_pct range_down_pct} {
+        if {[dict exists $figures $name]} {
+            error "the carry list prints $name"
+        }
     }
-}
-
-# f(32) x 0.985: step 31/32 = 127 / (126 x 0.985) - 1 = 2.3286%
-test trim_carry_step_at_31_32 {
-    set figures [trim_run carry_step {stub_at 32 stub_scale 0.985} $::trim_carry_codes]
-    trim_check $figures {step_max_pct 2.3286 reversals 0 f_32_mhz 9.30709}
 }
 
 # f(16) x 1.02 = 11.0270 MHz, above f(15) = 10.9091 MHz: one reversal, and
@@ -225,50 +265,54 @@ test trim_carry_reversal_at_15_16 {
     trim_check $figures {reversals 1 step_max_pct 1.0811 f_16_mhz 11.0270}
 }
 
-# The ring stops 10 us after EN. Code 17's fifth edge falls at 2.3657 us +
-# 5 x (17 x 95 + 153) / 1.2e9 = 9.731 us; code 18 starts 9.4 ns later and
-# has three edges before 10.05 us. Code 18 and every later one waits its
-# deadline, 6.9 periods predicted from code 17: 9.740 + 6.9 x (46 x 95 +
-# 1863) / 1.2e9 = 45.58 us. f(25) and f(63) are 0, so every figure fails.
+# The ring stops 3.3 us after EN, 3.350 us into the run, inside the window
+# of code 4, which starts at 3.1545 us: codes 8 and before are measured,
+# code 4 and every later one has no edges and fails, and so do the figures
 test trim_ring_that_stops_fails {
-    set figures [trim_run stops {stub_life 10}]
-    trim_check $figures {f_17_mhz 10.7143 f_18_mhz 0 f_25_mhz 0 f_63_mhz 0
-        step_max_pct 999 reversals 999 range_up_pct -100 range_down_pct -100}
-    trim_near $figures tran_us 45.58 0.03
+    set figures [trim_run stops {stub_life 3.3}]
+    trim_check $figures {f_8_mhz 11.6505 f_4_mhz 0 f_0_mhz 0 f_25_mhz 10.0 step_max_pct 999
+        reversals 999 range_up_pct -100 range_down_pct 24.0506}
 }
 
-# No edge at all: the lead-in leaves the guess of 100 ns at code 25, and
-# every code waits 6.9 x 100 ns x (95 + k) / 120: 2 us + 6.9 x 8096 / 1200 x
-# 0.1 us = 48.552 us, and each of the 65 slots ends on the first step of up
-# to 0.5 ns past its deadline
+# Code 0 is switched in at 4.4545 us, and its edges fall at 4.5258, 4.6050,
+# 4.6842 and 4.7633 us. The ring stops 4.65 us after EN, 4.70 us into the
+# run, within the last measured period, so code 0 fails
+test trim_ring_that_stops_in_the_last_measured_period_fails {
+    set figures [trim_run stops_last {stub_life 4.65}]
+    trim_check $figures {f_1_mhz 12.5 f_0_mhz 0 step_max_pct 999 reversals 999 range_up_pct -100}
+}
+
+# No edge at all: code 63 waits until 2.5 us after EN, on stops every 1.1
+# predicted periods of 131.67 ns from 100 ns, the first past 2.5501 us at
+# 2.5622 us. Each later code then fails at its fourth stop, 4.4 periods
+# predicted from 100 ns at code 25: 4.4 x 100 ns x 1284 / 120 = 4.708 us,
+# 7.270 us in all.
 test trim_dead_ring_fails {
     set figures [trim_run dead {stub_f 0}]
     trim_check $figures {f_0_mhz 0 f_25_mhz 0 f_63_mhz 0 step_max_pct 999 reversals 999
         range_up_pct -100 range_down_pct -100}
-    trim_near $figures tran_us 48.552 0.03
+    trim_near $figures tran_us 7.270 0.01
 }
 
-# Code 40 stands still: it waits 6.9 x 112.5 ns, and code 41 starts from the
-# phase it left, with its fifth edge 4.9 periods on. The steps 39/40 and
-# 40/41 fail, the range does not. Transient: code 39's fifth edge at 2.3657 +
-# 5 x 4485 / 1.2e9 - 0.003 = 21.050 us, 0.1 T39, 6.9 T40 and 5 T41 to
-# 22.404 us, then 4.9 T42 and five periods of codes 43 to 63, 13.521 - 0.011
-# - 0.002 us, and 0.1 T63: 35.925 us
+# Code 16 stands still: it fails at its fourth stop, 4.4 of its predicted
+# periods of 92.5 ns after its switch, and code 7 starts from the phase
+# it left, so its first edge still comes 0.9 of its period on. The steps
+# 15/16 fails, the range does not. The run is 0.4 x 92.5 ns longer than the
+# nominal one: 4.8082 us.
 test trim_code_that_stands_still_fails_the_steps {
-    set figures [trim_run still {stub_at 40 stub_scale 0}]
-    trim_check $figures {f_39_mhz 8.95522 f_40_mhz 0 f_41_mhz 8.82353 step_max_pct 999
+    set figures [trim_run still {stub_at 16 stub_scale 0}]
+    trim_check $figures {f_15_mhz 10.9091 f_16_mhz 0 f_7_mhz 11.7647 step_max_pct 999
         reversals 999 range_up_pct 26.3158 range_down_pct 24.0506}
-    trim_near $figures tran_us 35.925 0.01
+    trim_near $figures tran_us 4.8082 0.005
 }
 
-# A transient that ends before the list does: with a ceiling of 20 us, code
-# 37's fifth edge comes at 2.3657 + 5 x 4218 / 1.2e9 - 0.003 = 19.938 us and
-# code 38 has no time for its five
+# A transient that ends before the list does: with a ceiling of 3 us, code
+# 7 is done at 2.8112 us and code 8 has no time for its periods
 test trim_short_transient_fails_the_codes_left {
-    set figures [trim_run short {} {} {{let run_limit = 200u} {let run_limit = 20u}}]
-    trim_check $figures {f_37_mhz 9.09091 f_38_mhz 0 f_63_mhz 0 step_max_pct 999
-        reversals 999 range_up_pct 26.3158 range_down_pct -100}
-    trim_near $figures tran_us 20 0.001
+    set figures [trim_run short {} {} {{let run_limit = 200u} {let run_limit = 3u}}]
+    trim_check $figures {f_7_mhz 11.7647 f_8_mhz 0 f_0_mhz 0 step_max_pct 999
+        reversals 999 range_up_pct -100 range_down_pct 24.0506}
+    trim_near $figures tran_us 3 0.001
 }
 
 # CLK renamed in the deck: the block finds no clk vector

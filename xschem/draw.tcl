@@ -87,7 +87,8 @@ proc nr::schematic::cell {name body} {
 
 # Testbench of the whole clock with the measurement of bench/CONTROL.ctl:
 # the user's NMOS sink on ICTL through a 0 V source (VPIN) that reads the
-# pin current, EN rising at 50 ns, the trim set by b0 to b5
+# pin current, with 1 pF on its gate line, EN rising at 50 ns, the trim set
+# by b0 to b5
 # and 1 pF on CLK. Each pair of edits replaces one whole line of the
 # measurement, and changes replaces instances by name in place.
 proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
@@ -111,6 +112,7 @@ proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
         VVDD {vsource P VDD M 0 value {{vdd}}} \
         IREF {isource P 0 M NREF value {{ictl}}} \
         MREF {nmos D NREF G NREF S 0 B 0 w 16 l 4 ng 4} \
+        CREF {capacitor P NREF M 0 value 1p} \
         MSINK {nmos D NSINK G NREF S 0 B 0 w 16 l 4 ng 4} \
         VPIN {vsource P ICTL M NSINK value 0} \
         VEN {vsource P EN M 0 value {PWL(0 0 50n 0 50.2n {vdd*enable})}} \
@@ -137,6 +139,33 @@ proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
     }
     dict set instances MEASURE [list code text $text]
     return [cell $name [list ports {} instances $instances]]
+}
+
+# Testbench of the recovery bench: the clock testbench with a pulse on EN
+# and .ic on the four capacitors, the watchdog and both latches, at code 25.
+# Without the .ic the operating point settles with the watchdog capacitor at
+# VDD, since its current has no DC path, so every case would start with a
+# preset that the watchdog never had to find (design review R17).
+proc nr::schematic::recovery_bench {name {edits {}}} {
+    return [clock_bench $name recovery $edits [dict create \
+        VEN {vsource P EN M 0 value {PWL(0 {vdd} {pulse_at} {vdd} {pulse_at+0.1n} 0 {pulse_at+pulse_width} 0 {pulse_at+pulse_width+0.1n} {vdd})}} \
+        VT5 {vsource P T[5] M 0 value 0} \
+        VT4 {vsource P T[4] M 0 value {{vdd}}} \
+        VT3 {vsource P T[3] M 0 value {{vdd}}} \
+        VT2 {vsource P T[2] M 0 value 0} \
+        VT1 {vsource P T[1] M 0 value 0} \
+        VT0 {vsource P T[0] M 0 value {{vdd}}} \
+        MODELS {code text {.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.param ictl=40u pulse_at=1 pulse_width=2n
+.param c1_ic=0 c2_ic=0 c3_ic=0 c4_ic=0 latch_ic=0
+.nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12
+.ic v(XXDUT.XXCORE.C1)={c1_ic} v(XXDUT.XXCORE.C2)={c2_ic} v(XXDUT.XXCORE.C3)={c3_ic} v(XXDUT.XXCORE.C4)={c4_ic}
++ v(XXDUT.IWD)=0 v(XXDUT.XXCORE.PRESET)={vdd*latch_ic} v(XXDUT.XXCORE.HELD)={vdd*(1-latch_ic)}
++ v(XXDUT.Q)=0 v(XXDUT.XXLATCH.QB)={vdd}
+.option cshunt=1e-16}}]]
 }
 
 proc nr::schematic::names {} {

@@ -2,9 +2,14 @@
 .param vdd=1.2
 .param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
 Vvdd vdd 0 {vdd}
-Iictl ictl 0 {ictl}
-Cictl ictl 0 1p
-Rictl ictl 0 100meg
+
+* the user's mirror: its input on a 1 Ohm resistor, its output gain stub_g0,
+* rising by stub_lambda for each volt of the pin above 0.7 V
+Iref 0 nref {ictl}
+Rref nref 0 1
+Bsink nsink 0 I = v(nref) * (stub_g0 + stub_lambda * (v(ictl) - 0.7))
+Vpin ictl nsink 0
+
 Ven en 0 PWL(0 0 50n 0 50.2n {vdd*enable})
 Vt0 t0 0 {vdd*b0}
 Vt1 t1 0 {vdd*b1}

@@ -6,8 +6,15 @@ Bcode code vss V = 32 * (v(trim5, vss) > v(vdd, vss) / 2) + 16 * (v(trim4, vss) 
 + + 8 * (v(trim3, vss) > v(vdd, vss) / 2) + 4 * (v(trim2, vss) > v(vdd, vss) / 2)
 + + 2 * (v(trim1, vss) > v(vdd, vss) / 2) + (v(trim0, vss) > v(vdd, vss) / 2)
 
-* f = stub_f / (stub_a + code), times stub_scale at code stub_at
-Bplant plant vss V = 1 + (stub_scale - 1) * (abs(v(code) - stub_at) < 0.5)
+* f = stub_f / (stub_a + code), times stub_scale at code stub_at. lag follows the code with a
+* time constant of stub_lag; after a switch of n codes f is stub_kick n higher and settles with
+* it, and at code stub_late_at it turns stub_late_scale times only once lag is within
+* stub_late_band of the code.
+Rlag code lag {stub_lag / 1p}
+Clag lag vss 1p
+Bplant plant vss V = (1 + (stub_scale - 1) * (abs(v(code) - stub_at) < 0.5))
++ * (1 + stub_kick * abs(v(code) - v(lag)))
++ * (1 + (stub_late_scale - 1) * (abs(v(code) - stub_late_at) < 0.5) * (abs(v(code) - v(lag)) < stub_late_band))
 
 * age in microseconds and phase in cycles, each a current into 1 F, held at 0 while EN is low;
 * EN switches them through a tanh, since a step stops ngspice at a tight reltol
