@@ -88,8 +88,10 @@ while pass le 1
 
   * Gear, because the trapezoidal rule rings on the stiff inner node of
   * every cap_cmim. reset brings back the deck's options and temperature.
+  * trtol 2 reads a settled period within 4 ppm and the same as trtol 1 to
+  * 10 ppm, for 15% less time (doc/clock.md, Clock bench).
   option method=gear
-  option trtol=1
+  option trtol=2
   option reltol=2e-4
   option abstol=1e-10
   option vntol=1e-5

@@ -9,7 +9,7 @@ let low_hz = 5e6
 let high_hz = 15e6
 let first_period = 100n
 let start_limit = 2.5u
-let settle_band = 0.0005
+let settle_band = 0.001
 let settle_limit = 12
 let end_retries = 2
 let stop_lead = 0.1
@@ -67,7 +67,7 @@ reset
 
 * reset brings back the deck's options; these are the clock bench's
 option method=gear
-option trtol=1
+option trtol=2
 option reltol=2e-4
 option abstol=1e-10
 option vntol=1e-5

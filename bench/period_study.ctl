@@ -11,7 +11,7 @@ let settled_from = 12
 let shown = 8
 
 option method=gear
-option trtol=1
+option trtol=2
 option reltol=2e-4
 option abstol=1e-10
 option vntol=1e-5

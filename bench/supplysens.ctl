@@ -52,7 +52,7 @@ while run lt runs
 
   * reset brings back the deck's options; these are the clock bench's
   option method=gear
-  option trtol=1
+  option trtol=2
   option reltol=2e-4
   option abstol=1e-10
   option vntol=1e-5

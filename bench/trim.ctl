@@ -47,14 +47,15 @@ reset
 * Gear and the tolerances of the clock bench, set again after the reset
 option method=gear
 option reltol=2e-4
-option trtol=1
+option trtol=2
 option abstol=1e-10
 option vntol=1e-5
 save clk vdd en v(xxdut.xxcore.wd)
 
 * One transient for the whole list. Each code drops the period in which
-* its switch falls and one settling period, then takes the first two
-* periods in a row that agree within settle_band; at most slide_limit
+* its switch falls and one settling period, then takes the first
+* measured_periods periods whose last agrees with the period before it
+* within settle_band; at most slide_limit
 * periods more, or until start_limit after EN for the first code, before
 * it counts as failed. A code without an edge for 3.9 predicted periods
 * has stopped, and the next code is switched in all the same.
@@ -144,16 +145,16 @@ while running
     let measured = -1
     let start = 2
     while start + measured_periods le after_switch and start le last_start and measured lt 0
-      let first_edge = edges[switch_count + start - 1]
-      let middle_edge = edges[switch_count + start]
-      let last_edge_now = edges[switch_count + start + 1]
+      let first_edge = edges[switch_count + start + measured_periods - 3]
+      let middle_edge = edges[switch_count + start + measured_periods - 2]
+      let last_edge_now = edges[switch_count + start + measured_periods - 1]
       if abs((last_edge_now - middle_edge) / (middle_edge - first_edge) - 1) lt settle_band
         let measured = start
       end
       let start = start + 1
     end
     if measured ge 0
-      let window = edges[switch_count + measured + 1] - edges[switch_count + measured - 1]
+      let window = edges[switch_count + measured + measured_periods - 1] - edges[switch_count + measured - 1]
       let f_code[index] = measured_periods / window
       let period_ref = window / measured_periods
       let code_ref = codes[index]
@@ -162,7 +163,7 @@ while running
 
     * a code that settles too slowly, or whose ring has stopped, has failed
     if measured lt 0
-      if index gt 0 and after_switch ge 2 + last_start + measured_periods
+      if index gt 0 and after_switch ge last_start + measured_periods
         let next_code = 1
       end
       if index = 0 and now ge enable_time + start_limit

@@ -463,11 +463,11 @@ added R22 to R26.
        against it, and the 15 MHz figure is scaled by the pin currents
        (R23).
      - The tracking bench in ``signoff run signoff/clock.toml`` at the three
-       locked corners (CI_RUN): pin_ratio PIN_RATIOS, and
-       frequency_15mhz/schematic met at FIFTEEN. Against the pin current the
-       linearity fit's intercept fell from 0.44 MHz to INTERCEPT_TT MHz at
-       tt, a fixed time of about FIXED_TT ns instead of 3.3 ns
-       (doc/clock.md, 15 MHz and Control curve).
+       locked corners (CI run on commit 12f6990): pin_ratio 1.472 to 1.479, and
+       frequency_15mhz/schematic met at -0.66, -0.02 and -0.42%. Against
+       the pin current the linearity fit's intercept fell from 0.44 MHz to
+       0.03 MHz at tt, and the fixed time in each period is 0.38 ns at tt,
+       not 3.3 ns (doc/clock.md, 15 MHz and Control curve).
    * - R21
      - The CI budget assumed 6 CPU s per us of transient. The schematic runs
        at 25 to 30 s/us on an idle core, about 70% of it in the kit's PSP

@@ -9,6 +9,9 @@ set trim_sweep_codes {63 25 31 32 15 16 7 8 4 3 2 1 0}
 set trim_carry_codes {31 32 15 16 7 8 4 3 2 1 0}
 set trim_long_codes [lreverse [lsearch -all [lrepeat 64 x] x]]
 
+# the carry bench measures one period a code
+set trim_carry_changes {{let measured_periods = 2} {let measured_periods = 1}}
+
 # f = stub_f / (stub_a + code), 10 MHz at code 25, times stub_scale at code stub_at
 set trim_nominal {
     stub_f 1.2e9 stub_a 95 stub_life 1e3 stub_edge 60 stub_at -10 stub_scale 1 stub_wd_at 1
@@ -243,14 +246,16 @@ test trim_code_that_reads_high_after_settling {
 }
 
 # The carry bench's list. Its steps are 31/32 15/16 7/8 4/3 3/2 2/1 1/0, the
-# largest 1 / 95 = 1.0526%, and it has no range. Code 31 ends 50.1 ns +
-# 3.35 x 105 ns after the start, and the ten codes after it hold 10 x 95 +
-# 88, so 4 x 1038 / 1.2e9 = 3.46 us: 3.8619 us.
+# largest 1 / 95 = 1.0526%, and it has no range. With one period measured,
+# code 31 takes its second full period, up to its edge at phase 2.25, and
+# ends 50.1 ns + 2.35 x 105 ns after the start; every later code takes 3 T
+# from switch to switch, and the ten codes after 31 hold 10 x 95 + 88, so
+# 3 x 1038 / 1.2e9 = 2.595 us: 2.8919 us.
 test trim_carry_list_by_hand {
-    set figures [trim_run carry {} $::trim_carry_codes]
+    set figures [trim_run carry {} $::trim_carry_codes $::trim_carry_changes]
     trim_check $figures {step_max_pct 1.0526 reversals 0 f_3_mhz 12.2449 f_16_mhz 10.8108
         f_31_mhz 9.52381 f_32_mhz 9.44882}
-    trim_near $figures tran_us 3.8619 0.005
+    trim_near $figures tran_us 2.8919 0.005
     foreach name {f_25_mhz f_63_mhz range_up_pct range_down_pct} {
         if {[dict exists $figures $name]} {
             error "the carry list prints $name"
@@ -261,8 +266,19 @@ test trim_carry_list_by_hand {
 # f(16) x 1.02 = 11.0270 MHz, above f(15) = 10.9091 MHz: one reversal, and
 # at 1.02 x 110 / 111 - 1 = 1.0811% the largest step, past the 1.0526% of 0/1
 test trim_carry_reversal_at_15_16 {
-    set figures [trim_run carry_reversal {stub_at 16 stub_scale 1.02} $::trim_carry_codes]
+    set figures [trim_run carry_reversal {stub_at 16 stub_scale 1.02} $::trim_carry_codes $::trim_carry_changes]
     trim_check $figures {reversals 1 step_max_pct 1.0811 f_16_mhz 11.0270}
+}
+
+# With one period measured a code the kick of trim_step_that_settles_late_is_absorbed
+# is absorbed the same way: the measured period must agree with the one
+# before it, and every code of the carry list reads within 0.05%
+test trim_carry_step_that_settles_late_is_absorbed {
+    set figures [trim_run carry_kick {stub_kick 0.002 stub_lag 50n} $::trim_carry_codes $::trim_carry_changes]
+    foreach code $::trim_carry_codes {
+        trim_near $figures f_${code}_mhz [expr {1200.0 / (95 + $code)}] [expr {0.0005 * 1200.0 / (95 + $code)}]
+    }
+    trim_check $figures {reversals 0}
 }
 
 # The ring stops 3.3 us after EN, 3.350 us into the run, inside the window

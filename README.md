@@ -17,7 +17,9 @@ make test   # installs what is missing, runs the sizing, our tests and the sign-
 
 Schematics are drawn from a Tcl description of each cell in xschem/cells: `make schematics` draws them into xschem/, where they are committed, `make schematics-check` fails when a committed schematic or symbol differs from its description, and `make netlists` exports every cell and testbench with xschem into build/. doc/schematics.md describes the format.
 
-Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. The clock has no layout yet, so its run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. doc/clock.md describes the clock and its figures. That run took 107 minutes on 8 cores on commit 007637b, for 33 runs of the clock bench, three each of the trim sweep, recovery, linearity and supply benches and ten of the carry bench, at 35 to 60 CPU s per us of transient (doc/clock.md, Run time). It leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
+Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. The clock has no layout yet, so its run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. Every bench runs its short form there, each in one transient, and `.ci/run` takes about TWO_CORE_MINUTES minutes held to two cores (doc/clock.md, Run time). The run leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
+
+Outside CI, `make long` runs the long form of every bench of the clock (signoff/long.toml) at the three locked corners, the carry bench in its 10 samples, and holds the full trim sweep against the short set that CI runs; `make -j4 long` runs four benches at a time. `make clock-compare` holds the one-transient clock and tracking benches against the clock bench of commit 45f360c at tt (signoff/study.toml), and `signoff sim signoff/study.toml period_study --schematic` measures how the period settles. `make plots` draws the trim and control curves from the logs of `make long`.
 
 ## Tools
 
@@ -44,13 +46,13 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | sizing/ | the clock's sizing in Tcl, its device characterisation and its operating-point deck |
 | layout/lib | Magic Tcl procedures shared by the generators |
 | layout/primitives | one generator per primitive, each with its own netlist |
-| bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock, recovery, trim for trimsweep and trimcarry, linearity, supplysens), and the decks of the primitives' DC bench and the release gate |
+| bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the script that reads each run's CPU time, and the decks of the primitives' DC bench and the release gate |
 | checks/ | our own checks, such as the common-centroid check of a generator's placement and the check that an exported netlist holds kit devices only |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
+| signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study), the locked limits and the pending list |
 | doc/ | design notes, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
 | xschem/ | cell descriptions in cells/, the schematics and symbols drawn from them, the drawing library and xschem's start-up file |
-| tools/ | machine set-up, and the SVG plots of the trim and control curves (`make plots`) |
+| tools/ | machine set-up, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare` and `make long` |
 | .ci/ | the CI entry point |
 
 The other folders of ninramp architecture (Flow and repository), layout/blocks, model/ and views/, arrive with the blocks that need them.

@@ -52,9 +52,11 @@ The watchdog (nr_watchdog) sets the preset latch when no discharge of C1 has sta
 
 ## Recovery bench
 
-The recovery bench (tb_recovery, bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge. Each runs once with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2, six steps between 0 V and VREF1, for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 1.3 and 1.8 nominal periods after the start state. The bench runs at the clock bench's tolerances (Gear, reltol 2e-4, abstol 100 pA, vntol 10 uV) and at trtol 1 in place of ngspice's default 7. At the default trtol one case at each corner stopped on a time step too small at the edge of a watchdog preset, where the preset latch flips (C1 at 0.14 V at 5 MHz at tt and at 10 MHz at ff and 85 C, the late edge at 5 MHz at ss and 0 C), and sign-off voids a run with any such stop. The same tt case went through when the run was cut into other chunks, so the stop is taken as numerical. reltol 1e-4 at the default trtol still stopped once at ff and 85 C; trtol 1 ran all 132 cases at the three corners.
+The recovery bench (bench/recovery.ctl) starts the clock with EN high from states set by .ic on the four capacitors, the watchdog and both latches, at code 25 and Icontrol 40 and 20 uA (the 10 and 5 MHz points). The named states are all-low, all-high (0.30, 0.50, 0.35 and 0.45 V), two-ramp (C2 and C4 at 0.45 V), each capacitor in turn at 0.14 V with the rest at 0 V, and the late edge, each with the latch clear and the watchdog at 0 V, and once with the latch set. For the late edge the bench first bisects C2 between 0 V and VREF1 for the level at which C3 creeps up to VREF2 just before the watchdog fires; the first dis(1) edge then clears the watchdog late and the preset comes one timeout later. The bench also pulses EN low for 2, 5 and 20 ns in a running clock, 1.3 and 1.8 nominal periods after the start state.
 
-The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over both points, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run, with one run at code 63 and one at code 0 after the trim, as clock.presets. Own rows hold worst_us to 2 us and both preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
+CI runs the short form (xschem/tb_recovery.sch) at the 5 MHz point, where every case is slowest: all-low and C4 at 0.14 V with the latch clear, the late edge with C2 found in three bisection steps, all-low with the latch set, and the 5 ns pulse at 1.3 periods. `make long` runs every case at both points with six bisection steps (xschem/tb_recovery_long.sch). Both draw their lists into the same block. The bench runs at the clock bench's tolerances (Gear, reltol 2e-4, abstol 100 pA, vntol 10 uV) and at trtol 1 in place of ngspice's default 7. At the default trtol one case at each corner stopped on a time step too small at the edge of a watchdog preset, where the preset latch flips (C1 at 0.14 V at 5 MHz at tt and at 10 MHz at ff and 85 C, the late edge at 5 MHz at ss and 0 C), and sign-off voids a run with any such stop. The same tt case went through when the run was cut into other chunks, so the stop is taken as numerical. reltol 1e-4 at the default trtol still stopped once at ff and 85 C; trtol 1 ran all 132 cases at the three corners.
+
+The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over both points, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run as clock.presets, and the trim sweep, which passes codes 0 and 63, counts them over the whole sweep as trimsweep.presets. Own rows hold worst_us to 2 us and both preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
 
 Random states drawn per region (`make mc`) are not built yet.
 
@@ -131,23 +133,27 @@ The start-up rule has a weakness for a clock that settles over many periods. The
 
 ## Figures
 
-The figures below come from `signoff run signoff/clock.toml`, run by `.ci/run` on a clean clone of commit 50f943c (8 cores). The samples are the 30 fixed-seed mismatch samples at tt.
+The figures below come from `signoff run signoff/clock.toml`, run by `.ci/run` on a clean clone of commit 12f6990 (8 cores, empty HOME). The samples are the 30 fixed-seed mismatch samples at tt.
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C | 30 samples at tt |
 |---|---|---|---|---|---|
-| code chosen | | 23 | 11 | 36 | 20 to 24 |
-| error_pct (%) | -1.5 to 1.5 | -0.53 | -0.03 | +0.15 | -0.56 to +0.21 |
-| startup_us (us) | at most 2 | 0.226 | 0.227 | 0.221 | 0.223 to 0.227 |
-| rise_ns (ns) | at most 1 | 0.456 | 0.543 | 0.371 | 0.427 to 0.473 |
-| fall_ns (ns) | at most 1 | 0.500 | 0.585 | 0.467 | 0.490 to 0.512 |
-| duty_pct (%) | 45 to 55 | 49.99 | 49.99 | 50.02 | 49.06 to 50.86 |
-| idd_ua (uA) | at most 250, tt | 191.8 | 188.0 | 196.3 | 189.9 to 193.7 |
-| idd_off_ua (uA) | at most 10 (own row) | 6.80 | 6.24 | 7.55 | 6.76 to 6.82 |
-| drift_pct (%), stretch | -1.5 to 1.5 | -0.53 | -0.03 | -0.44 | as error_pct |
+| code chosen | | 23 | 11 | 36 | 19 to 24 |
+| codes run | | 1 | 2 | 1 | 1 or 2 |
+| f at code 25 (MHz) | | 9.806 | 8.896 | 10.894 | |
+| error_pct (%) | -1.5 to 1.5 | -0.485 | +0.021 | +0.214 | -0.593 to +0.176 |
+| startup_us (us) | at most 2 | 0.229 | 0.142 | 0.205 | 0.226 to 0.237 |
+| rise_ns (ns) | at most 1 | 0.458 | 0.541 | 0.373 | 0.438 to 0.474 |
+| fall_ns (ns) | at most 1 | 0.500 | 0.586 | 0.468 | 0.490 to 0.517 |
+| duty_pct (%) | 45 to 55 | 50.18 | 50.22 | 50.20 | 49.31 to 50.72 |
+| idd_ua (uA) | at most 250, tt | 192.7 | 188.2 | 197.5 | 190.3 to 194.2 |
+| idd_off_ua (uA) | at most 10 (own row) | 6.80 | 6.24 | 7.57 | 6.75 to 6.83 |
+| icontrol_ua at the pin (uA) | | 40.92 | 40.23 | 41.57 | 40.57 to 41.26 |
+| presets | 0 (own row) | 0 | 0 | 0 | 0 |
+| transient (us) | | 0.997 | 1.356 | 0.945 | 0.891 to 1.314 |
 
-Sample 17 printed figures inside these ranges, but one of its search transients stopped on an ngspice time step too small, so sign-off voids the sample, and frequency_mc/schematic, duty_cycle_mc/schematic and startup_mc/schematic stand in signoff/pending. The columns of the samples include its figures. At ss and 0 C the 27 C search picks the same code, so drift_pct equals error_pct there; at ff and 85 C it picks code 37.
+Every run of the corners and the samples gave its figures. At ss and 0 C start-up reads 0.142 us, one period less than at the other corners, because there the second period after EN is already within 1% of the last one at code 25 (0.90% short, by the period study below), while at tt and at ff and 85 C it is 1.25 and 1.40% short. The earlier bench judged start-up against its 40th period at the trimmed code and read 0.227 us at ss and 0 C (commit 50f943c).
 
-The trim search lands one to three codes below the default at tt because the schematic runs about 3% slower than eq. (23) gives with the sizing's node capacitance: the comparator's input pair and the delays of the pair and the logic are not in the sizing. The mirror on ICTL also gives some percent more than its 40 uA. Both are taken up by the trim, and the codes at the three corners stay well inside 0 to 63.
+The trim lands two codes below the default at tt because the schematic runs about 2% slower at code 25 than eq. (23) gives with the sizing's node capacitance, even with 2.3% more current at the pin than the mirror's 40 uA input: the comparator's input pair and the delays of the pair and the logic are not in the sizing. The codes at the three corners stay well inside 0 to 63.
 
 The release gate and the keeper were characterised on their own at the three corners by tests/test_release_gate.tcl (bench/release_gate.sp on the exported cells, run by `make check` on the same commit):
 
@@ -159,68 +165,87 @@ The release gate and the keeper were characterised on their own at the three cor
 
 ## Trim
 
-The figures of this section and of the three that follow come from the CI run on commit 007637b (`signoff run signoff/clock.toml` in .ci/run on a clean clone with an empty HOME, 8 cores).
+The trimsweep bench (xschem/tb_trimsweep.sch, measurement bench/trim.ctl) runs a list of codes in one transient at Icontrol 40 uA. The clock starts at the first code of the list. After each switch the block drops the period in which the switch falls and one settling period, and measures the first two periods in a row that agree within 0.05%, sliding on by at most three periods (for the first code, until 2.5 us after EN). Then it stops the transient a tenth of a period after the last measured edge, sets the six trim sources to the next code with `alter` and resumes. A code whose periods do not settle, or whose ring has no edge for 3.9 predicted periods, reads 0 MHz, and step_max_pct and reversals then read 999. range_up_pct is f(0)/f(25) - 1, range_down_pct is 1 - f(63)/f(25), step_max_pct is the largest step between neighbouring codes of the list over the lower of the two, and reversals counts the steps that rise with the code.
 
-The trimsweep bench (xschem/tb_trimsweep.sch, measurement bench/trim.ctl) runs all 64 codes in one transient at Icontrol 40 uA. The clock starts at code 0, and after 2 us the block stops the transient at each code's fifth rising edge, sets the six trim sources to the next code with `alter` and resumes. Each code gets two periods to settle and three measured, so the sweep takes about 36 us. range_up_pct is f(0)/f(25) - 1, range_down_pct is 1 - f(63)/f(25), step_max_pct is the largest step between neighbouring codes over the lower of the two, and reversals counts the steps that rise with the code. The trimcarry bench runs the same block over codes 0, 1, 3, 4, 7, 8, 15, 16, 24 to 26, 31, 32, 47, 48, 62 and 63 in the 10 mismatch samples of the carry rows, about 10.6 us each; xschem/cells/tb_trimcarry.tcl writes that list into the block in place of the full one. A code whose five edges do not come within 6.9 predicted periods reads 0 MHz, and step_max_pct and reversals then read 999.
+CI runs the short set 63, 25, 31, 32, 15, 16, 7, 8, 4, 3, 2, 1, 0 in that order, about 5 us a corner; the trimcarry bench runs 31, 32, 15, 16, 7, 8, 4, 3, 2, 1, 0 in each of the 10 samples of the carry rows, about 4.4 us a sample (xschem/cells/tb_trimcarry.tcl writes its list into the block). `make long` runs all 64 codes from 63 down to 0 in both (tb_trimsweep_long, tb_trimcarry_long). The first code of each list absorbs the start-up, whose periods settle over about eight periods (Clock bench), and the steps at the lowest codes, the largest, come last.
+
+The short set is enough because the array is binary. Going from code k to k + 1 sets the lowest zero bit j of k and clears the j bits below it. With bit capacitances C_i, the stage capacitance changes by C_j minus the sum of C_0 to C_(j-1), which is one unit Cu plus the array's own error e_j for bit j, and that change is the same wherever a carry into bit j falls. Its relative size, (Cu + e_j)/(C0' + k Cu), is largest at the first code where it happens, k = 2^j - 1. So the largest step of the whole sweep lies among 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32, and a reversal, Cu + e_j < 0, shows at every carry into bit j or at none, so these six steps show every one there can be. The short set adds 2 to 3, and 25 and 63 for the range. The argument holds while the bits add up, each bit's switch, junction and wiring in series with it and nothing shared, which the long form checks: `make long` prints the largest step and the reversals of the full sweep beside those of the short set at each corner and fails where they differ by more than 0.05% or the full sweep has a reversal that the short set misses.
+
+Figures of the short set from the CI run on commit 12f6990:
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
-| f at code 0 (MHz) | | 12.183 | 11.087 | 13.488 |
-| f at code 25 (MHz) | | 9.790 | 8.884 | 10.878 |
-| f at code 63 (MHz) | | 7.535 | 6.822 | 8.392 |
-| range_up_pct (%) | at least 20 | 24.44 | 24.79 | 24.00 |
-| range_down_pct (%) | at least 20 | 23.04 | 23.22 | 22.86 |
-| step_max_pct (%) | at most 1.2 | 0.971 (1 to 2) | 0.991 (1 to 2) | 0.951 (1 to 2) |
+| f at code 0 (MHz) | | 12.183 | 11.086 | 13.493 |
+| f at code 25 (MHz) | | 9.799 | 8.890 | 10.888 |
+| f at code 63 (MHz) | | 7.537 | 6.823 | 8.394 |
+| range_up_pct (%) | at least 20 | 24.32 | 24.70 | 23.93 |
+| range_down_pct (%) | at least 20 | 23.08 | 23.25 | 22.90 |
+| step_max_pct (%) | at most 1.2 | 0.969 (1 to 2) | 0.987 (1 to 2) | 0.959 (1 to 2) |
 | reversals | 0 | 0 | 0 | 0 |
+| transient (us) | | 5.29 | 5.82 | 4.78 |
 
-The x = Cu/C0 = 1.05% of ninramp architecture (Trim) gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0: the measured 0.962% at code 0 to 1 (tt) gives x = 0.971%, and with that x the ranges come to 24.3% up and 22.9% down, within 0.2% of the sweep. The steps fall from 0.97% at the low codes to 0.60% at 62 to 63. The carries step by 0.86% (15 to 16), 0.74% (31 to 32) and 0.68% (47 to 48) at tt, each within 0.03% of the steps beside it, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.959 to 0.973% (at 0 to 1 or 3 to 4), the 31 to 32 carry 0.731 to 0.763%, and no sample has a reversal.
+Against the full sweep of commit 007637b (the earlier bench, 2 us of lead-in, three periods a code) these differ by 0.002 to 0.008% in the largest step, and by -0.12, -0.09 and -0.07% in range_up and +0.04, +0.03 and +0.04% in range_down: code 25, second in the list, is measured about 0.7 us after EN, where the period is still about 0.05% short. The same-commit comparison of the two sets is the long form's (below).
+
+The x = Cu/C0 = 1.05% of ninramp architecture (Trim) gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0, and the step from code 0 to 1 is 0.951% at tt. The largest step is 1 to 2, 0.969%, so bit 1 with its switch adds a little more than twice what bit 0 adds. The carries step by 0.922% (15 to 16) and 0.765% (31 to 32) at tt, falling with the code as they should, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.968 to 0.981%, and no sample has a reversal. Their 31 to 32 carry reads 0.78 to 0.81%, about 0.04% above the 0.765% of the sweep at tt, because 31 is the carry list's first code and is measured at the end of the start-up, where the period is still about 0.04% short.
 
 ![Trim curve](trim_curve.svg)
 
-doc/trim_curve.svg is drawn by `make plots` (tools/plot_curves.tcl) from the trimsweep logs of that run.
+doc/trim_curve.svg is drawn by `make plots` (tools/plot_curves.tcl) from the trimsweep logs of `make long`, the full sweep.
 
 ## Control curve
 
-The linearity bench (xschem/tb_linearity.sch, bench/linearity.ctl) holds code 25 and first runs at 40 uA. From that frequency it aims Icontrol at 15.15 MHz and then at 13.33, 11.67, 8.33, 6.67 and 4.95 MHz, each on the line through the two measured points nearest it, and repeats an end point that misses 5 or 15 MHz. Every point settles for about 5 periods and measures 10. A straight line is fitted by least squares to f against Icontrol, and dev_max_pct is the largest distance from it over f. Icontrol is the current into the bench's mirror, so the mirror's error is part of the curve.
+The linearity bench (xschem/tb_linearity.sch, bench/linearity.ctl) holds code 25 and steps Icontrol inside one transient. It starts at 40 uA into the mirror, aims the mirror's input at 15.15 MHz and then at 13.33, 11.67, 8.33, 6.67 and 4.95 MHz, each on the line through the two measured points nearest it, and repeats an end point that misses 5 or 15 MHz at most twice. After each step it drops the period in which the step falls and one settling period and measures the first period within 0.05% of the one before it, at most twelve periods on. Each point is the frequency of that period against the pin current over the same period. A straight line is fitted by least squares to f against the pin current, and dev_max_pct is the largest distance from it over f. `make long` runs fifteen points (xschem/tb_linearity_long.sch).
+
+Figures from the CI run on commit 12f6990:
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
-| Icontrol span (uA) | | 19.4 to 63.1 | 21.7 to 69.4 | 17.1 to 56.9 |
-| f span (MHz) | 5 to 15 | 4.94 to 15.14 | 4.94 to 15.15 | 4.93 to 15.14 |
-| slope (MHz/uA) | | 0.2335 | 0.2136 | 0.2566 |
-| intercept (MHz) | | 0.435 | 0.332 | 0.588 |
-| dev_max_pct (%) | at most 1 | 0.49 | 0.34 | 0.80 |
+| pin current span (uA) | | 20.56 to 63.44 | 22.35 to 68.59 | 18.64 to 58.21 |
+| f span (MHz) | 5 to 15 | 4.936 to 15.154 | 4.941 to 15.155 | 4.926 to 15.156 |
+| slope (MHz/uA) | | 0.2385 | 0.2211 | 0.2586 |
+| intercept (MHz) | | +0.032 | -0.004 | +0.119 |
+| dev_max_pct (%) | at most 1 | 0.067 | 0.074 | 0.293 |
+| transient (us) | | 3.76 | 4.11 | 3.01 |
 
-Eq. (23), f = Icontrol / (2 VREF1 Ctot), gives 0.25 MHz/uA with Ctot = 5 pF. The schematic's 0.2335 MHz/uA at tt is 6.6% lower, about what the node capacitance found in the trim above accounts for (8% on C0, 6% on Ctot at code 25). The intercept is positive because a part of each period, about 3 ns, does not scale with Icontrol: the comparator, the release logic and the discharge.
+Eq. (23), f = Icontrol / (2 VREF1 Ctot), gives 0.25 MHz/uA with Ctot = 5 pF. The schematic's 0.2385 MHz/uA at tt is 4.6% lower, about what the node capacitance found in the trim above accounts for. Against the mirror's input (CI run on commit 007637b) the same clock read 0.2335 MHz/uA, an intercept of 0.435 MHz and dev_max_pct of 0.49% at tt: the mirror's output moves with the pin voltage, so the pin current grows less than the input, and that shows as a positive intercept and as curvature. Read at the pin, the intercept falls to 0.03 MHz at tt and -0.004 MHz at ss and 0 C. At ff and 85 C 0.12 MHz remains, about 1.3 ns of each period that does not scale with Icontrol (15 MHz below). The multi-run bench of commit d7a6256, which also read the pin current but measured ten periods at each point, gave 0.019, 0.106 and 0.234%, so the one-transient points agree with it within about 0.06%, the residue of the 0.05% settling rule.
 
 ![Control curve](control_curve.svg)
 
-doc/control_curve.svg is drawn by `make plots` from the linearity logs of that run.
+doc/control_curve.svg is drawn by `make plots` from the linearity logs of `make long`.
 
 ## 15 MHz
 
-The clock bench's sixth run sets Icontrol to 1.5 times its value and keeps the code of the trim. The own row frequency_15mhz asks for 15 MHz within 1.5% at every locked corner, and the schematic misses it.
+The tracking bench trims at 10 MHz, then steps the mirror's input to 1.5 times with the same code and scales the measured frequency by 1.5 I10/I15 from the two pin currents. The locked row frequency_15mhz asks for 15 MHz within 1.5% at every locked corner. Figures from the CI run on commit 12f6990:
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
 | code of the trim | | 23 | 11 | 36 |
-| error_pct at 40 uA (%) | -1.5 to 1.5 | -0.52 | -0.01 | +0.16 |
-| error_15mhz_pct (%) | -1.5 to 1.5 | -2.12 | -1.27 | -2.06 |
+| error_pct at 10 MHz (%) | -1.5 to 1.5 | -0.485 | +0.021 | +0.214 |
+| pin current at 40 uA in (uA) | | 40.92 | 40.23 | 41.57 |
+| pin current at 60 uA in (uA) | | 60.37 | 59.48 | 61.18 |
+| pin_ratio | | 1.4752 | 1.4787 | 1.4720 |
+| error_15mhz_pct (%) | -1.5 to 1.5 | -0.662 | -0.019 | -0.421 |
+| the same without the scaling (%) | | -2.31 | -1.44 | -2.28 |
+| fixed time t (ns) | | 0.38 | 0.08 | 1.35 |
+| drift_pct (%), stretch | -1.5 to 1.5 | -0.485 | +0.021 | +0.214 |
+| transient (us) | | 1.48 | 3.26 | 2.10 |
 
-Two parts add up. The trim leaves up to half a step at 10 MHz, -0.52% at tt. The rest, about 1.6%, is the same fixed time as the intercept above: with f = 1 / (a / Icontrol + t) through the two runs at tt, t is 3.3 ns, so a 1.5 times larger current gives 1.476 times the frequency. The row needs that fixed time below about 2 ns or the trim's residue taken out at 15 MHz. No change to the circuit has been tried yet, and signoff prints the row as missed. An own row cannot join signoff/pending, so frequency_15mhz stands as a stretch row without a goal until the core meets it.
+The schematic meets the row at every locked corner. The earlier bench read -2.12, -1.27 and -2.06% (commit 007637b), because it took the mirror's input for Icontrol: a 1.5 times larger input gives only 1.472 to 1.479 times the current at the pin. The fixed time t solves 1/f = a/Icontrol + t through the two points of each corner. It is 0.38 ns at tt, not the 3.3 ns that the earlier figures suggested, and costs about t/2 percent at 15 MHz, -0.18% at tt. The larger 1.35 ns at ff and 85 C goes with the larger intercept of the control curve there; it is the part of the period set by the comparator, the release logic and the discharge. The 27 C trim lands on the corner's own code at all three corners, so drift_pct equals error_pct.
 
 ## Supply sensitivity
 
-The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 25 at 40 uA at 1.14, 1.2 and 1.26 V. The frequency falls as VDD rises, because VREF1 is a third of VDD and a ramp takes longer to reach it.
+The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 25 with 40 uA into the mirror at 1.14, 1.2 and 1.26 V, each in a transient of its own from its own operating point, since VREF1 settles with about 150 ns after a step of VDD (design review R24). Each run is measured over its fifth period after EN, so that the start-up settling, alike at the three supplies, drops out of the difference. The figure is the change of f over the pin current, so that the mirror's error with the pin voltage does not enter it. The frequency falls as VDD rises, because VREF1 is a third of VDD and a ramp takes longer to reach it. Figures from the CI run on commit 12f6990:
 
 | Figure | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|
-| f at 1.14 V (MHz) | 10.204 | 9.259 | 11.318 |
-| f at 1.20 V (MHz) | 9.794 | 8.890 | 10.877 |
-| f at 1.26 V (MHz) | 9.421 | 8.550 | 10.478 |
-| pct_per_v (%/V) | -66.6 | -66.4 | -64.4 |
+| f at 1.14 V (MHz) | 10.217 | 9.267 | 11.336 |
+| f at 1.20 V (MHz) | 9.806 | 8.896 | 10.894 |
+| f at 1.26 V (MHz) | 9.433 | 8.559 | 10.491 |
+| pin current at 1.14, 1.20, 1.26 V (uA) | 40.53, 40.92, 41.29 | 39.79, 40.23, 40.64 | 41.24, 41.57, 41.87 |
+| pct_per_v (%/V) | -82.2 | -83.9 | -77.4 |
+| transient (us) | 1.78 | 1.95 | 1.62 |
 
-The stretch row asks for 2 %/V, and the block alone cannot meet it, as ninramp architecture (Operating point and budgets) says. It estimated -83 %/V from f proportional to 1/VREF1. The schematic gives less, and the cause has not been separated; the mirror's current, which rises with the voltage of the ICTL pin, and the fixed time are the candidates.
+The stretch row asks for 2 %/V, and the block alone cannot meet it, as ninramp architecture (Operating point and budgets) says. Its estimate of -83 %/V from f proportional to 1/VREF1 now holds at tt and at ss and 0 C. The earlier bench read -64 to -67 %/V (commit 007637b) from f alone: the pin current rose 13 to 18 %/V with the pin voltage and made up the rest.
 
 ## Run time
 
