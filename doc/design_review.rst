@@ -86,11 +86,13 @@ against the CI budget (last table).
        code from 1/(C0 + k Cu) in a few transients, jitter runs at tt only in
        CI, and every bench records its CPU time. The long runs go to
        ``make mc`` and ``make long``.
-     - Partly. The full sweep runs at the three corners and the carry bench
-       in the 10 samples of the carry rows, on the schematic (doc/clock.md,
-       Trim). Each bench's run time is summed from its runs in doc/clock.md,
-       Run time, but no bench prints its own CPU time yet, and the CI does
-       not fit two cores (R15).
+     - In CI the trim sweep runs its short set of 13 codes at the three
+       corners and the carry bench 11 codes in each of the 10 samples, each
+       in one transient; the clock bench computes its code from one reading
+       at code 25 and runs at most one more; every bench prints tran_us and
+       cpu_s. ``make long`` runs all 64 codes in both and holds the full
+       sweep against the short set (doc/clock.md, Trim). The two-core CI run
+       on commit e4d0933 took 34.2 minutes (doc/clock.md, Run time).
    * - R5
      - The mismatch rows had 10 samples, where the specification asks for 30
        in CI and 200 in ``make mc``.
@@ -228,18 +230,14 @@ against the CI budget (last table).
      - The count is redone at about 88 CPU minutes, each recovery case ends
        once the single-ramp mode has held for three periods, and the rate is
        measured on the schematic and on the first extracted core.
-     - Measured on the schematic with the clock bench (rate and CI time in
-       doc/clock.md). The schematic takes about 45 CPU s per us, seven
-       times the plan's assumed rate, so the budget has to be redone with the
-       trim benches, before more benches join CI. The recovery bench, whose
-       cases end once the single-ramp mode has held for three periods, runs
-       32 to 41 us of transient a corner in 15 to 17 CPU minutes, about 48
-       CPU minutes at the three corners, where the plan counted 24 for it,
-       the 15 MHz row and supplysens together (doc/clock.md, Recovery
-       bench). With the trim, linearity and supply benches the CI took 107
-       minutes on 8 cores (commit 007637b), so the budget is still to be
-       redone; a 1 us clock run takes 66 CPU s at the benches' tolerances
-       and 30 s at ngspice's defaults (doc/clock.md, Run time).
+     - Measured. The schematic ran at 42 to 47 CPU s per us with two runs
+       at a time at trtol 1 and about 32 s at trtol 2, against the 25 to
+       30 s of the plan; the recovery bench, whose cases end once the
+       single-ramp mode has held for three periods, at about 16 s. Every
+       bench now has a short form (R21), and the two-core CI run on commit
+       e4d0933 took 34.2 minutes, within the 40 minutes that the schematic
+       may take (doc/clock.md, Run time). The rate on the first extracted
+       core is still to be measured.
    * - R16
      - The plan let every schematic item gate CI from the day its bench
        landed, with no way to list a binding row that the schematic misses,
@@ -456,17 +454,18 @@ added R22 to R26.
        whose output moves with the pin voltage. A 40 uA input gave about
        40.9 uA at the pin and 60 uA about 60.4 uA, a ratio of 1.475. Read as
        a property of the clock, this looked like a fixed 3.3 ns in each
-       period, and frequency_15mhz missed by 1.3 to 2.1% on the schematic.
+       period, and frequency_15mhz read -2.12, -1.27 and -2.06% on the
+       schematic at tt, ss and 0 C and ff and 85 C.
      - Serious
      - A 0 V source between the pin and the mirror reads the pin current.
        The clock bench prints it (icontrol_ua), the linearity fit is made
        against it, and the 15 MHz figure is scaled by the pin currents
        (R23).
      - The tracking bench in ``signoff run signoff/clock.toml`` at the three
-       locked corners (CI run on commit 12f6990): pin_ratio 1.472 to 1.479, and
+       locked corners (CI run on commit e4d0933): pin_ratio 1.472 to 1.479, and
        frequency_15mhz/schematic met at -0.66, -0.02 and -0.42%. Against
        the pin current the linearity fit's intercept fell from 0.44 MHz to
-       0.03 MHz at tt, and the fixed time in each period is 0.38 ns at tt,
+       0.035 MHz at tt, and the fixed time in each period is 0.38 ns at tt,
        not 3.3 ns (doc/clock.md, 15 MHz and Control curve).
    * - R21
      - The CI budget assumed 6 CPU s per us of transient. The schematic runs
@@ -477,9 +476,10 @@ added R22 to R26.
      - Every bench gets a short form in one transient for CI and a long form
        for ``make long``, with a budget in microseconds per bench, and every
        bench prints its transient and CPU time.
-     - Partly. The clock and tracking benches run in one transient each
-       (about 1 us a run for the clock) and every bench prints tran_us and
-       cpu_s (CI_RUN). The short forms of the other benches come next.
+     - Every bench runs its short form in CI and its long form in ``make
+       long``. A clock run takes 0.89 to 1.36 us, and the short forms come
+       to 129 us at the corners and samples, 34.2 minutes of CI held to two
+       cores (two-core CI run on commit e4d0933, doc/clock.md, Run time).
    * - R22
      - The first short-form budget came to 162 us against its own 150,
        counted the clock run at 1.5 us although it needs 1.3 us before its
@@ -491,7 +491,7 @@ added R22 to R26.
        the budget is 149 us.
      - The clock bench's stand-in tests of a ring that starts 1.9 and 2.0 us
        after EN and of a dead ring, and the tracking bench at the corners
-       only (CI_RUN).
+       only (CI run on commit e4d0933).
    * - R23
      - One step of the mirror's input cannot set the pin current to 1.5
        times; the pin ratio comes out near 1.475, so the row reads about
@@ -500,7 +500,7 @@ added R22 to R26.
      - The bench steps once and scales f by 1.5 I10/I15 from the two
        measured pin currents, and prints the ratio.
      - The tracking bench's stand-in test with a ratio of 1.4753 and its
-       figures at the three locked corners (CI_RUN).
+       figures at the three locked corners (CI run on commit e4d0933).
    * - R24
      - A step of VDD inside one transient leaves VREF1 unsettled for several
        periods, so supplysens would read -54 to -57 %/V against -67 %/V
@@ -508,14 +508,18 @@ added R22 to R26.
      - Moderate (stretch row)
      - Each supply runs as a transient of its own from its own operating
        point.
-     - Not yet. The supplysens bench already runs one transient a supply;
-       its short form comes with the other short forms.
+     - The supplysens bench runs each supply from its own operating point
+       and measures the same period after EN in each, over the pin current:
+       -82.1, -83.9 and -77.4 %/V (CI run on commit e4d0933), near the
+       -83 %/V of f following 1/VREF1.
    * - R25
      - The short recovery set started the late edge with C2 at 0.14 V, which
        recovers after one timeout, about half the true worst.
      - Moderate
      - The short form bisects C2 in three steps and the long form in six.
-     - Not yet. Comes with the short form of the recovery bench.
+     - The short form bisects C2 in three steps (0.30 V at every corner)
+       and the long form in six; ``make long`` gives the cost in worst_us
+       (doc/clock.md, Recovery bench).
    * - R26
      - The rms of 60 periods spreads by about 9%, so a 260 ppm clock reads
        213 to 307 ppm at 95%.

@@ -60,20 +60,35 @@ The single-ramp mode is read from which capacitors are above VREF1. In it the st
 
 Random states drawn per region (`make mc`) are not built yet.
 
-Recovery times from the CI run on commit f016e0a (`signoff run signoff/clock.toml` in .ci/run on a clean clone with an empty HOME, 47 minutes on 8 cores in all). The earlier CI runs on commits 86e5f2f and 446b98e had a run at each corner voided by a stopped transient, as above.
+Recovery times of the long form from `make long` on commit e4d0933 (`signoff sim signoff/long.toml recovery --schematic --samples 0`):
 
 | Case (latch clear) | tt, 10 MHz | ss, 0 C, 10 MHz | ff, 85 C, 10 MHz | tt, 5 MHz | ss, 0 C, 5 MHz | ff, 85 C, 5 MHz |
 |---|---|---|---|---|---|---|
 | all-low | 0.255 us | 0.285 us | 0.225 us | 0.488 us | 0.552 us | 0.426 us |
-| all-high | 0.256 us | 0.286 us | 0.228 us | 0.491 us | 0.553 us | 0.431 us |
+| all-high | 0.256 us | 0.285 us | 0.228 us | 0.491 us | 0.553 us | 0.430 us |
 | two-ramp | 0.254 us | 0.285 us | 0.224 us | 0.487 us | 0.551 us | 0.425 us |
 | C1 to C4 at 0.14 V, worst | 0.255 us | 0.285 us | 0.225 us | 0.488 us | 0.552 us | 0.426 us |
 | late edge | 0.481 us | 0.524 us | 0.445 us | 0.928 us | 1.015 us | 0.801 us |
 | late edge, C2 found | 0.269 V | 0.281 V | 0.244 V | 0.281 V | 0.294 V | 0.263 V |
 
-With the latch clear every state waits for the watchdog, about 2.5 periods, and the late edge for two timeouts and a period, as ninramp architecture (Stuck states and recovery) expects. Every state with the latch set recovered within 3.5 ns, and every EN pulse within 4.4 ns. worst_us is 0.928 us at tt, 1.015 us at ss and 0 C and 0.801 us at ff and 85 C, each the late edge at 5 MHz, against the limit of 2 us. presets is 0 at every corner. The all-low case at 10 MHz fired the watchdog after 0.252 us at tt (2.44 measured periods), 0.281 us at ss and 0 C (2.48) and 0.222 us at ff and 85 C (2.41), against 2.40 to 2.52 periods from `make sizing`. The runs took 38.5, 41.2 and 32.1 us of transient, about 16 minutes each on one core.
+With the latch clear every state waits for the watchdog, about 2.5 periods, and the late edge for two timeouts and a period, as ninramp architecture (Stuck states and recovery) expects. Every state with the latch set recovered within 3 ns, and every EN pulse within 4 ns. worst_us is 0.928 us at tt, 1.015 us at ss and 0 C and 0.801 us at ff and 85 C, each the late edge at 5 MHz, against the limit of 2 us, and presets is 0 at every corner. The all-low case at 10 MHz fired the watchdog after 2.44 measured periods at tt, 2.48 at ss and 0 C and 2.41 at ff and 85 C, against 2.40 to 2.52 periods from `make sizing`. The runs took 38.5, 41.2 and 32.1 us of transient and 1,003, 981 and 907 CPU s. They lie within 0.001 us of those of the CI run on commit f016e0a, before the pin source and the 1 pF on the mirror's gate line.
 
-The bench's measurement has its own tests (tests/test_recovery_bench.tcl) on a stand-in clock from ideal sources (tests/cases/recovery_stub.sp), which holds every capacitor above VREF1 for a set time after the start or the pulse: each recovery time, the worst of each point and of both (with the worst case first, in the middle and last of the list, and at either point), the late edge's bisection, the preset count, a case just inside and just past 2 us, a case that never recovers, a missing node and a garbled log. The clock bench counted no preset at any locked corner (clock.presets 0 at tt, ss and 0 C, ff and 85 C, CI run on commit 446b98e).
+The short form at the 5 MHz point, from the two-core CI run on commit e4d0933:
+
+| Case | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|
+| all-low, latch clear | 0.488 us | 0.552 us | 0.426 us |
+| C4 at 0.14 V, latch clear | 0.487 us | 0.551 us | 0.425 us |
+| late edge, latch clear | 0.751 us | 0.934 us | 0.587 us |
+| late edge, C2 after three bisection steps | 0.30 V | 0.30 V | 0.30 V |
+| all-low, latch set | 0.003 us | 0.003 us | 0.002 us |
+| 5 ns EN pulse at 1.3 periods | 0.001 us | 0 us | 0.002 us |
+| watchdog, all-low (periods) | 2.46 | 2.51 | 2.41 |
+| transient | 6.89 us | 7.93 us | 5.66 us |
+
+worst_us is the late edge at every corner, 0.751, 0.934 and 0.587 us against 2 us, and presets is 0. Three bisection steps stop at C2 = 0.30 V, above the level that six steps find (0.281, 0.294 and 0.263 V), so the first dis(1) edge comes earlier and the case reads 0.177, 0.081 and 0.214 us less than the six-step search of the long form at tt, ss and 0 C and ff and 85 C (make long on the same commit). The short form therefore reads the worst case 9 to 27% low; with 1.015 us at worst in the long form, the margin to 2 us does not depend on it.
+
+The bench's measurement has its own tests (tests/test_recovery_bench.tcl) on a stand-in clock from ideal sources (tests/cases/recovery_stub.sp), which holds every capacitor above VREF1 for a set time after the start or the pulse: each recovery time, the worst of each point and of both (with the worst case first, in the middle and last of the list, and at either point), the late edge's bisection, the preset count, a case just inside and just past 2 us, a case that never recovers, a missing node and a garbled log, for the long form, and the short form's cases by hand with its three-step bisection, its worst case and a case each side of 2 us. Neither the clock bench in its 33 runs nor the trim sweep at the three corners counted a preset (two-core CI run on commit e4d0933).
 
 
 ## Clock bench
@@ -92,24 +107,24 @@ The count of watchdog rises after EN (presets) covers the whole run. A ring that
 
 The tracking bench (xschem/tb_tracking.sch) runs the same block with its tracking part switched on. After the trim it switches the mirror's input to 1.5 times, 60 uA, keeps the code and measures the first period that lies within 0.03% of the one before, the fifth to the seventh after the step. The pin current does not follow the input exactly, because the mirror's output moves with the pin voltage, so error_15mhz_pct scales the frequency by 1.5 I10/I15 with both pin currents taken over their own measured periods, and pin_ratio prints I15/I10. Away from 27 C the bench first trims at 27 C in a transient of its own, then trims at the corner, runs the 27 C code at the corner's temperature for drift_pct (unless it has measured that code already) and then takes the 15 MHz step. At 27 C drift_pct is error_pct. No sampled row names a tracking figure, so signoff runs the tracking bench at the three corners only.
 
-The bench integrates with Gear at trtol=1, reltol 2e-4, abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3). The earlier bench read its edges at trtol=0.5. With the edges now found by interpolating the stored points, a scratch run at tt (not a project run) read the rise at 0.457 to 0.459 ns at trtol=1 and 0.455 to 0.456 ns at trtol=0.5, and the period within 10 ppm, for 17% less CPU time, so the whole run stays at trtol=1.
+The bench integrates with Gear at trtol=2, reltol 2e-4, abstol 100 pA and vntol 10 uV, with nodesets on VREF1 and VREF2 and 0.1 fF on every node; without these, and with an ideal source on ICTL, the operating point at ss and 0 C or a transient could fail to converge (design review, C3). The mirror's gate line carries 1 pF: without it the recovery bench's 20 ns EN pulse at 5 MHz stopped on a time step too small at ff and 85 C, blamed on that node, in the CI run on commit 658188e, and with it, or with reltol 1e-4, or with a 0.25 ns maximum step, the same case ran (scratch runs). The earlier bench ran at trtol=1 and read its edges at trtol=0.5. With the edges found by interpolating the stored points, scratch runs of the period study at tt (not project runs) read a settled period of 102.14 ns and, after the step to 60 uA, 69.315 ns at both trtol=1 and trtol=2, with a scatter of 5.5 and 3.9 ppm, and trtol=2 took 15% less CPU time. The rise read 0.4579 ns at trtol=1, 0.4593 ns at trtol=2 and 0.455 to 0.456 ns at trtol=0.5. reltol 5e-4 would save another 19% but raised the scatter to 18 ppm and moved the periods by 0.01 to 0.02%; at reltol 1e-3 one mismatch sample in ten had stopped on a time step too small (design review, C3), so reltol stays at 2e-4. The recovery bench stays at trtol=1 (Recovery bench).
 
 ### Settling and the number of periods
 
-The period study (bench/period_study.ctl, `signoff sim signoff/study.toml period_study --schematic`) runs code 25 for 2.4 us after EN and then steps the mirror's input to 60 uA for 1.2 us more. In its run on commit d7a6256 the periods settle as follows, each against the last period at its current.
+The period study (bench/period_study.ctl, `signoff sim signoff/study.toml period_study --schematic`) runs code 25 for 2.4 us after EN and then steps the mirror's input to 60 uA for 1.2 us more, at the benches' tolerances. In its run on commit e4d0933 the periods settle as follows, each against the last period at its current.
 
 | Period | After EN, tt | ss, 0 C | ff, 85 C | After the step to 60 uA, tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|---|---|
-| 1 | -4.81% | -3.72% | -4.98% | +0.59% | +0.47% | +0.10% |
-| 2 | -1.41% | -1.03% | -1.57% | +0.38% | +0.34% | +0.13% |
-| 3 | -0.63% | -0.46% | -0.70% | +0.24% | +0.22% | +0.09% |
-| 4 | -0.31% | -0.23% | -0.33% | +0.15% | +0.14% | +0.05% |
-| 5 | -0.16% | -0.13% | -0.16% | +0.09% | +0.09% | +0.03% |
-| 6 | -0.08% | -0.07% | -0.08% | +0.05% | +0.05% | +0.02% |
-| 7 | -0.05% | -0.04% | -0.04% | +0.03% | +0.03% | +0.01% |
+| 1 | -4.84% | -3.74% | -5.09% | +0.78% | +0.49% | +0.09% |
+| 2 | -1.42% | -1.03% | -1.57% | +0.38% | +0.34% | +0.12% |
+| 3 | -0.63% | -0.46% | -0.70% | +0.25% | +0.23% | +0.08% |
+| 4 | -0.31% | -0.24% | -0.34% | +0.15% | +0.14% | +0.05% |
+| 5 | -0.16% | -0.13% | -0.17% | +0.09% | +0.09% | +0.03% |
+| 6 | -0.08% | -0.07% | -0.09% | +0.05% | +0.05% | +0.02% |
+| 7 | -0.05% | -0.04% | -0.05% | +0.03% | +0.04% | +0.01% |
 | 8 | -0.03% | -0.03% | -0.02% | +0.02% | +0.02% | +0.01% |
 
-The first periods are short because VREF1 is pulled down when the tails start (it averages 14 mV low over the first period) and recovers through the 53 kOhm tap resistance into the 2.09 pF of decoupling, a time constant near 110 ns (0.3859 V over the first period and 0.3997 V from the ninth on, in a scratch run at tt). The step of Icontrol kicks VREF1 up by about 2.7 mV in the same way. This settling, not the arithmetic, sets how long each window must run. In the settled periods 12 to 22 of the same run the scatter about a straight line is 6.7 ppm at tt, 4.1 ppm at ss and 0 C and 6.5 ppm at ff and 85 C, with a drift of 1 to 8 ppm a period. error_pct must resolve about half a trim step, 0.5%, so a tenth of it is 500 ppm, and one period is enough by the rule of ninramp architecture (Benches). The bench therefore measures one period, and waits for it by the 0.03% rule of step 4, which leaves it within about 0.03% of its settled value.
+The first periods are short because VREF1 is pulled down when the tails start (it averages 14 mV low over the first period) and recovers through the 53 kOhm tap resistance into the 2.09 pF of decoupling, a time constant near 110 ns (0.3859 V over the first period and 0.3997 V from the ninth on, in a scratch run at tt). The step of Icontrol kicks VREF1 up by about 2.7 mV in the same way. This settling, not the arithmetic, sets how long each window must run. In the settled periods of the same run (from the twelfth to the step) the scatter about a straight line is 3.9 ppm at tt, 20.6 ppm at ss and 0 C and 6.4 ppm at ff and 85 C, with a drift of up to 8 ppm a period. The earlier run of the study on commit d7a6256, at trtol 1 and without the 1 pF on the mirror's gate line, gave 6.7, 4.1 and 6.5 ppm and the same settling after EN; after the step its first period was 0.59% long at tt where the 1 pF now makes it 0.78%. error_pct must resolve about half a trim step, 0.5%, so a tenth of it is 500 ppm, and one period is enough by the rule of ninramp architecture (Benches). The bench therefore measures one period, and waits for it by the 0.03% rule of step 4, which leaves it within about 0.03% of its settled value.
 
 ### Against the earlier bench
 
@@ -133,19 +148,19 @@ The start-up rule has a weakness for a clock that settles over many periods. The
 
 ## Figures
 
-The figures below come from `signoff run signoff/clock.toml`, run by `.ci/run` on a clean clone of commit 12f6990 (8 cores, empty HOME). The samples are the 30 fixed-seed mismatch samples at tt.
+The figures below come from `signoff run signoff/clock.toml`, run by `.ci/run` on a clean clone of commit e4d0933 held to two cores (empty HOME). The samples are the 30 fixed-seed mismatch samples at tt.
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C | 30 samples at tt |
 |---|---|---|---|---|---|
 | code chosen | | 23 | 11 | 36 | 19 to 24 |
 | codes run | | 1 | 2 | 1 | 1 or 2 |
 | f at code 25 (MHz) | | 9.806 | 8.896 | 10.894 | |
-| error_pct (%) | -1.5 to 1.5 | -0.485 | +0.021 | +0.214 | -0.593 to +0.176 |
+| error_pct (%) | -1.5 to 1.5 | -0.483 | +0.021 | +0.212 | -0.584 to +0.179 |
 | startup_us (us) | at most 2 | 0.229 | 0.142 | 0.205 | 0.226 to 0.237 |
-| rise_ns (ns) | at most 1 | 0.458 | 0.541 | 0.373 | 0.438 to 0.474 |
-| fall_ns (ns) | at most 1 | 0.500 | 0.586 | 0.468 | 0.490 to 0.517 |
+| rise_ns (ns) | at most 1 | 0.459 | 0.543 | 0.375 | 0.442 to 0.473 |
+| fall_ns (ns) | at most 1 | 0.501 | 0.587 | 0.469 | 0.491 to 0.517 |
 | duty_pct (%) | 45 to 55 | 50.18 | 50.22 | 50.20 | 49.31 to 50.72 |
-| idd_ua (uA) | at most 250, tt | 192.7 | 188.2 | 197.5 | 190.3 to 194.2 |
+| idd_ua (uA) | at most 250, tt | 192.3 | 187.9 | 197.0 | 189.8 to 194.6 |
 | idd_off_ua (uA) | at most 10 (own row) | 6.80 | 6.24 | 7.57 | 6.75 to 6.83 |
 | icontrol_ua at the pin (uA) | | 40.92 | 40.23 | 41.57 | 40.57 to 41.26 |
 | presets | 0 (own row) | 0 | 0 | 0 | 0 |
@@ -171,22 +186,32 @@ CI runs the short set 63, 25, 31, 32, 15, 16, 7, 8, 4, 3, 2, 1, 0 in that order,
 
 The short set is enough because the array is binary. Going from code k to k + 1 sets the lowest zero bit j of k and clears the j bits below it. With bit capacitances C_i, the stage capacitance changes by C_j minus the sum of C_0 to C_(j-1), which is one unit Cu plus the array's own error e_j for bit j, and that change is the same wherever a carry into bit j falls. Its relative size, (Cu + e_j)/(C0' + k Cu), is largest at the first code where it happens, k = 2^j - 1. So the largest step of the whole sweep lies among 0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16 and 31 to 32, and a reversal, Cu + e_j < 0, shows at every carry into bit j or at none, so these six steps show every one there can be. The short set adds 2 to 3, and 25 and 63 for the range. The argument holds while the bits add up, each bit's switch, junction and wiring in series with it and nothing shared, which the long form checks: `make long` prints the largest step and the reversals of the full sweep beside those of the short set at each corner and fails where they differ by more than 0.05% or the full sweep has a reversal that the short set misses.
 
-Figures of the short set from the CI run on commit 12f6990:
+Figures of the short set from the two-core CI run on commit e4d0933:
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
-| f at code 0 (MHz) | | 12.183 | 11.086 | 13.493 |
-| f at code 25 (MHz) | | 9.799 | 8.890 | 10.888 |
+| f at code 0 (MHz) | | 12.183 | 11.086 | 13.492 |
+| f at code 25 (MHz) | | 9.799 | 8.890 | 10.887 |
 | f at code 63 (MHz) | | 7.537 | 6.823 | 8.394 |
-| range_up_pct (%) | at least 20 | 24.32 | 24.70 | 23.93 |
+| range_up_pct (%) | at least 20 | 24.33 | 24.70 | 23.93 |
 | range_down_pct (%) | at least 20 | 23.08 | 23.25 | 22.90 |
-| step_max_pct (%) | at most 1.2 | 0.969 (1 to 2) | 0.987 (1 to 2) | 0.959 (1 to 2) |
+| step_max_pct (%) | at most 1.2 | 0.969 (1 to 2) | 0.984 (1 to 2) | 0.961 (1 to 2) |
 | reversals | 0 | 0 | 0 | 0 |
 | transient (us) | | 5.29 | 5.82 | 4.78 |
 
-Against the full sweep of commit 007637b (the earlier bench, 2 us of lead-in, three periods a code) these differ by 0.002 to 0.008% in the largest step, and by -0.12, -0.09 and -0.07% in range_up and +0.04, +0.03 and +0.04% in range_down: code 25, second in the list, is measured about 0.7 us after EN, where the period is still about 0.05% short. The same-commit comparison of the two sets is the long form's (below).
+Against the full sweep of commit 007637b (the earlier bench, 2 us of lead-in, three periods a code) these differ by 0.002 to 0.010% in the largest step, and by -0.11, -0.09 and -0.07% in range_up and +0.04, +0.03 and +0.04% in range_down: code 25, second in the list, is measured about 0.7 us after EN, where the period is still about 0.05% short. The first run of `make long` on commit e4d0933 held the full sweep against the short set at each corner (tools/compare_trim.tcl):
 
-The x = Cu/C0 = 1.05% of ninramp architecture (Trim) gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0, and the step from code 0 to 1 is 0.951% at tt. The largest step is 1 to 2, 0.969%, so bit 1 with its switch adds a little more than twice what bit 0 adds. The carries step by 0.922% (15 to 16) and 0.765% (31 to 32) at tt, falling with the code as they should, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.968 to 0.981%, and no sample has a reversal. Their 31 to 32 carry reads 0.78 to 0.81%, about 0.04% above the 0.765% of the sweep at tt, because 31 is the carry list's first code and is measured at the end of the start-up, where the period is still about 0.04% short.
+| Corner | Largest step, short set | Full sweep | Difference | Reversals, short set | Full sweep |
+|---|---|---|---|---|---|
+| tt | 0.969% (1 to 2) | 0.974% (1 to 2) | +0.004% | 0 | 0 |
+| ss, 0 C | 0.984% (1 to 2) | 0.989% (1 to 2) | +0.005% | 0 | 0 |
+| ff, 85 C | 0.961% (1 to 2) | 0.961% (3 to 4) | +0.001% | 0 | 0 |
+
+The two sets agree, so unbuilt:study:long_forms is met. The full sweep takes 25 to 31 us a corner, its steps fall from 0.97% at the low codes to 0.57% at 62 to 63, and in the carry bench's long form the 10 samples read 0.971 to 0.981% with no reversal. Away from the largest step the two forms differ more. The full sweep runs from 63 down and reads most codes 0.01 to 0.09% lower than the short set, because it reaches them later and the period still creeps up by about 7 ppm a period (Clock bench, period study). At the 31 to 32 carry it reads 0.871% at tt where the short set reads 0.765%. In the descending sweep code 31 follows 32, so bit 5 has just been switched off, and it reads 0.04% faster than in the short set although the creep alone would make it about 0.07% slower. The likely cause, not yet separated by a run of its own, is that a bit whose switch has just opened leaves its bottom plate floating near 0 V, so that it adds a little less capacitance than once that plate has settled. The steps therefore carry about 0.1% from the order of the sweep. That is well inside the 0.21% left between the largest step and the 1.2% row, and no step comes near a reversal, but the figures of a static code are those of an operating point at that code, which neither form measures.
+
+
+
+The x = Cu/C0 = 1.05% of ninramp architecture (Trim) gives 1.04% at code 0, 26.3% up and 24.0% down. The schematic's node capacitance adds to C0, and the step from code 0 to 1 is 0.950% at tt. The largest step is 1 to 2, 0.969%, so bit 1 with its switch adds a little more than twice what bit 0 adds. The carries step by 0.921% (15 to 16) and 0.765% (31 to 32) at tt, falling with the code as they should, so the bits' switches scale with their weights as review R13 asks. In the 10 carry samples step_max_pct reads 0.968 to 0.983%, and no sample has a reversal. Their 31 to 32 carry reads 0.77 to 0.80%, up to 0.04% above the 0.765% of the sweep at tt, because 31 is the carry list's first code and is measured at the end of the start-up, where the period is still a few hundredths of a percent short.
 
 ![Trim curve](trim_curve.svg)
 
@@ -194,20 +219,20 @@ doc/trim_curve.svg is drawn by `make plots` (tools/plot_curves.tcl) from the tri
 
 ## Control curve
 
-The linearity bench (xschem/tb_linearity.sch, bench/linearity.ctl) holds code 25 and steps Icontrol inside one transient. It starts at 40 uA into the mirror, aims the mirror's input at 15.15 MHz and then at 13.33, 11.67, 8.33, 6.67 and 4.95 MHz, each on the line through the two measured points nearest it, and repeats an end point that misses 5 or 15 MHz at most twice. After each step it drops the period in which the step falls and one settling period and measures the first period within 0.05% of the one before it, at most twelve periods on. Each point is the frequency of that period against the pin current over the same period. A straight line is fitted by least squares to f against the pin current, and dev_max_pct is the largest distance from it over f. `make long` runs fifteen points (xschem/tb_linearity_long.sch).
+The linearity bench (xschem/tb_linearity.sch, bench/linearity.ctl) holds code 25 and steps Icontrol inside one transient. It starts at 40 uA into the mirror, aims the mirror's input at 15.15 MHz and then at 13.33, 11.67, 8.33, 6.67 and 4.95 MHz, each on the line through the two measured points nearest it, and repeats an end point that misses 5 or 15 MHz at most twice. After each step it drops the period in which the step falls and one settling period and measures the first period within 0.1% of the one before it, at most twelve periods on. Each point is the frequency of that period against the pin current over the same period. A straight line is fitted by least squares to f against the pin current, and dev_max_pct is the largest distance from it over f. `make long` runs fifteen points (xschem/tb_linearity_long.sch).
 
-Figures from the CI run on commit 12f6990:
+Figures from the two-core CI run on commit e4d0933:
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
-| pin current span (uA) | | 20.56 to 63.44 | 22.35 to 68.59 | 18.64 to 58.21 |
-| f span (MHz) | 5 to 15 | 4.936 to 15.154 | 4.941 to 15.155 | 4.926 to 15.156 |
-| slope (MHz/uA) | | 0.2385 | 0.2211 | 0.2586 |
-| intercept (MHz) | | +0.032 | -0.004 | +0.119 |
-| dev_max_pct (%) | at most 1 | 0.067 | 0.074 | 0.293 |
-| transient (us) | | 3.76 | 4.11 | 3.01 |
+| pin current span (uA) | | 20.56 to 63.47 | 22.34 to 68.66 | 18.65 to 58.21 |
+| f span (MHz) | 5 to 15 | 4.935 to 15.161 | 4.940 to 15.166 | 4.926 to 15.156 |
+| slope (MHz/uA) | | 0.2385 | 0.2210 | 0.2586 |
+| intercept (MHz) | | +0.035 | +0.002 | +0.120 |
+| dev_max_pct (%) | at most 1 | 0.078 | 0.073 | 0.304 |
+| transient (us) | | 3.24 | 3.31 | 2.92 |
 
-Eq. (23), f = Icontrol / (2 VREF1 Ctot), gives 0.25 MHz/uA with Ctot = 5 pF. The schematic's 0.2385 MHz/uA at tt is 4.6% lower, about what the node capacitance found in the trim above accounts for. Against the mirror's input (CI run on commit 007637b) the same clock read 0.2335 MHz/uA, an intercept of 0.435 MHz and dev_max_pct of 0.49% at tt: the mirror's output moves with the pin voltage, so the pin current grows less than the input, and that shows as a positive intercept and as curvature. Read at the pin, the intercept falls to 0.03 MHz at tt and -0.004 MHz at ss and 0 C. At ff and 85 C 0.12 MHz remains, about 1.3 ns of each period that does not scale with Icontrol (15 MHz below). The multi-run bench of commit d7a6256, which also read the pin current but measured ten periods at each point, gave 0.019, 0.106 and 0.234%, so the one-transient points agree with it within about 0.06%, the residue of the 0.05% settling rule.
+Eq. (23), f = Icontrol / (2 VREF1 Ctot), gives 0.25 MHz/uA with Ctot = 5 pF. The schematic's 0.2385 MHz/uA at tt is 4.6% lower, about what the node capacitance found in the trim above accounts for. Against the mirror's input (CI run on commit 007637b) the same clock read 0.2335 MHz/uA, an intercept of 0.435 MHz and dev_max_pct of 0.49% at tt: the mirror's output moves with the pin voltage, so the pin current grows less than the input, and that shows as a positive intercept and as curvature. Read at the pin, the intercept falls to 0.035 MHz at tt and 0.002 MHz at ss and 0 C. At ff and 85 C 0.12 MHz remains, about 1.3 ns of each period that does not scale with Icontrol (15 MHz below). The multi-run bench of commit d7a6256, which also read the pin current but measured ten periods at each point, gave 0.019, 0.106 and 0.234%, so the one-transient points agree with it within about 0.07%, the residue of the 0.1% settling rule. The long form of fifteen points (`make long` on commit e4d0933) gives 0.072, 0.075 and 0.323%, with the same slopes to 0.0001 MHz/uA, in 5.5 to 5.8 us a corner.
 
 ![Control curve](control_curve.svg)
 
@@ -215,26 +240,26 @@ doc/control_curve.svg is drawn by `make plots` from the linearity logs of `make 
 
 ## 15 MHz
 
-The tracking bench trims at 10 MHz, then steps the mirror's input to 1.5 times with the same code and scales the measured frequency by 1.5 I10/I15 from the two pin currents. The locked row frequency_15mhz asks for 15 MHz within 1.5% at every locked corner. Figures from the CI run on commit 12f6990:
+The tracking bench trims at 10 MHz, then steps the mirror's input to 1.5 times with the same code and scales the measured frequency by 1.5 I10/I15 from the two pin currents. The locked row frequency_15mhz asks for 15 MHz within 1.5% at every locked corner. Figures from the two-core CI run on commit e4d0933:
 
 | Figure | Limit | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
 | code of the trim | | 23 | 11 | 36 |
-| error_pct at 10 MHz (%) | -1.5 to 1.5 | -0.485 | +0.021 | +0.214 |
+| error_pct at 10 MHz (%) | -1.5 to 1.5 | -0.483 | +0.021 | +0.212 |
 | pin current at 40 uA in (uA) | | 40.92 | 40.23 | 41.57 |
 | pin current at 60 uA in (uA) | | 60.37 | 59.48 | 61.18 |
 | pin_ratio | | 1.4752 | 1.4787 | 1.4720 |
-| error_15mhz_pct (%) | -1.5 to 1.5 | -0.662 | -0.019 | -0.421 |
-| the same without the scaling (%) | | -2.31 | -1.44 | -2.28 |
+| error_15mhz_pct (%) | -1.5 to 1.5 | -0.662 | -0.017 | -0.425 |
+| the same without the scaling (%) | | -2.31 | -1.44 | -2.29 |
 | fixed time t (ns) | | 0.38 | 0.08 | 1.35 |
-| drift_pct (%), stretch | -1.5 to 1.5 | -0.485 | +0.021 | +0.214 |
+| drift_pct (%), stretch | -1.5 to 1.5 | -0.483 | +0.021 | +0.212 |
 | transient (us) | | 1.48 | 3.26 | 2.10 |
 
 The schematic meets the row at every locked corner. The earlier bench read -2.12, -1.27 and -2.06% (commit 007637b), because it took the mirror's input for Icontrol: a 1.5 times larger input gives only 1.472 to 1.479 times the current at the pin. The fixed time t solves 1/f = a/Icontrol + t through the two points of each corner. It is 0.38 ns at tt, not the 3.3 ns that the earlier figures suggested, and costs about t/2 percent at 15 MHz, -0.18% at tt. The larger 1.35 ns at ff and 85 C goes with the larger intercept of the control curve there; it is the part of the period set by the comparator, the release logic and the discharge. The 27 C trim lands on the corner's own code at all three corners, so drift_pct equals error_pct.
 
 ## Supply sensitivity
 
-The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 25 with 40 uA into the mirror at 1.14, 1.2 and 1.26 V, each in a transient of its own from its own operating point, since VREF1 settles with about 150 ns after a step of VDD (design review R24). Each run is measured over its fifth period after EN, so that the start-up settling, alike at the three supplies, drops out of the difference. The figure is the change of f over the pin current, so that the mirror's error with the pin voltage does not enter it. The frequency falls as VDD rises, because VREF1 is a third of VDD and a ramp takes longer to reach it. Figures from the CI run on commit 12f6990:
+The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 25 with 40 uA into the mirror at 1.14, 1.2 and 1.26 V, each in a transient of its own from its own operating point, since VREF1 settles with about 150 ns after a step of VDD (design review R24). Each run is measured over its fifth period after EN, so that the start-up settling, alike at the three supplies, drops out of the difference. The figure is the change of f over the pin current, so that the mirror's error with the pin voltage does not enter it. The frequency falls as VDD rises, because VREF1 is a third of VDD and a ramp takes longer to reach it. Figures from the two-core CI run on commit e4d0933:
 
 | Figure | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|
@@ -242,28 +267,27 @@ The supplysens bench (xschem/tb_supplysens.sch, bench/supplysens.ctl) runs code 
 | f at 1.20 V (MHz) | 9.806 | 8.896 | 10.894 |
 | f at 1.26 V (MHz) | 9.433 | 8.559 | 10.491 |
 | pin current at 1.14, 1.20, 1.26 V (uA) | 40.53, 40.92, 41.29 | 39.79, 40.23, 40.64 | 41.24, 41.57, 41.87 |
-| pct_per_v (%/V) | -82.2 | -83.9 | -77.4 |
+| pct_per_v (%/V) | -82.1 | -83.9 | -77.4 |
 | transient (us) | 1.78 | 1.95 | 1.62 |
 
 The stretch row asks for 2 %/V, and the block alone cannot meet it, as ninramp architecture (Operating point and budgets) says. Its estimate of -83 %/V from f proportional to 1/VREF1 now holds at tt and at ss and 0 C. The earlier bench read -64 to -67 %/V (commit 007637b) from f alone: the pin current rose 13 to 18 %/V with the pin voltage and made up the rest.
 
 ## Run time
 
-Each run of the clock bench is one ngspice process on one thread. In the run above the 33 runs took 14,828 s in all for 323 us of transient, 45.9 s per us. The three corners take 414 to 636 s each (9.6 to 14.4 us, with the 27 C search at ss and ff), a sample at tt 359 to 497 s. One search run of 1.2 us at tt, timed alone with /usr/bin/time on the same deck, took 54.4 CPU s, so the rate is about 45 CPU s per us; reltol 2e-4 costs about twice the 25 s per us that the bench took at reltol 1e-3. The spec check of the run took 2,168 s on 8 cores, and the whole `.ci/run`, with the primitives' sign-off and our tests, 2,203 s (36.7 minutes).
+Every bench prints the length of its transient (tran_us) and the CPU time of its ngspice process (cpu_s), and each run is one ngspice process on one thread. The short forms that CI runs, summed over the runs of the two-core CI run on commit e4d0933 (`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME):
 
-This is about seven times the 6 s per us that ninramp architecture (Benches, CI budget) assumes for the extracted clock. On two cores the clock bench alone would take about 2 hours, so the budget of review R15 has to be redone before more benches join CI.
-
-With the trim, linearity, supply and 15 MHz benches the CI run on commit 007637b took 107 minutes on 8 cores, 6,274 s of it in the spec check; other simulations shared the machine for its first 20 minutes. Summed over the runs of each bench (wall time of each one-thread run, so the shared minutes count too):
-
-| Bench | Runs | Transient | Run time summed | Per us |
+| Bench | Runs | Transient | CPU time | Per us |
 |---|---|---|---|---|
-| clock | 33 | 398.7 us | 25,091 s | 62.9 s |
-| trimsweep | 3 | 109.2 us | 6,088 s | 55.8 s |
-| trimcarry | 10 | 106.2 us | 6,546 s | 61.7 s |
-| recovery | 3 | 111.8 us | 3,727 s | 33.4 s |
-| linearity | 3 | 41.4 us | 2,339 s | 56.5 s |
-| supplysens | 3 | 14.6 us | 916 s | 62.7 s |
+| clock | 33 | 33.5 us | 1,091 s | 32.6 s |
+| tracking | 3 | 6.8 us | 224 s | 32.7 s |
+| trimsweep | 3 | 15.9 us | 515 s | 32.4 s |
+| trimcarry | 10 | 37.2 us | 1,293 s | 34.7 s |
+| linearity | 3 | 9.5 us | 288 s | 30.4 s |
+| supplysens | 3 | 5.4 us | 168 s | 31.4 s |
+| recovery | 3 | 20.5 us | 320 s | 15.6 s |
+| total | 58 | 128.8 us | 3,898 s | 30.3 s |
 
-That is about 745 minutes of runs, against 300 minutes in the run on commit f016e0a, which had only the clock and recovery benches and also shared the machine in its last 20 minutes. On two cores the spec check would take several hours, so the budget of 60 minutes with DRC, LVS and extraction is far from met. The CI was not run held to two cores.
+The whole `.ci/run` took 2,053 s (34.2 minutes) held to two cores, 1,974 s of it in the clock's spec check, and 629 s (10.5 minutes) on all eight cores, 553 s of it in the spec check (same commit, a clean clone with an empty HOME). The CI run on commit 007637b, with the earlier benches of 12 to 36 us a run, took 107 minutes on 8 cores and was never run on two. The recovery bench costs half as much per microsecond as the others, because its ring stands still for much of each case.
 
-A 1 us run of the clock at code 25 and tt, timed with /usr/bin/time while the CI run above held the other cores, took 66 CPU s at the clock bench's tolerances, 48 s at reltol 1e-3 with trtol 1, and 30 s at ngspice's default tolerances with Gear. With each group of a stage's unit capacitors merged into one cap_cmim it took 58 s, and f moved by 4.4% because the merged capacitors lose fringe. The cost lies in the tolerances and the devices, not in the number of capacitor units.
+The rate, about 32 CPU s per us of transient with two runs at a time, is above the 25 to 30 s/us that ninramp architecture (Benches, CI budget) counts. At trtol 1, the first two-core run (commit 12f6990) went at 42 to 47 s/us and took 48.6 minutes, so the benches now integrate at trtol 2 (Clock bench), the carry bench measures one period a code and the linearity bench settles to 0.1%. The short forms came to 129 us against the 111 us that the plan counts for the same benches: the trim sweep holds two measured periods and a settling period a code and a start-up of about eight periods, 5.3 us a corner against 4.2, and the carry bench 3.7 us a sample against 2.5.
+
