@@ -56,7 +56,7 @@ The recovery bench (bench/recovery.ctl) starts the clock with EN high from state
 
 CI runs the short form (xschem/tb_recovery.sch) at the 5 MHz point, where every case is slowest: all-low and C4 at 0.14 V with the latch clear, the late edge with C2 found in three bisection steps, all-low with the latch set, and the 5 ns pulse at 1.3 periods. `make long` runs every case at both points with six bisection steps (xschem/tb_recovery_long.sch). Both draw their lists into the same block. The bench runs at the clock bench's tolerances (Gear, reltol 2e-4, abstol 100 pA, vntol 10 uV) and at trtol 1 in place of ngspice's default 7. At the default trtol one case at each corner stopped on a time step too small at the edge of a watchdog preset, where the preset latch flips (C1 at 0.14 V at 5 MHz at tt and at 10 MHz at ff and 85 C, the late edge at 5 MHz at ss and 0 C), and sign-off voids a run with any such stop. The same tt case went through when the run was cut into other chunks, so the stop is taken as numerical. reltol 1e-4 at the default trtol still stopped once at ff and 85 C; trtol 1 ran all 132 cases at the three corners.
 
-The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over both points, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run as clock.presets, and the trim sweep, which passes codes 0 and 63, counts them over the whole sweep as trimsweep.presets. Own rows hold worst_us to 2 us and both preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
+The single-ramp mode is read from which capacitors are above VREF1. In it the state walks the cycle C4, C4 and C1, C1, C1 and C2, C2, C2 and C3, C3, C3 and C4, eight steps a period, and any other step is a fault. A case has recovered once three periods of the cycle follow its last fault step, and its recovery time is that of the last fault step, from the start or from the EN pulse. Each case runs in chunks of one nominal period and ends as soon as it has recovered. One that has not recovered 2 us and three periods after its start prints 999 us. The bench prints every case, worst_us over the points it runs, and presets, the rises of WD in the pulse cases. The clock bench counts the rises of WD after EN in every run as clock.presets, and the trim sweep, which passes codes 0 and 63, counts them over the whole sweep as trimsweep.presets. Own rows hold worst_us to 2 us and the three preset counts to 0 at every locked corner, as stretch rows with goals on their schematic figures, because a new binding row would fail on the missing layout.
 
 Random states drawn per region (`make mc`) are not built yet.
 
