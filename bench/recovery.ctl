@@ -69,12 +69,10 @@ let tran_time = 0
 let measured_cases = 0
 let recovery_10 = vector(cases) * 0
 let recovery_5 = vector(cases) * 0
-let ran_10 = 0
-let ran_5 = 0
 
 let point = 0
 while point < 2
-  let point_runs = (point = 0) * run_10 + (point = 1) * run_5
+  let point_runs = (point eq 0) * run_10 + (point eq 1) * run_5
   if point_runs = 0
     let point = point + 1
     continue
@@ -244,10 +242,8 @@ while point < 2
     end
     if point = 0
       let recovery_10[index] = case_us
-      let ran_10 = 1
     else
       let recovery_5[index] = case_us
-      let ran_5 = 1
     end
     let caseindex = index + 1
     set caseindex = "$&caseindex"
@@ -285,11 +281,11 @@ end
 * worst case of each point that ran and of both
 if measured_cases = (run_10 + run_5) * length(run_cases)
   let worst_us = 0
-  if ran_10
+  if run_10
     let worst_10_us = vecmax(recovery_10)
     let worst_us = worst_10_us
   end
-  if ran_5
+  if run_5
     let worst_5_us = vecmax(recovery_5)
     if worst_5_us > worst_us
       let worst_us = worst_5_us
@@ -300,10 +296,10 @@ end
 * figures
 let tran_us = tran_time * 1e6
 print worst_us
-if ran_10
+if run_10
   print worst_10_us
 end
-if ran_5
+if run_5
   print worst_5_us
 end
 print presets

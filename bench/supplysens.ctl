@@ -59,6 +59,10 @@ while run lt runs
   save clk en vpin#branch
 
   * stop a tenth of a period after each edge until the measured one
+  let edges = vector(20) * 0
+  let edge_count = 0
+  let slot_point = 0
+  let enable_time = -1
   let until = first_period
   let stops = 0
   let measured = 0
@@ -76,48 +80,20 @@ while run lt runs
       break
     end
 
-    * EN and the rising CLK edges after it, interpolated between points
-    let level = v(en)
-    let level_before = level[0, samples - 2]
-    let level_after = level[1, samples - 1]
-    let time_before = time[0, samples - 2]
-    let time_after = time[1, samples - 1]
-    let rising = (level_before lt mid_level) * (level_after ge mid_level)
-    let enable_time = -1
-    if vecmax(rising) gt 0
-      let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
-      let enable_time = vecmin(crossing + 1 - rising)
-    end
-    let edge_count = 0
+    * paste edges.ctl
     let period_now = first_period
     let last_edge = enable_time
-    if enable_time gt 0
-      let level = v(clk)
-      let level_before = level[0, samples - 2]
-      let level_after = level[1, samples - 1]
-      let rising = (level_before lt mid_level) * (level_after ge mid_level)
-      let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
-      let fresh = rising * (crossing gt enable_time)
-      let edge_count = floor(mean(fresh) * length(fresh) + 0.5)
-      if edge_count gt 0
-        let last_edge = vecmax(fresh * crossing)
-      end
-      if edge_count gt 1
-        let earlier = fresh * crossing * (crossing lt last_edge)
-        let period_now = last_edge - vecmax(earlier)
-      end
+    if edge_count gt 0
+      let last_edge = edges[edge_count - 1]
+    end
+    if edge_count gt 1
+      let period_now = last_edge - edges[edge_count - 2]
     end
 
     * the measured period is the measured_edge-th after the first edge
     if edge_count ge measured_edge + 1
-      let later = crossing + 1 - fresh
-      let edge = 0
-      while edge lt measured_edge - 1
-        let later = later + (later le vecmin(later))
-        let edge = edge + 1
-      end
-      let window_from = vecmin(later)
-      let window_to = vecmin(later + (later le window_from))
+      let window_from = edges[measured_edge - 1]
+      let window_to = edges[measured_edge]
       let run_hz[run] = 1 / (window_to - window_from)
       let pin = i(vpin)
       meas tran pin_window avg pin from=$&window_from to=$&window_to

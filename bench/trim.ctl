@@ -55,9 +55,8 @@ save clk vdd en v(xxdut.xxcore.wd)
 * One transient for the whole list. Each code drops the period in which
 * its switch falls and one settling period, then takes the first
 * measured_periods periods whose last agrees with the period before it
-* within settle_band; at most slide_limit
-* periods more, or until start_limit after EN for the first code, before
-* it counts as failed. A code without an edge for 3.9 predicted periods
+* within settle_band; at most slide_limit periods more, or until start_limit
+* after EN for the first code, before it counts as failed. A code without an edge for 3.9 predicted periods
 * has stopped, and the next code is switched in all the same.
 let edges = vector(2000) * 0
 let edge_count = 0
@@ -94,47 +93,13 @@ while running
     break
   end
 
-  * EN crossing mid_level
-  if enable_time lt 0
-    let en_level = v(en)
-    let en_high = en_level ge mid_level
-    let en_rise = en_high[1, points - 1] gt en_high[0, points - 2]
-    if vecmax(en_rise) gt 0
-      let en_before = en_level[0, points - 2]
-      let en_after = en_level[1, points - 1]
-      let time_before = time[0, points - 2]
-      let time_after = time[1, points - 1]
-      let en_cross = time_before + (mid_level - en_before) * (time_after - time_before) / (en_rise * (en_after - en_before) + 1 - en_rise)
-      let enable_time = vecmin(en_cross + 1 - en_rise)
-      let switch_time = enable_time
-    end
+  * paste edges.ctl
+  if enable_found
+    let switch_time = enable_time
   end
 
-  * rising CLK edges since the last stop, interpolated between points,
-  * appended in order
-  if enable_time gt 0 and points - slot_point ge 2
-    let level = v(clk)
-    let level_before = level[slot_point, points - 2]
-    let level_after = level[slot_point + 1, points - 1]
-    let time_before = time[slot_point, points - 2]
-    let time_after = time[slot_point + 1, points - 1]
-    let rising = (level_before lt mid_level) * (level_after ge mid_level)
-    let crossing = time_before + (mid_level - level_before) * (time_after - time_before) / (rising * (level_after - level_before) + 1 - rising)
-    let fresh = rising * (crossing gt enable_time)
-    let seen = floor(mean(fresh) * length(fresh) + 0.5)
-    let later = crossing + 1 - fresh
-    let added = 0
-    while added lt seen and edge_count lt length(edges)
-      let edges[edge_count] = vecmin(later)
-      let later = later + (later le edges[edge_count])
-      let edge_count = edge_count + 1
-      let added = added + 1
-    end
-    let slot_point = points - 1
-  end
-
-  * the code's measured periods: the first two in a row that agree, from
-  * the second period after its switch
+  * the code's measured periods, from the second period after its switch:
+  * the first measured_periods whose last agrees with the one before it
   let next_code = 0
   if enable_time gt 0
     let after_switch = edge_count - switch_count

@@ -12,6 +12,7 @@ source $root/layout/primitives/nr_pair.tcl
 source $root/layout/primitives/nr_mirror.tcl
 source $root/checks/centroid.tcl
 source $root/sizing/run.tcl
+source $root/xschem/draw.tcl
 
 namespace eval nr::test {
     variable passed 0
@@ -64,11 +65,11 @@ proc expect_error {pattern script} {
 }
 
 # A bench deck of tests/cases with its control block from bench/ written in
-# place of its include, as the sign-off does; edits are pairs of text in the
-# block and its replacement
+# place of its include and its shared pieces pasted in, as the testbench
+# generator does; edits are pairs of text in the block and its replacement
 proc bench_deck {deck_name block_name {edits {}}} {
     set deck [case_text tests cases $deck_name]
-    set block [case_text bench $block_name]
+    set block "[nr::schematic::control_text $deck_name [file rootname $block_name]]\n"
     foreach {old new} $edits {
         if {[string first $old $block] < 0} {
             error "$block_name has no text '[string trim $old]'"

@@ -424,3 +424,31 @@ test clock_refuses_garbled_output {
             $::clock_names $where
     }
 }
+
+# Every block that runs a clock in stops gets the shared edge finder pasted
+# in place of its paste line, as the testbenches and the tests draw them
+test bench_blocks_paste_the_shared_edge_finder {
+    foreach control {clock trim linearity supplysens} {
+        set text [nr::schematic::control_text test $control]
+        if {[regexp -line {^\s*\* paste } $text]} {
+            error "$control.ctl keeps a paste line"
+        }
+        if {[string first "let edges\[edge_count\] = vecmin(later)" $text] < 0} {
+            error "$control.ctl has no edge finder"
+        }
+    }
+}
+
+# A paste line that names no file fails with the file's path
+test bench_block_with_a_missing_piece_fails {
+    set saved $nr::schematic::root
+    set folder [file join $::clock_root paste]
+    file mkdir $folder/bench
+    file copy -force [file join $::nr_root tests cases paste_missing.ctl] $folder/bench/paste_missing.ctl
+    set nr::schematic::root $folder
+    set status [catch {nr::schematic::control_text test paste_missing} message]
+    set nr::schematic::root $saved
+    if {!$status || ![string match "*no measurement*no_such_piece.ctl*" $message]} {
+        error "status $status: $message"
+    }
+}

@@ -92,13 +92,7 @@ proc nr::schematic::cell {name body} {
 # and 1 pF on CLK. Each pair of edits replaces one whole line of the
 # measurement, and changes replaces instances by name in place.
 proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
-    variable root
-    set path [file join $root bench $control.ctl]
-    if {[catch {open $path r} handle]} {
-        fail $name "no measurement $path"
-    }
-    set text [read -nonewline $handle]
-    close $handle
+    set text [control_text $name $control]
     foreach {line replacement} $edits {
         set lines [split $text \n]
         set index [lsearch -exact $lines $line]
@@ -139,6 +133,32 @@ proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
     }
     dict set instances MEASURE [list code text $text]
     return [cell $name [list ports {} instances $instances]]
+}
+
+# The measurement bench/CONTROL.ctl, with each line '* paste FILE' replaced
+# by the text of bench/FILE, which several blocks share
+proc nr::schematic::control_text {name control} {
+    set text [read_bench_file $name $control.ctl]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\* paste (\S+)$} $line -> file]} {
+            lappend lines [read_bench_file $name $file]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc nr::schematic::read_bench_file {name file} {
+    variable root
+    set path [file join $root bench $file]
+    if {[catch {open $path r} handle]} {
+        fail $name "no measurement $path"
+    }
+    set text [read -nonewline $handle]
+    close $handle
+    return $text
 }
 
 # Testbench of the recovery bench: the clock testbench with a pulse on EN

@@ -46,7 +46,7 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | sizing/ | the clock's sizing in Tcl, its device characterisation and its operating-point deck |
 | layout/lib | Magic Tcl procedures shared by the generators |
 | layout/primitives | one generator per primitive, each with its own netlist |
-| bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the script that reads each run's CPU time, and the decks of the primitives' DC bench and the release gate |
+| bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the edge finder that the clock, trim, linearity and supply blocks share (edges.ctl, pasted in by the testbench generator), the script that reads each run's CPU time, and the decks of the primitives' DC bench and the release gate |
 | checks/ | our own checks, such as the common-centroid check of a generator's placement and the check that an exported netlist holds kit devices only |
 | signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study), the locked limits and the pending list |
 | doc/ | design notes, the sizing table and the design review table |
