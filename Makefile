@@ -2,13 +2,17 @@
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 BUILD := build
 
-PAIR_CELLS := nr_pair_s nr_pair_m nr_pair_l
-MIRROR_CELLS := nr_mirror1_s nr_mirror1_m nr_mirror1_l nr_mirror2_s nr_mirror2_m nr_mirror2_l
-PRIMITIVES := $(PAIR_CELLS) $(MIRROR_CELLS)
+# every layout/primitives/nr_GEN.tcl is a generator whose cells are the names
+# at the start of the lines of its nr_GEN.params
+GENERATORS := $(patsubst layout/primitives/nr_%.tcl,%,$(wildcard layout/primitives/nr_*.tcl))
+cells_of = $(shell sed -n 's/^\(nr_[a-z0-9_]*\)[[:space:]].*/\1/p' layout/primitives/nr_$(1).params)
+$(foreach gen,$(GENERATORS),$(eval CELLS_$(gen) := $(call cells_of,$(gen))))
+PRIMITIVES := $(foreach gen,$(GENERATORS),$(CELLS_$(gen)))
 
-LIBRARY := layout/lib/nr.tcl layout/lib/mos_array.tcl layout/build.tcl
+LIBRARY := $(wildcard layout/lib/*.tcl) layout/build.tcl
 LAYOUTS := $(PRIMITIVES:%=$(BUILD)/layout/%.gds)
 
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -35,14 +39,15 @@ all: layout sizing netlists signoff
 
 layout: $(LAYOUTS)
 
-# one Magic run writes the layout, the LEF and the netlist of a cell
-$(PAIR_CELLS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/primitives/nr_pair.tcl layout/primitives/nr_pair.params $(LIBRARY)
-	NR_GENERATOR=pair NR_CELL=$* NR_OUT=$(BUILD) $(MAGIC) layout/build.tcl </dev/null >$(BUILD)/$*.magic.log 2>&1 \
-		|| { tail -n 5 $(BUILD)/$*.magic.log; exit 1; }
-
-$(MIRROR_CELLS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/primitives/nr_mirror.tcl layout/primitives/nr_mirror.params $(LIBRARY)
-	NR_GENERATOR=mirror NR_CELL=$* NR_OUT=$(BUILD) $(MAGIC) layout/build.tcl </dev/null >$(BUILD)/$*.magic.log 2>&1 \
-		|| { tail -n 5 $(BUILD)/$*.magic.log; exit 1; }
+# one Magic run writes the layout, the LEF and the netlist of a cell; a
+# generator that needs a layer Magic does not write adds it in nr_GEN.fix.py
+define generator_rules
+$$(CELLS_$(1):%=$$(BUILD)/layout/%.gds): $$(BUILD)/layout/%.gds: layout/primitives/nr_$(1).tcl layout/primitives/nr_$(1).params $$(wildcard layout/primitives/nr_$(1).fix.py) $$(LIBRARY)
+	NR_GENERATOR=$(1) NR_CELL=$$* NR_OUT=$$(BUILD) $$(MAGIC) layout/build.tcl </dev/null >$$(BUILD)/$$*.magic.log 2>&1 \
+		|| { tail -n 5 $$(BUILD)/$$*.magic.log; rm -f $$@; exit 1; }
+	$$(if $$(wildcard layout/primitives/nr_$(1).fix.py),$$(PYTHON_EXE) layout/primitives/nr_$(1).fix.py $$@ || { rm -f $$@; exit 1; })
+endef
+$(foreach gen,$(GENERATORS),$(eval $(call generator_rules,$(gen))))
 
 $(LAYOUTS): | $(BUILD)
 

@@ -21,8 +21,13 @@ proc nr_build {} {
     set cell $env(NR_CELL)
     set params_file [expr {[info exists env(NR_PARAMS)] ? $env(NR_PARAMS) : "$root/layout/primitives/nr_$generator.params"}]
 
+    # nr.tcl first, then the rest of the library in name order
     source $root/layout/lib/nr.tcl
-    source $root/layout/lib/mos_array.tcl
+    foreach file [lsort [glob -directory $root/layout/lib *.tcl]] {
+        if {[file tail $file] ne "nr.tcl"} {
+            source $file
+        }
+    }
     set source_file $root/layout/primitives/nr_$generator.tcl
     if {![file exists $source_file]} {
         error "ninramp: unknown generator '$generator'"
@@ -43,7 +48,13 @@ proc nr_build {} {
     set netlist_dir $env(NR_OUT)/netlist
     file mkdir $layout_dir $netlist_dir
 
-    nr::draw_cell $cell [dict get $geometry shapes] [dict get $geometry pins] [set nr::${generator}::ports]
+    # a generator whose ports follow its parameters lists them itself
+    if {[llength [info procs nr::${generator}::port_list]]} {
+        set ports [nr::${generator}::port_list $params]
+    } else {
+        set ports [set nr::${generator}::ports]
+    }
+    nr::draw_cell $cell [dict get $geometry shapes] [dict get $geometry pins] $ports
     gds write $layout_dir/$cell.gds
     file mkdir $env(NR_OUT)/lef
     lef write $env(NR_OUT)/lef/$cell.lef -hide

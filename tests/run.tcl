@@ -7,9 +7,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set ::nr_root $root
 
 source $root/layout/lib/nr.tcl
-source $root/layout/lib/mos_array.tcl
-source $root/layout/primitives/nr_pair.tcl
-source $root/layout/primitives/nr_mirror.tcl
+foreach file [lsort [glob -directory $root/layout/lib *.tcl]] {
+    if {[file tail $file] ne "nr.tcl"} {
+        source $file
+    }
+}
+foreach file [lsort [glob -directory $root/layout/primitives nr_*.tcl]] {
+    source $file
+}
 source $root/checks/centroid.tcl
 source $root/sizing/run.tcl
 source $root/xschem/draw.tcl

@@ -25,6 +25,7 @@ foreach {cell pattern} {
     nr_pair_unknown_key   "*unknown parameter 'width'*"
     nr_pair_text_w        "*'sixteen' is not a number*"
     nr_pair_off_grid      "*0.5015 um is off the 5 nm grid*"
+    nr_pair_octal_nf      "*nf must be an integer from 2 to 64, not '010'*"
 } {
     test refuse_$cell [list expect_refused pair $cases/bad_pair.params $cell $pattern]
 }

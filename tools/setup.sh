@@ -74,6 +74,15 @@ check ngspice '^[* ]*ngspice-([0-9][^ ]*).*$' ngspice -v
 check xschem '^XSCHEM V([0-9][0-9.]*).*$' xschem -v
 check signoff '^signoff ([0-9][^ ]*)$' signoff --version
 
+# KLayout's Python module, which adds the EXTBlock layer to the divider's GDS
+python_exe=${PYTHON_EXE:-python3}
+if module=$("$python_exe" -c 'import klayout.db as db; print(db.__version__)' 2>/dev/null); then
+    echo "klayout module in $python_exe: $module"
+else
+    echo "klayout module: '$python_exe' cannot import klayout.db (set PYTHON_EXE)"
+    problems="$problems klayout-python"
+fi
+
 # The OpenVAF-reloaded build gives its version as "unknown", so the whole line is kept.
 check openvaf '^(OpenVAF.*)$' openvaf --version
 

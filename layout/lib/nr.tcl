@@ -110,8 +110,9 @@ proc nr::merge_params {generator defaults required params} {
     return [dict merge $defaults $params]
 }
 
+# A leading zero is refused, because Tcl would read 030 as octal 24
 proc nr::require_integer {generator key value min max} {
-    if {![string is integer -strict $value] || $value < $min || $value > $max} {
+    if {![regexp {^-?(0|[1-9][0-9]*)$} $value] || $value < $min || $value > $max} {
         nr::fail "$generator: $key must be an integer from $min to $max, not '$value'"
     }
 }
@@ -281,7 +282,7 @@ proc nr::paint_pins {pins ports} {
 # Magic paints one layer over another by its own rules, so shapes go down in
 # this order: wells, diffusion, poly, contacts, metals from the bottom up.
 proc nr::layer_order {layer} {
-    set order {nwell pdiff ndiff nsd psd poly pdc ndc nsc psc pc m1 via1 m2 via2 m3 via3 m4 via4 m5}
+    set order {nwell pdiff ndiff nsd psd poly pres pdc ndc nsc psc pc m1 via1 m2 via2 m3 via3 m4 via4 m5 mimcap mimcc via5 m6 via6 m7}
     set index [lsearch $order $layer]
     if {$index < 0} {
         nr::fail "layer '$layer' is not one that the library draws"

@@ -1,0 +1,282 @@
+# Unit MIM arrays: parameter checks, netlists, centroids and the stage map
+
+set caparray_cases $::nr_root/tests/cases
+set caparray_cells [nr::read_params $::nr_root/layout/primitives/nr_caparray.params]
+source $::nr_root/tools/stage_map.tcl
+
+proc caparray_refused {file cell pattern} {
+    set params [dict get [nr::read_params $file] $cell]
+    expect_error $pattern [list nr::caparray::check $params]
+    expect_error $pattern [list nr::caparray::netlist $cell $params]
+    expect_error $pattern [list nr::caparray::build $params]
+}
+
+foreach {cell pattern} {
+    nr_caparray_under_mim      "*unit side 1.1 um is under the kit's MIM minimum*"
+    nr_caparray_mim_area       "*unit side 1.14 um is under the kit's MIM minimum*1.3 um2*"
+    nr_caparray_no_landing     "*unit side 1.995 um is under 2.000 um, the least that lands a TopVia2*"
+    nr_caparray_over_max       "*unit side 30.005 um is over 30.000 um*"
+    nr_caparray_off_grid       "*2.582 um is off the 5 nm grid*"
+    nr_caparray_short_map      "*the map has 2 rows, not 3*"
+    nr_caparray_long_row       "*row 1 of the map has 3 units, not 2*"
+    nr_caparray_unknown_label  "*row 1 of the map names 'C', which is no capacitor*"
+    nr_caparray_unused_cap     "*capacitor C has no unit in the map*"
+    nr_caparray_mixed_column   "*column 0 holds top plates PA and PB*"
+    nr_caparray_both_bottoms   "*capacitor A needs either a bottom net or a switch gate*"
+    nr_caparray_no_bottom      "*capacitor A needs either a bottom net or a switch gate*"
+    nr_caparray_no_top         "*capacitor A has no top net*"
+    nr_caparray_cap_key        "*capacitor A has an unknown key 'value'*"
+    nr_caparray_lower_net      "*net 'pa' of A is not an upper-case name*"
+    nr_caparray_top_vss        "*capacitor A has its top plate on VSS*"
+    nr_caparray_bad_label      "*'1A' is not a capacitor label*"
+    nr_caparray_mixed_bottoms  "*either switches its bottom plates or brings them out*"
+    nr_caparray_switch_w       "*unit switch is drawn at w = 0.3 um*not 0.5 by 0.13*"
+    nr_caparray_switch_l       "*unit switch is drawn at w = 0.3 um*not 0.3 by 0.125*"
+    nr_caparray_switch_long    "*unit switch is drawn at w = 0.3 um*not 0.3 by 0.505*"
+    nr_caparray_too_many_lanes "*column 0 needs 7 lanes*but a 2.000 um unit fits 6*"
+    nr_caparray_dummy_mixed    "*column 1 mixes dummies (-) and capacitors*"
+    nr_caparray_no_map         "*missing parameter 'map'*"
+    nr_caparray_no_unit        "*missing parameter 'unit'*"
+    nr_caparray_zero_rows      "*rows must be an integer from 1 to 64, not '0'*"
+    nr_caparray_no_dummies     "*dummies must be an integer from 1 to 2, not '0'*"
+    nr_caparray_garbled_caps   "*caps must pair each label with its nets*"
+    nr_caparray_unknown_key    "*unknown parameter 'side'*"
+} {
+    test refuse_$cell [list caparray_refused $caparray_cases/bad_caparray.params $cell $pattern]
+}
+
+# Just inside each limit
+foreach cell {nr_caparray_min_unit nr_caparray_max_unit nr_caparray_lanes_full nr_caparray_switch_long nr_caparray_dummy_column} {
+    test accept_$cell [list apply {{file cell} {
+        set params [dict get [nr::read_params $file] $cell]
+        set geometry [nr::caparray::build $params]
+        if {[llength [dict get $geometry shapes]] == 0} {
+            error "no shapes"
+        }
+        nr::caparray::netlist $cell $params
+    }} $caparray_cases/edge_caparray.params $cell]
+}
+
+# Devices of a typed netlist: {name plus minus w l} for each MIM, and the
+# switches as {name drain gate source bulk w l ng}
+proc caparray_devices {text cell} {
+    set mims {}
+    set switches {}
+    set ports {}
+    set ended 0
+    foreach line [split $text \n] {
+        if {$line eq "" || [string match "\\**" $line]} continue
+        if {[regexp -nocase {(^|\s)m\s*=} $line]} {
+            error "multiplier in '$line'"
+        }
+        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name rest]} {
+            expect_equal $cell $name "subcircuit name"
+            set ports $rest
+        } elseif {[regexp {^(X\S+) (\S+) (\S+) cap_cmim w=([0-9.]+)u l=([0-9.]+)u$} $line -> name plus minus w l]} {
+            lappend mims [list $name $plus $minus [expr {$w + 0}] [expr {$l + 0}]]
+        } elseif {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$} \
+                       $line -> name d g s b w l ng]} {
+            lappend switches [list $name $d $g $s $b [expr {$w + 0}] [expr {$l + 0}] $ng]
+        } elseif {$line eq ".ends $cell"} {
+            set ended 1
+        } else {
+            error "unparsed line '$line'"
+        }
+    }
+    if {!$ended} {
+        error "no .ends line"
+    }
+    return [list $ports $mims $switches]
+}
+
+# Count of MIMs between each pair of plates, as a sorted list of "plus minus count"
+proc caparray_pairs {mims} {
+    set counts [dict create]
+    foreach mim $mims {
+        lassign $mim name plus minus
+        if {[string match B* $minus] && $minus ne "B"} {
+            set minus B*
+        }
+        dict incr counts "$plus $minus"
+    }
+    return [lsort [lmap key [dict keys $counts] {list {*}$key [dict get $counts $key]}]]
+}
+
+test netlist_nr_caparray_s {
+    set text [nr::caparray::netlist nr_caparray_s [dict get $caparray_cells nr_caparray_s]]
+    lassign [caparray_devices $text nr_caparray_s] ports mims switches
+    expect_equal {PA PB NA NB VSS} $ports "ports"
+    expect_equal 36 [llength $mims] "MIM units, 20 of them dummies"
+    expect_equal {} $switches "switches"
+    expect_equal {{PA NA 8} {PB NB 8} {VSS VSS 20}} [caparray_pairs $mims] "plates"
+    foreach mim $mims {
+        expect_equal {2.58 2.58} [lrange $mim 3 4] "size of [lindex $mim 0]"
+    }
+}
+
+test netlist_nr_caparray_l {
+    set text [nr::caparray::netlist nr_caparray_l [dict get $caparray_cells nr_caparray_l]]
+    lassign [caparray_devices $text nr_caparray_l] ports mims switches
+    expect_equal {PA PB PC PD NA NB NC ND VSS} $ports "ports"
+    expect_equal 1156 [llength $mims] "MIM units, 132 of them dummies"
+    expect_equal {{PA NA 256} {PB NB 256} {PC NC 256} {PD ND 256} {VSS VSS 132}} [caparray_pairs $mims] "plates"
+}
+
+# The stage array takes its counts from the sizing: C0 and 2^j units of bit j
+# a stage, one unit switch of 0.3/0.13 um under every trim unit
+test netlist_nr_caparray_stage {
+    set sizes [nr::schematic::sizes]
+    set capacitor [dict get $sizes capacitor]
+    set c0 [dict get $capacitor c0_units]
+    set bits [dict get $capacitor bits]
+    set side [dict get $capacitor unit_side]
+    set text [nr::caparray::netlist nr_caparray_stage [dict get $caparray_cells nr_caparray_stage]]
+    lassign [caparray_devices $text nr_caparray_stage] ports mims switches
+    expect_equal {C1 C2 C3 C4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS} $ports "ports"
+    set trim [expr {(1 << $bits) - 1}]
+    expect_equal [expr {4 * $trim}] [llength $switches] "unit switches"
+    foreach stage {1 2 3 4} {
+        set grounded [llength [lsearch -all -index 1 [lsearch -all -inline -index 2 $mims VSS] C$stage]]
+        expect_equal $c0 $grounded "C0 units of stage $stage"
+    }
+    set per_gate [dict create]
+    set bottoms [dict create]
+    foreach switch $switches {
+        lassign $switch name d g s b w l ng
+        expect_equal {VSS VSS 0.3 0.13 1} [list $s $b $w $l $ng] "switch $name"
+        dict incr per_gate $g
+        dict set bottoms $d $g
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        expect_equal [expr {4 * (1 << $bit)}] [dict get $per_gate TRIM$bit] "unit switches of bit $bit"
+    }
+    set switched 0
+    foreach mim $mims {
+        lassign $mim name plus minus w l
+        expect_equal [list $side $side] [list $w $l] "size of $name"
+        if {[dict exists $bottoms $minus]} {
+            incr switched
+            dict unset bottoms $minus
+        }
+    }
+    expect_equal [expr {4 * $trim}] $switched "MIM units on a switch of their own"
+}
+
+# Centroids: every capacitor of the two-capacitor array, and every stage of
+# the stage array, with each label of an even count on the array's centre
+proc caparray_by_top {params} {
+    set caps [dict get $params caps]
+    set placement {}
+    foreach unit [nr::caparray::placement $params] {
+        lassign $unit label row x y
+        lappend placement [list [dict get $caps $label top] $row $x $y]
+    }
+    return $placement
+}
+
+proc caparray_centre {placement} {
+    set xs [lmap unit $placement {lindex $unit 2}]
+    set ys [lmap unit $placement {lindex $unit 3}]
+    return [list [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] \
+                 [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]]
+}
+
+test centroid_nr_caparray_s {
+    set placement [caparray_by_top [dict get $caparray_cells nr_caparray_s]]
+    nr::centroid::check $placement PA PB 5
+}
+
+test centroid_nr_caparray_l {
+    set placement [caparray_by_top [dict get $caparray_cells nr_caparray_l]]
+    foreach other {PB PC PD} {
+        nr::centroid::check $placement PA $other 5
+    }
+}
+
+test centroid_nr_caparray_stage {
+    set params [dict get $caparray_cells nr_caparray_stage]
+    set placement [caparray_by_top $params]
+    foreach other {C2 C3 C4} {
+        nr::centroid::check $placement C1 $other 5
+    }
+    lassign [caparray_centre $placement] cx cy
+    lassign [nr::centroid::of $placement C1] x y
+    if {abs($x - $cx) > 5 || abs($y - $cy) > 5} {
+        error "stage 1 lies at ($x, $y), off the array's centre ($cx, $cy)"
+    }
+
+    # bits 1 and up sit in point-symmetric pairs; C0 is off by one unit's share
+    set labels [nr::caparray::placement $params]
+    foreach stage {A B C D} {
+        for {set bit 1} {$bit < 6} {incr bit} {
+            lassign [nr::centroid::of $labels $stage$bit] x y
+            if {abs($x - $cx) > 5 || abs($y - $cy) > 5} {
+                error "$stage$bit lies at ($x, $y), off the centre ($cx, $cy)"
+            }
+        }
+        lassign [nr::centroid::of $labels ${stage}C] x y
+        lassign [nr::caparray::pitch [nr::nm 2.58]] pitch_x pitch_y
+        if {abs($x - $cx) > $pitch_x / 10.0 || abs($y - $cy) > $pitch_y / 10.0} {
+            error "${stage}C lies at ($x, $y), more than a tenth of a pitch off the centre ($cx, $cy)"
+        }
+    }
+}
+
+# A unit moved from A to B in the two-capacitor array is seen
+test centroid_catches_a_swapped_unit {
+    set params [dict get $caparray_cells nr_caparray_s]
+    set params [dict merge $params {caps {A {top PA bottom NA} B {top PB bottom NB}}}]
+    dict set params columns 4
+    dict set params map {{A B B A} {A B B A} {A B B A} {A A B A}}
+    expect_error "*column 1 holds top plates PA and PB*" {nr::caparray::check $params}
+    dict set params map {{A B B A} {A B B A} {A B B A} {A B B B}}
+    expect_error "*column 3 holds top plates PA and PB*" {nr::caparray::check $params}
+    dict set params map {{A A B B} {A A B B} {A A B B} {A A B B}}
+    set placement [caparray_by_top $params]
+    expect_error "*PA and PB lie*" {nr::centroid::check $placement PA PB 5}
+    expect_error "*PB and PA lie*" {nr::centroid::check $placement PB PA 5}
+}
+
+# The committed stage entry is the one that tools/stage_map.tcl writes from
+# the sizing
+test stage_map_matches_the_sizing {
+    set capacitor [dict get [nr::schematic::sizes] capacitor]
+    set entry [nr::stagemap::entry [dict get $capacitor unit_side] [dict get $capacitor c0_units] [dict get $capacitor bits]]
+    set text [case_text layout primitives nr_caparray.params]
+    if {[string first $entry $text] < 0} {
+        error "layout/primitives/nr_caparray.params differs from tools/stage_map.tcl: run it on build/sizing/sizes.tcl"
+    }
+}
+
+test stage_map_refuses_bad_sizes {
+    expect_error "*C0 must be an odd number of units, not '88'*" {nr::stagemap::build 88 6}
+    expect_error "*C0 must be an odd number of units, not 'x'*" {nr::stagemap::build x 6}
+    expect_error "*bits must be from 1 to 8, not '0'*" {nr::stagemap::build 89 0}
+    expect_error "*bits must be from 1 to 8, not '9'*" {nr::stagemap::build 89 9}
+    expect_error "*154 units a stage do not fill four columns*" {nr::stagemap::build 91 6}
+}
+
+test stage_map_needs_its_markers {
+    set scratch [file join $::nr_root build tests stage_map]
+    file delete -force $scratch
+    file mkdir $scratch
+    set handle [open $scratch/sizes.tcl w]
+    puts $handle {return {capacitor {unit_side 2.58 c0_units 89 bits 6}}}
+    close $handle
+    set handle [open $scratch/plain.params w]
+    puts $handle "nr_caparray_s {unit 2.58}"
+    close $handle
+    expect_error "*has no stage array between its marker lines*" {nr::stagemap::write $scratch/sizes.tcl $scratch/plain.params}
+    expect_error "*cannot read $scratch/none.tcl*" {nr::stagemap::write $scratch/none.tcl $scratch/plain.params}
+    set handle [open $scratch/garbled.tcl w]
+    puts $handle {return {resistor {units 30}}}
+    close $handle
+    expect_error "*has no capacitor entry*" {nr::stagemap::write $scratch/garbled.tcl $scratch/plain.params}
+}
+
+test stage_map_spreads_evenly {
+    expect_equal {A B A B} [nr::stagemap::spread {A 2 B 2} 4] "two labels"
+    expect_equal {B A B B A B} [nr::stagemap::spread {A 2 B 4} 6] "unequal counts"
+    expect_equal {A B A A B A} [nr::stagemap::spread {B 2 A 4} 6] "unequal counts, other order"
+    expect_error "*5 units for 4 slots*" {nr::stagemap::spread {A 3 B 2} 4}
+}

@@ -11,7 +11,7 @@ make        # builds every layout and netlist and the sizing into build/, and ru
 make test   # installs what is missing, runs the sizing, our tests and the sign-off, prints the open items
 ```
 
-`make test` starts with `sh tools/setup.sh`, which installs tcllib, rsync, make and patch where Debian reports them missing, checks the other tools below by name and version, and checks that tclsh finds tcllib and that the PDK is in place. It goes through all of them and then fails with a list of every tool that is missing or does not answer. If make itself is missing, run `sh tools/setup.sh` first. CI runs `.ci/run`, which runs the set-up and then `make test` and prints signoff/pending at the end, also when a step has failed.
+`make test` starts with `sh tools/setup.sh`, which installs tcllib, rsync, make and patch where Debian reports them missing, checks the other tools below by name and version, and checks that tclsh finds tcllib, that the Python of $PYTHON_EXE (python3 when unset) has the klayout module, and that the PDK is in place. It goes through all of them and then fails with a list of every tool that is missing or does not answer. If make itself is missing, run `sh tools/setup.sh` first. CI runs `.ci/run`, which runs the set-up and then `make test` and prints signoff/pending at the end, also when a step has failed.
 
 `make sizing` computes the clock's sizes and bias values from the oscillator's equations, holds them to an ngspice operating point of one stage at the three locked corners, and writes build/sizing/sizes.tcl (read by the generators and schematics) and build/sizing/sizing.md. It fails when a margin is negative or an operating point lies outside its tolerance. doc/sizing.md is the committed copy of that table: `make sizing-doc` refreshes it, and `make test` fails when it is out of date.
 
@@ -45,14 +45,14 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 |---|---|
 | sizing/ | the clock's sizing in Tcl, its device characterisation and its operating-point deck |
 | layout/lib | Magic Tcl procedures shared by the generators |
-| layout/primitives | one generator per primitive, each with its own netlist |
-| bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the edge finder that the clock, trim, linearity and supply blocks share (edges.ctl, pasted in by the testbench generator), the script that reads each run's CPU time, and the decks of the primitives' DC bench and the release gate |
+| layout/primitives | one generator per primitive with its parameter file, each writing its own netlist (the stage array's map comes from tools/stage_map.tcl, the divider's EXTBlock from a KLayout script, the chains' Verilog models sit beside them) |
+| bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the edge finder that the clock, trim, linearity and supply blocks share (edges.ctl, pasted in by the testbench generator), the script that reads each run's CPU time, and the decks of the primitives' benches (DC balance, capacitance, divider ratios, chain edges) and the release gate |
 | checks/ | our own checks, such as the common-centroid check of a generator's placement and the check that an exported netlist holds kit devices only |
 | signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study), the locked limits and the pending list |
 | doc/ | design notes, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
 | xschem/ | cell descriptions in cells/, the schematics and symbols drawn from them, the drawing library and xschem's start-up file |
-| tools/ | machine set-up, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare` and `make long` |
+| tools/ | machine set-up, the stage array's map, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare` and `make long` |
 | .ci/ | the CI entry point |
 
 The other folders of ninramp architecture (Flow and repository), layout/blocks, model/ and views/, arrive with the blocks that need them.
