@@ -6,8 +6,9 @@ before any design work. Each row gives the failing case worked through the
 plan, how the design changed or why it did not, and the test or run that
 covers it. T1 was found while the plan was written, R1 to R13 by the review,
 R14 to R19 by a second reading of the plan and the review of the recovery
-change that followed it, and R20 to R26 by measuring the schematic benches
-against the CI budget (last table).
+change that followed it, R20 to R26 by measuring the schematic benches
+against the CI budget, and R27 to R30 by extracting the first laid-out
+capacitor arrays (last table).
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +204,11 @@ against the CI budget (last table).
      - Partly. On the schematic, whose bit switches scale with their
        weights, the 31 to 32 step is 0.74% at tt and the trimcarry bench
        holds every carry in the 10 mismatch samples (doc/clock.md, Trim).
-       The bottom-plate wiring comes with the trim array's layout, and the
-       same bench then runs on the extracted array.
+       The drawn stage array (nr_caparray_stage) gives every trim unit its
+       own switch and the same wiring, 2.91 to 2.96 fF of bottom-plate
+       parasitic a unit for every bit, and our row stage_carry holds its
+       31 to 32 step within half a step of its 0 to 1 step (R30). The
+       carry bench runs on the extracted array once the core is laid out.
    * - R14
      - EN high, C4 at 0.14 V and C1 to C3 at 0 V: only cmp(2) is high, so
        the four comparators are not equal and the stuck detector of R2 says
@@ -527,6 +531,67 @@ added R22 to R26.
      - The jitter bench prints the 95% interval with the figure, and
        ``make long`` measures the numerical floor without trnoise.
      - Not yet. Comes with the jitter bench.
+
+Extracting the stage array, the first layout of the clock's own capacitors,
+found four things that the plan's figures left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R27
+     - The laid-out stage array adds about 229 fF of wiring to each stage
+       capacitor and its off bits add their bottom-plate parasitic in
+       series, so C(0) is 1,255 fF where the sizing counts 925 fF. With the
+       mean step, code 25 then lies about 17.5% above code 0 and 18.5% below
+       code 63 at tt, against 26.3% and 24.0% in the sizing and 20% in the
+       specification (estimate for the array alone, from the capacitance
+       bench in the CI run of commit 13b10e2).
+     - Serious
+     - Not yet. The sizing has to take in the extracted array, with fewer
+       C0 units or a larger trim share, when the core is laid out. About
+       50 fF of the wiring is the MIM perimeter that Magic's extraction
+       counts a second time.
+     - Not yet. Comes with the core laid out whole, whose trimsweep bench
+       judges trim_range_up and trim_range_down after extraction.
+   * - R28
+     - MIM.c's 0.6 um bottom plate margin, the tab that keeps Via4 0.81 um
+       from the MIM and the 1.64 um TopMetal1 space make a 2.58 um unit take
+       4.23 x 4.58 um. The stage array covers 18,102 um2, where the plan
+       estimated under 7,000 um2, so the whole clock will not meet the
+       stretch row of 0.02 mm2.
+     - Minor (stretch row)
+     - None yet. Fewer and larger C0 units, or C0 units sharing a bottom
+       plate, would save area at a cost in ratio accuracy. We keep the equal
+       units until the core's trim is sized again (R27).
+     - The area figure of nr_caparray_stage in every primitives run
+       (doc/primitives.md).
+   * - R29
+     - With the stages interleaved by column in the order ABCDDCBA, each
+       stage's capacitance counted from 4 to 8 neighbouring foreign straps
+       at about 20 fF each, and the four stages spread by 4.4% (scratch run
+       of the capacitance bench).
+     - Serious
+     - The stages take the order ABCDABCD-DCBADCBA around a dummy column,
+       so no two columns of a stage are neighbours, and every dummy column
+       carries a VSS strap. The spread is 0.16 to 0.19%.
+     - Our row stage_spread (at most 0.5%) in every primitives run.
+   * - R30
+     - An off bit's bottom plate couples to its neighbours' bottom plates
+       (0.9 to 1.7 fF a unit), which counts only while the neighbour is on,
+       so the step from 31 to 32 is 0.52 to 0.59 of the step from 0 to 1,
+       close to R13's half step at ff and 85 C.
+     - Moderate
+     - None yet. The bottom-plate parasitic itself is 2.91 to 2.96 fF a
+       unit for every bit, as R13 asks. More space between bottom plates
+       would cost area (R28).
+     - Our row stage_carry (0.5 to 1.5) in every primitives run, and the
+       carry bench once the core is laid out.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

@@ -110,6 +110,78 @@ proc stub_text {stub_name {drop ""}} {
     return [join $kept \n]
 }
 
+# Check, netlist and layout of a refused cell all stop with the same message
+proc expect_refused {generator file cell pattern} {
+    set params [dict get [nr::read_params $file] $cell]
+    expect_error $pattern [list nr::${generator}::check $params]
+    expect_error $pattern [list nr::${generator}::netlist $cell $params]
+    expect_error $pattern [list nr::${generator}::build $params]
+}
+
+# Ports and device lines of a typed subcircuit, after the checks that every
+# generator's netlist must pass: its own name, no multiplier, an .ends line
+proc subckt_body {text cell} {
+    set ports {}
+    set devices {}
+    set started 0
+    set ended 0
+    foreach line [split $text \n] {
+        if {$line eq "" || [string match "\\**" $line]} continue
+        if {[regexp -nocase {(^|\s)m\s*=} $line]} {
+            error "multiplier in '$line'"
+        }
+        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name rest]} {
+            expect_equal $cell $name "subcircuit name"
+            set ports $rest
+            set started 1
+        } elseif {$line eq ".ends $cell"} {
+            set ended 1
+        } elseif {$started && !$ended} {
+            lappend devices $line
+        } else {
+            error "unparsed line '$line'"
+        }
+    }
+    if {!$ended} {
+        error "no .ends line"
+    }
+    return [list $ports $devices]
+}
+
+# Magic runs a generator as make does, into its own folder under build/tests
+proc run_generator {generator cell params_file out} {
+    file delete -force $out
+    file mkdir $out
+    set saved [array get ::env]
+    set ::env(NR_GENERATOR) $generator
+    set ::env(NR_CELL) $cell
+    set ::env(NR_OUT) $out
+    set ::env(NR_PARAMS) $params_file
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc $::nr_root/layout/build.tcl </dev/null} output]
+    foreach name {NR_GENERATOR NR_CELL NR_OUT NR_PARAMS} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return [list $status $output]
+}
+
+# A refused cell stops Magic with the generator's message and leaves no file
+proc expect_generator_refuses {generator cell params_file pattern} {
+    set out [file join $::nr_root build tests refused_$generator]
+    lassign [run_generator $generator $cell $params_file $out] status output
+    if {!$status} {
+        error "magic ended without an error"
+    }
+    if {![string match $pattern $output]} {
+        error "magic did not give the generator's message: [string range $output end-300 end]"
+    }
+    set written [glob -nocomplain -directory $out -type f */*]
+    if {[llength $written]} {
+        error "files were written: $written"
+    }
+}
+
 proc case_text {args} {
     set handle [open [file join $::nr_root {*}$args] r]
     set text [read $handle]

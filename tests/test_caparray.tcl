@@ -4,13 +4,6 @@ set caparray_cases $::nr_root/tests/cases
 set caparray_cells [nr::read_params $::nr_root/layout/primitives/nr_caparray.params]
 source $::nr_root/tools/stage_map.tcl
 
-proc caparray_refused {file cell pattern} {
-    set params [dict get [nr::read_params $file] $cell]
-    expect_error $pattern [list nr::caparray::check $params]
-    expect_error $pattern [list nr::caparray::netlist $cell $params]
-    expect_error $pattern [list nr::caparray::build $params]
-}
-
 foreach {cell pattern} {
     nr_caparray_under_mim      "*unit side 1.1 um is under the kit's MIM minimum*"
     nr_caparray_mim_area       "*unit side 1.14 um is under the kit's MIM minimum*1.3 um2*"
@@ -42,7 +35,7 @@ foreach {cell pattern} {
     nr_caparray_garbled_caps   "*caps must pair each label with its nets*"
     nr_caparray_unknown_key    "*unknown parameter 'side'*"
 } {
-    test refuse_$cell [list caparray_refused $caparray_cases/bad_caparray.params $cell $pattern]
+    test refuse_$cell [list expect_refused caparray $caparray_cases/bad_caparray.params $cell $pattern]
 }
 
 # Just inside each limit
@@ -60,31 +53,18 @@ foreach cell {nr_caparray_min_unit nr_caparray_max_unit nr_caparray_lanes_full n
 # Devices of a typed netlist: {name plus minus w l} for each MIM, and the
 # switches as {name drain gate source bulk w l ng}
 proc caparray_devices {text cell} {
+    lassign [subckt_body $text $cell] ports lines
     set mims {}
     set switches {}
-    set ports {}
-    set ended 0
-    foreach line [split $text \n] {
-        if {$line eq "" || [string match "\\**" $line]} continue
-        if {[regexp -nocase {(^|\s)m\s*=} $line]} {
-            error "multiplier in '$line'"
-        }
-        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name rest]} {
-            expect_equal $cell $name "subcircuit name"
-            set ports $rest
-        } elseif {[regexp {^(X\S+) (\S+) (\S+) cap_cmim w=([0-9.]+)u l=([0-9.]+)u$} $line -> name plus minus w l]} {
+    foreach line $lines {
+        if {[regexp {^(X\S+) (\S+) (\S+) cap_cmim w=([0-9.]+)u l=([0-9.]+)u$} $line -> name plus minus w l]} {
             lappend mims [list $name $plus $minus [expr {$w + 0}] [expr {$l + 0}]]
         } elseif {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$} \
                        $line -> name d g s b w l ng]} {
             lappend switches [list $name $d $g $s $b [expr {$w + 0}] [expr {$l + 0}] $ng]
-        } elseif {$line eq ".ends $cell"} {
-            set ended 1
         } else {
             error "unparsed line '$line'"
         }
-    }
-    if {!$ended} {
-        error "no .ends line"
     }
     return [list $ports $mims $switches]
 }
@@ -279,4 +259,47 @@ test stage_map_spreads_evenly {
     expect_equal {B A B B A B} [nr::stagemap::spread {A 2 B 4} 6] "unequal counts"
     expect_equal {A B A A B A} [nr::stagemap::spread {B 2 A 4} 6] "unequal counts, other order"
     expect_error "*5 units for 4 slots*" {nr::stagemap::spread {A 3 B 2} 4}
+}
+
+# Magic stops on a refused cell and writes no file
+test caparray_magic_writes_nothing {
+    expect_generator_refuses caparray nr_caparray_mixed_column $caparray_cases/bad_caparray.params \
+        "*column 0 holds top plates PA and PB*"
+}
+
+# The capacitance bench on the typed netlists, where no wiring is added,
+# reads every capacitor as its units times the kit's 1.5 fF/um2 and 40 aF/um
+test cap_bench_reads_the_typed_arrays {
+    set limits [nr::spice::read_limits $::nr_root/signoff/primitives.limits.toml]
+    set corner [lindex [dict get $limits corners] [lsearch -index 1 [dict get $limits corners] tt]]
+    set cells {}
+    foreach cell {nr_caparray_s nr_caparray_l nr_caparray_stage} {
+        append cells [nr::caparray::netlist $cell [dict get $caparray_cells $cell]]
+    }
+    set deck [case_text bench primitives_cap.sp]
+    set title [string first \n $deck]
+    set deck "[string range $deck 0 $title].include corner.spice\n.include arrays.spice\n[string range $deck [expr {$title + 1}] end]"
+    set folder [file join $::nr_root build tests cap_bench]
+    file delete -force $folder
+    file mkdir $folder
+    nr::spice::write_file $folder/bench.sp $deck
+    set names {caparray_s_a_ff caparray_s_b_ff caparray_l_a_ff caparray_l_d_ff
+               stage_c1_code63_ff stage_c4_code63_ff stage_spread_pct caparray_s_match_pct}
+    set figures [nr::spice::run $folder $folder/bench.sp \
+        [dict create corner.spice [nr::spice::corner_lines $corner] arrays.spice $cells] $names]
+
+    set unit [expr {1.5 * 2.58 * 2.58 + 0.04 * 4 * 2.58}]
+    foreach {name units} {caparray_s_a_ff 8 caparray_s_b_ff 8 caparray_l_a_ff 256 caparray_l_d_ff 256
+                          stage_c1_code63_ff 152 stage_c4_code63_ff 152} {
+        set expected [expr {$units * $unit}]
+        set found [dict get $figures $name]
+        if {abs($found / $expected - 1) > 0.002} {
+            error "$name is $found fF, expected $expected fF from $units units"
+        }
+    }
+    foreach name {stage_spread_pct caparray_s_match_pct} {
+        if {abs([dict get $figures $name]) > 0.01} {
+            error "$name is [dict get $figures $name] on identical capacitors"
+        }
+    }
 }

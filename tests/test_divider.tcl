@@ -3,37 +3,16 @@
 set divider_cases $::nr_root/tests/cases
 set divider_library [nr::read_params $::nr_root/layout/primitives/nr_divider.params]
 
-proc divider_refused {file cell pattern} {
-    set params [dict get [nr::read_params $file] $cell]
-    expect_error $pattern [list nr::divider::check $params]
-    expect_error $pattern [list nr::divider::netlist $cell $params]
-    expect_error $pattern [list nr::divider::build $params]
-}
-
 # Units of a divider netlist as {name plus minus body w l}, w and l in um
 proc divider_parse {text cell} {
-    set ports {}
+    lassign [subckt_body $text $cell] ports lines
     set devices {}
-    set ended 0
-    foreach line [split $text \n] {
-        if {$line eq "" || [string match "\\**" $line]} continue
-        if {[regexp -nocase {(^|\s)m\s*=} $line]} {
-            error "multiplier in '$line'"
-        }
-        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name rest]} {
-            expect_equal $cell $name "subcircuit name"
-            set ports $rest
-        } elseif {[regexp {^(X\S+) (\S+) (\S+) (\S+) rppd w=([0-9.]+)u l=([0-9.]+)u b=0$} \
-                       $line -> name plus minus body w l]} {
-            lappend devices [list $name $plus $minus $body [expr {$w + 0}] [expr {$l + 0}]]
-        } elseif {$line eq ".ends $cell"} {
-            set ended 1
-        } else {
+    foreach line $lines {
+        if {![regexp {^(X\S+) (\S+) (\S+) (\S+) rppd w=([0-9.]+)u l=([0-9.]+)u b=0$} \
+                  $line -> name plus minus body w l]} {
             error "unparsed line '$line'"
         }
-    }
-    if {!$ended} {
-        error "no .ends line"
+        lappend devices [list $name $plus $minus $body [expr {$w + 0}] [expr {$l + 0}]]
     }
     return [list $ports $devices]
 }
@@ -107,7 +86,7 @@ foreach {cell pattern} {
     nr_divider_no_taps          "*missing parameter 'taps'*"
     nr_divider_unknown_key      "*unknown parameter 'pitch'*"
 } {
-    test refuse_$cell [list divider_refused $divider_cases/bad_divider.params $cell $pattern]
+    test refuse_$cell [list expect_refused divider $divider_cases/bad_divider.params $cell $pattern]
 }
 
 # Just inside each limit: checked, typed and drawn, with a pin for every port
@@ -237,43 +216,15 @@ proc divider_python {} {
     return python3
 }
 
-# Magic runs the generator as make does; a refused cell leaves no file
-proc divider_magic {cell params_file out} {
-    file delete -force $out
-    file mkdir $out
-    set saved [array get ::env]
-    set ::env(NR_GENERATOR) divider
-    set ::env(NR_CELL) $cell
-    set ::env(NR_OUT) $out
-    set ::env(NR_PARAMS) $params_file
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc $::nr_root/layout/build.tcl </dev/null} output]
-    foreach name {NR_GENERATOR NR_CELL NR_OUT NR_PARAMS} {
-        unset ::env($name)
-    }
-    array set ::env $saved
-    return [list $status $output]
-}
-
 test divider_magic_writes_nothing {
-    set out [file join $::nr_root build tests divider_refused]
-    lassign [divider_magic nr_divider_tap_at_hi $divider_cases/bad_divider.params $out] status output
-    if {!$status} {
-        error "magic ended without an error"
-    }
-    if {![string match "*tap 30 is outside the string*" $output]} {
-        error "magic did not give the generator's message: [string range $output end-300 end]"
-    }
-    set written [glob -nocomplain -directory $out -type f */*]
-    if {[llength $written]} {
-        error "files were written: $written"
-    }
+    expect_generator_refuses divider nr_divider_tap_at_hi $divider_cases/bad_divider.params \
+        "*tap 30 is outside the string*"
 }
 
 # The fix adds EXTBlock 0.18 um around the poly of every bar (Rppd.d)
 test divider_fix_adds_extblock {
     set out [file join $::nr_root build tests divider_fix]
-    lassign [divider_magic nr_divider_two_units $divider_cases/edge_divider.params $out] status output
+    lassign [run_generator divider nr_divider_two_units $divider_cases/edge_divider.params $out] status output
     if {$status} {
         error "magic failed: [string range $output end-300 end]"
     }

@@ -2,14 +2,6 @@
 
 set cases $::nr_root/tests/cases
 
-# Check, netlist and layout of a refused cell all stop with the same message
-proc expect_refused {generator file cell pattern} {
-    set params [dict get [nr::read_params $file] $cell]
-    expect_error $pattern [list nr::${generator}::check $params]
-    expect_error $pattern [list nr::${generator}::netlist $cell $params]
-    expect_error $pattern [list nr::${generator}::build $params]
-}
-
 foreach {cell pattern} {
     nr_pair_short_l       "*L = 0.125 um is under the kit's minimum of 0.130 um*"
     nr_pair_narrow_finger "*finger width 0.140 um is under the kit's minimum W of 0.150 um*"

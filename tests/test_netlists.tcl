@@ -24,28 +24,14 @@ set expected {
 
 # Devices of a netlist as {name d g s b w l ng}, w and l in um
 proc parse_netlist {text cell} {
-    set ports {}
+    lassign [subckt_body $text $cell] ports lines
     set devices {}
-    set ended 0
-    foreach line [split $text \n] {
-        if {$line eq "" || [string match "\\**" $line]} continue
-        if {[regexp -nocase {(^|\s)m\s*=} $line]} {
-            error "multiplier in '$line'"
-        }
-        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name rest]} {
-            expect_equal $cell $name "subcircuit name"
-            set ports $rest
-        } elseif {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_pmos w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$} \
-                       $line -> name d g s b w l ng]} {
-            lappend devices [list $name $d $g $s $b [expr {$w + 0}] [expr {$l + 0}] $ng]
-        } elseif {$line eq ".ends $cell"} {
-            set ended 1
-        } else {
+    foreach line $lines {
+        if {![regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_pmos w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$} \
+                  $line -> name d g s b w l ng]} {
             error "unparsed line '$line'"
         }
-    }
-    if {!$ended} {
-        error "no .ends line"
+        lappend devices [list $name $d $g $s $b [expr {$w + 0}] [expr {$l + 0}] $ng]
     }
     return [list $ports $devices]
 }

@@ -5,11 +5,8 @@ set taper_cells [nr::read_params $::nr_root/layout/primitives/nr_taper.params]
 
 # Check, netlist, Verilog and layout of a refused cell all stop with the same message
 proc taper_refused {file cell pattern} {
-    set params [dict get [nr::read_params $file] $cell]
-    expect_error $pattern [list nr::taper::check $params]
-    expect_error $pattern [list nr::taper::netlist $cell $params]
-    expect_error $pattern [list nr::taper::verilog $cell $params]
-    expect_error $pattern [list nr::taper::build $params]
+    expect_refused taper $file $cell $pattern
+    expect_error $pattern [list nr::taper::verilog $cell [dict get [nr::read_params $file] $cell]]
 }
 
 foreach {cell pattern} {
@@ -60,28 +57,14 @@ test taper_most_fingers_stage {
 
 # Devices of a taper netlist as {name d g s b model w l ng}, w and l in um
 proc taper_parse_netlist {text cell} {
-    set ports {}
+    lassign [subckt_body $text $cell] ports lines
     set devices {}
-    set ended 0
-    foreach line [split $text \n] {
-        if {$line eq "" || [string match "\\**" $line]} continue
-        if {[regexp -nocase {(^|\s)m\s*=} $line]} {
-            error "multiplier in '$line'"
-        }
-        if {[regexp {^\.subckt (\S+) (.*)$} $line -> name rest]} {
-            expect_equal $cell $name "subcircuit name"
-            set ports $rest
-        } elseif {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$} \
-                       $line -> name d g s b model w l ng]} {
-            lappend devices [list $name $d $g $s $b $model [expr {$w + 0}] [expr {$l + 0}] $ng]
-        } elseif {$line eq ".ends $cell"} {
-            set ended 1
-        } else {
+    foreach line $lines {
+        if {![regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$} \
+                  $line -> name d g s b model w l ng]} {
             error "unparsed line '$line'"
         }
-    }
-    if {!$ended} {
-        error "no .ends line"
+        lappend devices [list $name $d $g $s $b $model [expr {$w + 0}] [expr {$l + 0}] $ng]
     }
     return [list $ports $devices]
 }
@@ -181,30 +164,8 @@ test taper_garbled_params {
 
 # A refused cell leaves no file behind when Magic runs the generator
 test taper_magic_writes_nothing {
-    set out [file join $::nr_root build tests taper]
-    file delete -force $out
-    file mkdir $out
-    set env_saved [array get ::env]
-    set ::env(NR_GENERATOR) taper
-    set ::env(NR_CELL) nr_taper_low_taper
-    set ::env(NR_OUT) $out
-    set ::env(NR_PARAMS) $taper_cases/bad_taper.params
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc $::nr_root/layout/build.tcl </dev/null} output]
-    foreach name {NR_GENERATOR NR_CELL NR_OUT NR_PARAMS} {
-        unset ::env($name)
-    }
-    array set ::env $env_saved
-    if {!$status} {
-        error "magic ended without an error"
-    }
-    if {![string match "*taper must be a number from 1 to 8*" $output]} {
-        error "magic did not give the generator's message: [string range $output end-300 end]"
-    }
-    set written [glob -nocomplain -directory $out -type f */*]
-    if {[llength $written]} {
-        error "files were written: $written"
-    }
+    expect_generator_refuses taper nr_taper_low_taper $taper_cases/bad_taper.params \
+        "*taper must be a number from 1 to 8*"
 }
 
 # The characterisation deck: title line first, fed from {vdd}, every library cell in it

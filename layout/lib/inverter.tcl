@@ -173,10 +173,5 @@ proc nr::inverter::build {spec} {
     # the cell's lower left corner goes to the origin
     set dx [expr {$tap_width - $ring_x0}]
     set dy [expr {$tap_width - $ring_y0}]
-    set moved_pins {}
-    foreach pin $pins {
-        lassign $pin net layer x0 y0 x1 y1
-        lappend moved_pins [list $net $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-    }
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins $moved_pins]
+    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy]]
 }

@@ -345,11 +345,7 @@ proc nr::array::build {spec} {
     set dx [expr {-($sx0 - $ring_width)}]
     set dy [expr {-($sy0 - $ring_width)}]
     set shapes [nr::shift $shapes $dx $dy]
-    set moved_pins {}
-    foreach pin $pins {
-        lassign $pin net layer x0 y0 x1 y1
-        lappend moved_pins [list $net $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-    }
+    set moved_pins [nr::shift_pins $pins $dx $dy]
     set placement {}
     foreach unit [dict get $frame placement] {
         lassign $unit label row x y

@@ -154,6 +154,16 @@ proc nr::shift {shapes dx dy} {
     return $moved
 }
 
+# Pins are {net layer x0 y0 x1 y1}
+proc nr::shift_pins {pins dx dy} {
+    set moved {}
+    foreach pin $pins {
+        lassign $pin net layer x0 y0 x1 y1
+        lappend moved [list $net $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+    return $moved
+}
+
 # Via between two metals, centred on (x, y). The metal pads carry the
 # directional enclosure in x; the caller's wires usually supply more.
 proc nr::via {lower x y} {

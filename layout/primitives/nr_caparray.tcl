@@ -559,17 +559,12 @@ proc nr::caparray::build {params} {
     # lower left corner to the origin
     set dx [expr {-($ring_x0 - $ring_width)}]
     set dy [expr {-($ring_y0 - $ring_width)}]
-    set moved_pins {}
-    foreach pin $pins {
-        lassign $pin net layer x0 y0 x1 y1
-        lappend moved_pins [list $net $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-    }
     set placement {}
     foreach unit [nr::caparray::placement $params] {
         lassign $unit label row x y
         lappend placement [list $label $row [expr {$x + $dx}] [expr {$y + $dy}]]
     }
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins $moved_pins placement $placement]
+    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] placement $placement]
 }
 
 # One cap_cmim line a unit, top plate first; a switched unit has its own

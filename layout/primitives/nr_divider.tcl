@@ -184,10 +184,5 @@ proc nr::divider::build {params} {
     # the cell's lower left corner goes to the origin
     set dx [expr {$ring_width - $rx0}]
     set dy [expr {$ring_width - $ry0}]
-    set moved {}
-    foreach pin $pins {
-        lassign $pin name layer x0 y0 x1 y1
-        lappend moved [list $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-    }
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins $moved]
+    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy]]
 }
