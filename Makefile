@@ -32,7 +32,10 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
 	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
 
-.PHONY: all layout sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
+# ring check: every primitive declares its rings in build/rings
+RING_CELLS := $(PRIMITIVES)
+
+.PHONY: all layout check-rings check-latchup check-wide-metal sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
 .DELETE_ON_ERROR:
 
 all: layout sizing netlists signoff
@@ -50,6 +53,31 @@ endef
 $(foreach gen,$(GENERATORS),$(eval $(call generator_rules,$(gen))))
 
 $(LAYOUTS): | $(BUILD)
+
+# each declared guard ring is one closed loop of tap diffusion and reaches its
+# supply's label through contacts and metal
+check-rings: layout
+	@set --; for cell in $(RING_CELLS); do \
+		[ -f $(BUILD)/rings/$$cell.rings ] || { echo "check-rings: $$cell has no $(BUILD)/rings/$$cell.rings"; exit 1; }; \
+		set -- "$$@" $(BUILD)/layout/$$cell.gds $(BUILD)/rings/$$cell.rings; \
+	done; \
+	$(PYTHON_EXE) checks/rings.py "$$@"
+
+# our own LU.b and wide-metal measurements of every primitive: every place
+# goes to the report in build/checks, the summary and any miss to the log
+define rule_check
+	@mkdir -p $(BUILD)/checks
+	@status=0; $(PYTHON_EXE) checks/$(1).py $(LAYOUTS) >$(BUILD)/checks/$(1).txt 2>&1 || status=$$?; \
+	grep -v ': pass$$' $(BUILD)/checks/$(1).txt; \
+	echo "every place: $(BUILD)/checks/$(1).txt"; \
+	exit $$status
+endef
+
+check-latchup: layout
+	$(call rule_check,latchup)
+
+check-wide-metal: layout
+	$(call rule_check,wide_metal)
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -143,6 +171,9 @@ setup:
 
 test: setup
 	$(MAKE) layout
+	$(MAKE) check-rings
+	$(MAKE) check-latchup
+	$(MAKE) check-wide-metal
 	$(MAKE) sizing
 	$(MAKE) sizing-doc-check
 	$(MAKE) schematics-check

@@ -62,6 +62,17 @@ proc nr_build {} {
     set handle [open $netlist_dir/$cell.spice w]
     puts -nonewline $handle $netlist
     close $handle
+
+    # rings for the ring check, one a line: kind supply, the inside in nm, width
+    file mkdir $env(NR_OUT)/rings
+    file delete $env(NR_OUT)/rings/$cell.rings
+    if {[dict exists $geometry rings]} {
+        set handle [open $env(NR_OUT)/rings/$cell.rings w]
+        foreach ring [dict get $geometry rings] {
+            puts $handle [join $ring]
+        }
+        close $handle
+    }
 }
 
 if {[catch nr_build message]} {

@@ -164,6 +164,7 @@ proc nr::inverter::build {spec} {
     set ring_x1 [expr {$well_x1 + $sub_gap}]
     set ring_y1 [expr {$well_y1 + $sub_gap}]
     lappend shapes {*}[nr::tap_ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1 $tap_width]
+    set rings [list [list ptap [dict get $spec ground] $ring_x0 $ring_y0 $ring_x1 $ring_y1 $tap_width]]
 
     set pins [list $input_pin $output_pin \
         [list [dict get $spec supply] m1 $strip_x0 $strip_y0 $strip_x1 $strip_y1] \
@@ -173,5 +174,6 @@ proc nr::inverter::build {spec} {
     # the cell's lower left corner goes to the origin
     set dx [expr {$tap_width - $ring_x0}]
     set dy [expr {$tap_width - $ring_y0}]
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy]]
+    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] \
+                rings [nr::shift_rings $rings $dx $dy]]
 }

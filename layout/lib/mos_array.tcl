@@ -314,6 +314,7 @@ proc nr::array::build {spec} {
     set rx1 [expr {$cx1 + $ring_clear}]
     set ry1 [expr {$cy1 + $ring_clear}]
     lappend shapes {*}[nr::tap_ring ntap $rx0 $ry0 $rx1 $ry1 $ring_width]
+    set rings [list [list ntap [dict get $spec well] $rx0 $ry0 $rx1 $ry1 $ring_width]]
     set wx0 [expr {$rx0 - $ring_width - $well_margin}]
     set wy0 [expr {$ry0 - $ring_width - $well_margin}]
     set wx1 [expr {$rx1 + $ring_width + $well_margin}]
@@ -324,6 +325,7 @@ proc nr::array::build {spec} {
     set sx1 [expr {$wx1 + $sub_gap}]
     set sy1 [expr {$wy1 + $sub_gap}]
     lappend shapes {*}[nr::tap_ring ptap $sx0 $sy0 $sx1 $sy1 $ring_width]
+    lappend rings [list ptap [dict get $spec substrate] $sx0 $sy0 $sx1 $sy1 $ring_width]
 
     # tracks on the well net reach the tap ring
     set well [dict get $spec well]
@@ -351,5 +353,5 @@ proc nr::array::build {spec} {
         lassign $unit label row x y
         lappend placement [list $label $row [expr {$x + $dx}] [expr {$y + $dy}]]
     }
-    return [dict create shapes $shapes pins $moved_pins placement $placement]
+    return [dict create shapes $shapes pins $moved_pins placement $placement rings [nr::shift_rings $rings $dx $dy]]
 }

@@ -154,6 +154,16 @@ proc nr::shift {shapes dx dy} {
     return $moved
 }
 
+# Rings are {kind supply x0 y0 x1 y1 width}, the box being the ring's inside
+proc nr::shift_rings {rings dx dy} {
+    set moved {}
+    foreach ring $rings {
+        lassign $ring kind supply x0 y0 x1 y1 width
+        lappend moved [list $kind $supply [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}] $width]
+    }
+    return $moved
+}
+
 # Pins are {net layer x0 y0 x1 y1}
 proc nr::shift_pins {pins dx dy} {
     set moved {}

@@ -549,6 +549,7 @@ proc nr::caparray::build {params} {
     set ring_y0 [expr {$bottom_y - $ring_clear}]
     set ring_y1 [expr {$top_y + $ring_clear}]
     lappend shapes {*}[nr::tap_ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width]
+    set rings [list [list ptap VSS $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width]]
     for {set row 0} {$row < $total_rows} {incr row} {
         lassign [nr::caparray::origin $p $total_rows $row 0] x0 y0
         set rail_y [expr {$y0 + $drop_y + $rail_offset}]
@@ -564,7 +565,8 @@ proc nr::caparray::build {params} {
         lassign $unit label row x y
         lappend placement [list $label $row [expr {$x + $dx}] [expr {$y + $dy}]]
     }
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] placement $placement]
+    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] \
+                placement $placement rings [nr::shift_rings $rings $dx $dy]]
 }
 
 # One cap_cmim line a unit, top plate first; a switched unit has its own

@@ -168,6 +168,7 @@ proc nr::divider::build {params} {
     set rx1 [expr {$cx1 + $ring_clear}]
     set ry1 [expr {$cy1 + $ring_clear}]
     lappend shapes {*}[nr::tap_ring ptap $rx0 $ry0 $rx1 $ry1 $ring_width]
+    set rings [list [list ptap VSS $rx0 $ry0 $rx1 $ry1 $ring_width]]
     lappend pins [list VSS m1 [expr {$rx0 - $ring_width}] $ry0 $rx0 $ry1]
 
     # dummy heads run out to the ring
@@ -184,5 +185,6 @@ proc nr::divider::build {params} {
     # the cell's lower left corner goes to the origin
     set dx [expr {$ring_width - $rx0}]
     set dy [expr {$ring_width - $ry0}]
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy]]
+    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] \
+                rings [nr::shift_rings $rings $dx $dy]]
 }

@@ -37,6 +37,8 @@ Outside CI, `make long` runs the long form of every bench of the clock (signoff/
 | rsync | refreshing the copies of the locked files | Debian package rsync |
 | patch | applying the planted faults in tests/faults to a copy | Debian package patch |
 
+`make layout` builds every primitive into build/ (doc/primitives.md), and `make check-rings`, `make check-latchup` and `make check-wide-metal` run our own layout checks on them (doc/checks.md): every guard ring closed and tied, LU.b, and the space beside wide metal. `make test` runs all three after the layouts.
+
 The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is not set. signoff judges what we have built and builds nothing itself, so every layout, netlist and bench is ours.
 
 ## Repository
@@ -47,9 +49,9 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | layout/lib | Magic Tcl procedures shared by the generators |
 | layout/primitives | one generator per primitive with its parameter file, each writing its own netlist (the stage array's map comes from tools/stage_map.tcl, the divider's EXTBlock from a KLayout script, the chains' Verilog models sit beside them) |
 | bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the edge finder that the clock, trim, linearity and supply blocks share (edges.ctl, pasted in by the testbench generator), the script that reads each run's CPU time, and the decks of the primitives' benches (DC balance, capacitance, divider ratios, chain edges) and the release gate |
-| checks/ | our own checks, such as the common-centroid check of a generator's placement and the check that an exported netlist holds kit devices only |
+| checks/ | our own checks: the common-centroid check of a generator's placement, the check that an exported netlist holds kit devices only, and the layout checks of guard rings, LU.b and wide-metal spacing (doc/checks.md) |
 | signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study), the locked limits and the pending list |
-| doc/ | design notes, the sizing table and the design review table |
+| doc/ | design notes, the primitives and their figures, our own layout checks, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
 | xschem/ | cell descriptions in cells/, the schematics and symbols drawn from them, the drawing library and xschem's start-up file |
 | tools/ | machine set-up, the stage array's map, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare` and `make long` |

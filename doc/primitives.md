@@ -2,7 +2,7 @@
 
 Every primitive is a Magic Tcl generator in layout/primitives that draws the layout and writes the SPICE netlist from the same parameter set. The netlist is typed from the parameters and never extracted, so LVS compares two independent views. A generator refuses a bad parameter set with a message before any file is written. The sizes of the library are kept in one parameter file per generator (for example nr_pair.params), and `make layout` builds each cell into build/layout, build/netlist and build/lef. The Makefile finds the generators itself, so a new nr_NAME.tcl with its nr_NAME.params needs no rule of its own.
 
-There are five generators: the matched PMOS arrays (pair and mirrors), the unit MIM array, the rppd divider and the tapered inverter chain, each at three sizes or more. `signoff run signoff/primitives.toml` signs off all 18 cells with DRC, LVS, LEF, the originality check and our own bench rows at the three locked corners. The figures below come from that run in the CI run of commit 13b10e2 held to two cores (SIGNOFF PASS), unless a paragraph names another run.
+There are six generators: the matched PMOS arrays (pair and mirrors), the unit MIM array, the rppd divider, the tapered inverter chain and the guard ring, each at three sizes or more. `signoff run signoff/primitives.toml` signs off all 24 cells with DRC, LVS, LEF, the originality check and our own bench rows at the three locked corners. The figures of the arrays, dividers and chains below come from that run in the CI run of commit 13b10e2 held to two cores (SIGNOFF PASS), unless a paragraph names another run.
 
 ## Matched PMOS arrays
 
@@ -152,3 +152,24 @@ The chain bench (bench/primitives_taper.sp) drives all three chains with one pul
 Our rows hold the output driver's edges under the clock's 1 ns, and the two small chains under 150 ps. The switch driver's edges mostly follow the bench's 100 ps input edge, so its rows only catch a broken or much weaker driver.
 
 For a hand calculation of the output driver we ran the last stage's two devices alone in ngspice at tt (Vgs = 1.2 V, Vds in 10 mV steps): 2.35 mA for the NMOS and 3.13 mA for the PMOS at Vds = 1.2 V. With the current averaged over the swing, t = C x 0.8 VDD / I_avg with I_avg the harmonic mean of I(V) from 10 to 90%, the fall is 1 pF x 0.96 V / 1.84 mA = 0.523 ns and the rise 0.96 V / 2.14 mA = 0.448 ns. The bench reads 0.548 and 0.467 ns, 4 to 5% more, which the stage's own drain and wiring capacitance and the finite edge at its gate would explain (not separated). The PMOS is the stronger device here, so the fall is about 80 ps slower than the rise. A ratio near 1.9 would balance the two edges.
+
+## Guard rings
+
+nr_guard draws a closed ring of tap diffusion around a clear box. A substrate ring has p+ taps tied to VSS, and an n-well ring has n+ taps in an n-well band tied to VDD. The box is the inner edge of the diffusion. Every contact is its own 0.16 um square, because Magic cuts a longer strip into an array at a pitch of its own. There is a contact at each corner and a row at the given pitch along each side, centred so that each end gap is one to two pitches. Metal1 covers the whole ring and the pin is its left side. The n-well reaches 0.24 um past the diffusion on both sides (NW.e), so the clear inside of an n-well ring is 0.48 um smaller than its box. The n-well ring has no VSS port, because the kit's latch-up rules ask for substrate ties only near transistor N+ outside a well.
+
+The generator refuses a ring under 0.30 um (Cnt.a with Cnt.c), a pitch under 0.34 um (Cnt.a and Cnt.b) or over 6 um (a safe bound inside LU.d), and a box under 0.56 um for the substrate (pSD.l, since Magic grows the p+ implant 0.03 um into the hole) or under 1.10 um for the n-well (NW.b inside NW.e). In a scratch DRC run every cell of tests/cases/edge_guard.params passed, and a cell drawn just past each limit failed on exactly the rule named.
+
+| Cell | Kind | Box (um) | Ring (um) | Pitch (um) | Contacts | Area (um2) |
+|---|---|---|---|---|---|---|
+| nr_guard_p_s | substrate | 24 x 19 | 0.5 | 0.5 | 176 | 502.7 |
+| nr_guard_p_m | substrate | 35 x 44.5 | 1.0 | 0.6 | 270 | 1,725.5 |
+| nr_guard_p_l | substrate | 154 x 186 | 1.5 | 1.0 | 684 | 29,694 |
+| nr_guard_n_s | n-well | 24 x 19 | 0.5 | 0.5 | 176 | 521.8 |
+| nr_guard_n_m | n-well | 35 x 44.5 | 1.0 | 0.6 | 270 | 1,760.8 |
+| nr_guard_n_l | n-well | 154 x 186 | 1.5 | 1.0 | 684 | 29,839 |
+
+The s, m and l boxes fit around nr_pair_l, nr_caparray_s and nr_caparray_l with about 2 um to spare. The guard bench (bench/primitives_guard.sp) drives each ring's pin with 1 V at 1 MHz and reads its capacitance. In a scratch run of the six cells alone (SIGNOFF PASS, held to two cores) the n-well rings read 6.17, 11.48 and 48.49 fF to the substrate and the substrate rings 0 fF, the same at all three corners, because the extracted wiring capacitance does not change with the corner. By hand, Metal1 has 39.6 aF/um of fringe along each edge, which gives 6.97 fF for the 176 um of edge of nr_guard_n_s. Magic gives the first 0.24 um beside each edge, which is the ring's own well, to VDD itself (11.5%, from an extraction of the same Metal1 ring with and without the well), which leaves 6.17 fF, as the bench reads.
+
+These rows say little. The extraction leaves out the well junction, which is the larger part: with the kit's only n-well junction model (ddnwpsub of the isolation box) nr_guard_n_s has about 69 fF at 1.2 V. A substrate ring is the substrate's own tie, so its bench can only confirm that it adds nothing. Its Metal1 (0.11 Ohm per square) from the pin to the middle of the far side is about 3.7, 3.2 and 9.1 Ohm (s, m, l) by hand.
+
+The ring check, which every guard ring and every other ring of the library passes, is described in doc/checks.md.
