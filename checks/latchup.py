@@ -1,6 +1,5 @@
 """LU.b: every part of an N+ area outside an n-well lies within 20 um of a substrate tie."""
 
-import argparse
 import math
 import sys
 
@@ -8,7 +7,7 @@ import klayout.db as db
 
 # importing the shared helpers would leave a __pycache__ in checks/
 sys.dont_write_bytecode = True
-from layout_io import CheckError, layer_map, open_layout, plural, point_text, region
+from layout_io import CheckError, arguments_and_layers, open_layout, plural, point_text, region
 
 LIMIT = 20.0
 STEP = 0.010
@@ -104,18 +103,10 @@ def check_layout(path, top_name, layers):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="latchup.py", description=__doc__)
-    parser.add_argument("--top", help="top cell, when a layout has more than one")
-    parser.add_argument("--layers", help="the kit's layers_def.drc (default from $PDK_ROOT)")
-    parser.add_argument("layouts", nargs="+", metavar="LAYOUT.gds")
-    options = parser.parse_args(arguments)
-
-    try:
-        layers = layer_map(options.layers, NAMES)
-    except CheckError as error:
-        print(f"latchup: {error}", file=sys.stderr)
-        print("latchup: no layout checked: ERROR")
+    started = arguments_and_layers("latchup.py", "latchup", __doc__, NAMES, arguments)
+    if started is None:
         return 2
+    options, layers = started
 
     errors = 0
     count = 0

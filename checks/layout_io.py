@@ -1,7 +1,9 @@
 """Reading layouts and the kit's layer map for our own layout checks."""
 
+import argparse
 import os
 import re
+import sys
 
 import klayout.db as db
 
@@ -64,3 +66,18 @@ def point_text(layout, x, y):
 
 def plural(count, word):
     return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def arguments_and_layers(program, label, description, names, arguments):
+    """Options and the layer map of a check, or None once the map fails."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("--top", help="top cell, when a layout has more than one")
+    parser.add_argument("--layers", help="the kit's layers_def.drc (default from $PDK_ROOT)")
+    parser.add_argument("layouts", nargs="+", metavar="LAYOUT.gds")
+    options = parser.parse_args(arguments)
+    try:
+        return options, layer_map(options.layers, names)
+    except CheckError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        print(f"{label}: no layout checked: ERROR")
+        return None

@@ -1,13 +1,12 @@
 """Space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR)."""
 
-import argparse
 import sys
 
 import klayout.db as db
 
 # importing the shared helpers would leave a __pycache__ in checks/
 sys.dont_write_bytecode = True
-from layout_io import CheckError, layer_map, open_layout, plural, point_text, region
+from layout_io import CheckError, arguments_and_layers, open_layout, plural, point_text, region
 
 # rule, layer, wider than, run over, space (um)
 RULES = [
@@ -112,18 +111,10 @@ def check_rule(layout, grid, rule):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="wide_metal.py", description=__doc__)
-    parser.add_argument("--top", help="top cell, when a layout has more than one")
-    parser.add_argument("--layers", help="the kit's layers_def.drc (default from $PDK_ROOT)")
-    parser.add_argument("layouts", nargs="+", metavar="LAYOUT.gds")
-    options = parser.parse_args(arguments)
-
-    try:
-        layers = layer_map(options.layers, NAMES)
-    except CheckError as error:
-        print(f"wide metal: {error}", file=sys.stderr)
-        print("wide metal: no layout checked: ERROR")
+    started = arguments_and_layers("wide_metal.py", "wide metal", __doc__, NAMES, arguments)
+    if started is None:
         return 2
+    options, layers = started
 
     errors = 0
     count = 0

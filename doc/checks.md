@@ -30,7 +30,7 @@ A line counts as wide as in the kit's deck (shrunk and grown again by half the t
 
 ## Results on the primitives
 
-`make check-latchup` and `make check-wide-metal` on the 24 layouts pass in the CI run of the commit that added these checks. 259 N+ areas lie in four cells, the unit switches of nr_caparray_stage (worst 1.063 um from a tie, because every switch has a tap of its own) and the inverter chains (worst 1.151 um in nr_taper_output). The other cells have no N+ area outside an n-well. Wide metal gives 3,765 places, all of them the 0.45 um gaps between the Metal5 bottom plates of the MIM arrays (M5.e, against 0.24 um), and no other cell has a wide line within twice its space of another.
+`make check-latchup` and `make check-wide-metal` on the 24 layouts pass in the two-core CI run of commit 850e208. 259 N+ areas lie in four cells, the unit switches of nr_caparray_stage (worst 1.063 um from a tie, because every switch has a tap of its own) and the inverter chains (worst 1.151 um in nr_taper_output). The other cells have no N+ area outside an n-well. Wide metal gives 3,765 places, all of them the 0.45 um gaps between the Metal5 bottom plates of the MIM arrays (M5.e, against 0.24 um), and no other cell has a wide line within twice its space of another.
 
 ## Tests, and where the kit's deck differs
 

@@ -168,7 +168,7 @@ The generator refuses a ring under 0.30 um (Cnt.a with Cnt.c), a pitch under 0.3
 | nr_guard_n_m | n-well | 35 x 44.5 | 1.0 | 0.6 | 270 | 1,760.8 |
 | nr_guard_n_l | n-well | 154 x 186 | 1.5 | 1.0 | 684 | 29,839 |
 
-The s, m and l boxes fit around nr_pair_l, nr_caparray_s and nr_caparray_l with about 2 um to spare. The guard bench (bench/primitives_guard.sp) drives each ring's pin with 1 V at 1 MHz and reads its capacitance. In a scratch run of the six cells alone (SIGNOFF PASS, held to two cores) the n-well rings read 6.17, 11.48 and 48.49 fF to the substrate and the substrate rings 0 fF, the same at all three corners, because the extracted wiring capacitance does not change with the corner. By hand, Metal1 has 39.6 aF/um of fringe along each edge, which gives 6.97 fF for the 176 um of edge of nr_guard_n_s. Magic gives the first 0.24 um beside each edge, which is the ring's own well, to VDD itself (11.5%, from an extraction of the same Metal1 ring with and without the well), which leaves 6.17 fF, as the bench reads.
+The s, m and l boxes fit around nr_pair_l, nr_caparray_s and nr_caparray_l with about 2 um to spare. The guard bench (bench/primitives_guard.sp) drives each ring's pin with 1 V at 1 MHz and reads its capacitance. In the two-core CI run of commit 850e208 (SIGNOFF PASS) the n-well rings read 6.17, 11.48 and 48.49 fF to the substrate and the substrate rings 0 fF, the same at all three corners, because the extracted wiring capacitance does not change with the corner. By hand, Metal1 has 39.6 aF/um of fringe along each edge, which gives 6.97 fF for the 176 um of edge of nr_guard_n_s. Magic gives the first 0.24 um beside each edge, which is the ring's own well, to VDD itself (11.5%, from an extraction of the same Metal1 ring with and without the well), which leaves 6.17 fF, as the bench reads.
 
 These rows say little. The extraction leaves out the well junction, which is the larger part: with the kit's only n-well junction model (ddnwpsub of the isolation box) nr_guard_n_s has about 69 fF at 1.2 V. A substrate ring is the substrate's own tie, so its bench can only confirm that it adds nothing. Its Metal1 (0.11 Ohm per square) from the pin to the middle of the far side is about 3.7, 3.2 and 9.1 Ohm (s, m, l) by hand.
 
