@@ -32,9 +32,6 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
 	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
 
-# ring check: every primitive declares its rings in build/rings
-RING_CELLS := $(PRIMITIVES)
-
 .PHONY: all layout check-rings check-latchup check-wide-metal sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
 .DELETE_ON_ERROR:
 
@@ -55,9 +52,10 @@ $(foreach gen,$(GENERATORS),$(eval $(call generator_rules,$(gen))))
 $(LAYOUTS): | $(BUILD)
 
 # each declared guard ring is one closed loop of tap diffusion and reaches its
-# supply's label through contacts and metal
+# supply's label through contacts and metal; every primitive declares its
+# rings in build/rings
 check-rings: layout
-	@set --; for cell in $(RING_CELLS); do \
+	@set --; for cell in $(PRIMITIVES); do \
 		[ -f $(BUILD)/rings/$$cell.rings ] || { echo "check-rings: $$cell has no $(BUILD)/rings/$$cell.rings"; exit 1; }; \
 		set -- "$$@" $(BUILD)/layout/$$cell.gds $(BUILD)/rings/$$cell.rings; \
 	done; \

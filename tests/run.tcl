@@ -148,6 +148,14 @@ proc subckt_body {text cell} {
     return [list $ports $devices]
 }
 
+# The Python with the klayout module, as the Makefile takes it
+proc python_exe {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 # Magic runs a generator as make does, into its own folder under build/tests
 proc run_generator {generator cell params_file out} {
     file delete -force $out

@@ -209,13 +209,6 @@ test divider_missing_params {
     }
 }
 
-proc divider_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
-
 test divider_magic_writes_nothing {
     expect_generator_refuses divider nr_divider_tap_at_hi $divider_cases/bad_divider.params \
         "*tap 30 is outside the string*"
@@ -229,8 +222,8 @@ test divider_fix_adds_extblock {
         error "magic failed: [string range $output end-300 end]"
     }
     set gds $out/layout/nr_divider_two_units.gds
-    exec [divider_python] $::nr_root/layout/primitives/nr_divider.fix.py $gds
-    set report [exec [divider_python] -c {
+    exec [python_exe] $::nr_root/layout/primitives/nr_divider.fix.py $gds
+    set report [exec [python_exe] -c {
 import sys
 import klayout.db as db
 layout = db.Layout()
@@ -249,7 +242,7 @@ print(bodies.count(), (grown - block).is_empty(), (block - merged).is_empty())
 }
 
 test divider_fix_refuses_missing_gds {
-    set status [catch {exec [divider_python] $::nr_root/layout/primitives/nr_divider.fix.py \
+    set status [catch {exec [python_exe] $::nr_root/layout/primitives/nr_divider.fix.py \
         $::nr_root/build/tests/no_such_divider.gds} output]
     if {!$status} {
         error "the fix ended without an error on a missing file"
@@ -257,7 +250,7 @@ test divider_fix_refuses_missing_gds {
 }
 
 test divider_fix_refuses_garbled_gds {
-    set status [catch {exec [divider_python] $::nr_root/layout/primitives/nr_divider.fix.py \
+    set status [catch {exec [python_exe] $::nr_root/layout/primitives/nr_divider.fix.py \
         $divider_cases/garbled_divider.params} output]
     if {!$status} {
         error "the fix ended without an error on a file that is no GDS"

@@ -159,13 +159,6 @@ test guard_row_centres_its_contacts {
 }
 
 # Magic: one cut per drawn square, and nothing written for a refused cell
-proc guard_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
-
 foreach cell {nr_guard_p_s nr_guard_n_s} {
     test cuts_$cell [list apply {{cell params} {
         set out [file join $::nr_root build tests guard_$cell]
@@ -175,7 +168,7 @@ foreach cell {nr_guard_p_s nr_guard_n_s} {
         }
         set layer [dict get {substrate psc nwell nsc} [dict get $params kind]]
         set squares [lsearch -all -inline -index 0 [dict get [nr::guard::build $params] shapes] $layer]
-        set cuts [exec [guard_python] -c {
+        set cuts [exec [python_exe] -c {
 import sys
 import klayout.db as db
 layout = db.Layout()

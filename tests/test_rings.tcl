@@ -1,18 +1,11 @@
 # Ring check: closed and tied rings pass, open, untied and unreadable ones fail
 
-proc ring_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
-
 set ring_cases [file join $::nr_root build tests rings]
 
 proc ring_layouts {} {
     once ring_layouts {
         file delete -force $::ring_cases
-        exec [ring_python] $::nr_root/tests/cases/ring_layouts.py $::ring_cases
+        exec [python_exe] $::nr_root/tests/cases/ring_layouts.py $::ring_cases
     }
 }
 
@@ -20,7 +13,7 @@ proc ring_layouts {} {
 proc ring_check {args} {
     ring_layouts
     set files [lmap name $args {file join $::ring_cases $name}]
-    set status [catch {exec [ring_python] $::nr_root/checks/rings.py {*}$files} output]
+    set status [catch {exec [python_exe] $::nr_root/checks/rings.py {*}$files} output]
     return [list $status $output]
 }
 

@@ -1,25 +1,11 @@
 # LU.b and wide-metal checks on small layouts, and the kit's deck on the same cases
 
-proc rule_python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
-
-proc rule_pdk_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
-    }
-    return /opt/pdk
-}
-
 set rule_cases [file join $::nr_root build tests rules]
 
 proc rule_layouts {} {
     once rule_layouts {
         file delete -force $::rule_cases
-        exec [rule_python] $::nr_root/tests/cases/rule_layouts.py write $::rule_cases
+        exec [python_exe] $::nr_root/tests/cases/rule_layouts.py write $::rule_cases
     }
 }
 
@@ -30,7 +16,7 @@ proc rule_check {name args} {
         expr {[string match *.gds $argument] && [file pathtype $argument] eq "relative"
               ? [file join $::rule_cases $argument] : $argument}
     }]
-    set status [catch {exec [rule_python] $::nr_root/checks/$name.py {*}$arguments 2>@1} output]
+    set status [catch {exec [python_exe] $::nr_root/checks/$name.py {*}$arguments 2>@1} output]
     if {$status} {
         if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
             error "checks/$name.py did not run: $output"
@@ -291,14 +277,14 @@ proc rule_deck_markers {} {
         rule_layouts
         file delete -force $::rule_deck_run
         file mkdir $::rule_deck_run
-        set deck [file join [rule_pdk_root] ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
-        set status [catch {exec [rule_python] $deck --path=[file join $::rule_cases deck_cases.gds] \
+        set deck [file join [nr::spice::pdk] libs.tech klayout tech drc run_drc.py]
+        set status [catch {exec [python_exe] $deck --path=[file join $::rule_cases deck_cases.gds] \
                                --topcell=deck_cases --run_dir=$::rule_deck_run --no_density --mp=1 2>@1} output]
         set report [file join $::rule_deck_run deck_cases_deck_cases_full.lyrdb]
         if {![file exists $report]} {
             error "the kit deck wrote no report (exit $status): [string range $output end-400 end]"
         }
-        exec [rule_python] $::nr_root/tests/cases/rule_layouts.py markers $report
+        exec [python_exe] $::nr_root/tests/cases/rule_layouts.py markers $report
     }
 }
 

@@ -24,24 +24,12 @@ proc nr::inverter::frame {spec} {
     variable sd_width
     variable sd_end
     variable stage_space
-    upvar 0 ::nr::rule rule
 
     set l [dict get $spec l]
-    set edge_column [expr {$rule(cont_gate) + $rule(cont) / 2}]
     set frames {}
     set x0 0
     foreach stage [dict get $spec stages] {
-        set nf [dict get $stage nf]
-        set gate_x {}
-        for {set i 0} {$i < $nf} {incr i} {
-            lappend gate_x [expr {$x0 + $sd_end + $i * ($l + $sd_width)}]
-        }
-        set x1 [expr {[lindex $gate_x end] + $l + $sd_end}]
-        set column_x [list [expr {$x0 + $sd_end - $edge_column}]]
-        for {set i 1} {$i < $nf} {incr i} {
-            lappend column_x [expr {[lindex $gate_x [expr {$i - 1}]] + $l + $sd_width / 2}]
-        }
-        lappend column_x [expr {$x1 - $sd_end + $edge_column}]
+        lassign [nr::finger_row $x0 [dict get $stage nf] $l $sd_width $sd_end] gate_x column_x x1
         lappend frames [dict merge $stage [dict create x0 $x0 x1 $x1 gate_x $gate_x column_x $column_x]]
         set x0 [expr {$x1 + $stage_space}]
     }
@@ -174,6 +162,5 @@ proc nr::inverter::build {spec} {
     # the cell's lower left corner goes to the origin
     set dx [expr {$tap_width - $ring_x0}]
     set dy [expr {$tap_width - $ring_y0}]
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] \
-                rings [nr::shift_rings $rings $dx $dy]]
+    return [nr::move_geometry [dict create shapes $shapes pins $pins rings $rings] $dx $dy]
 }

@@ -86,9 +86,6 @@ proc nr::array::frame {spec} {
     set row_half [expr {$pad_offset + $pad_height / 2}]
     set row_pitch [expr {2 * $row_half + $row_gap}]
 
-    # outer contact column, one contact-to-gate space off the end gate
-    set edge_column [expr {$::nr::rule(cont_gate) + $::nr::rule(cont) / 2}]
-
     set rows {}
     set placement {}
     set row_index 0
@@ -97,20 +94,7 @@ proc nr::array::frame {spec} {
                      [dict get $spec source] [dict get $spec dummies]] gates columns
         set y [expr {-$row_index * $row_pitch}]
 
-        set gate_x {}
-        set x [expr {$sd_end}]
-        foreach gate $gates {
-            lappend gate_x $x
-            set x [expr {$x + $l + $sd_width}]
-        }
-        set diff_x1 [expr {$x - $sd_width + $sd_end}]
-
-        set column_x {}
-        lappend column_x [expr {$sd_end - $edge_column}]
-        for {set i 1} {$i < [llength $columns] - 1} {incr i} {
-            lappend column_x [expr {[lindex $gate_x [expr {$i - 1}]] + $l + $sd_width / 2}]
-        }
-        lappend column_x [expr {$diff_x1 - $sd_end + $edge_column}]
+        lassign [nr::finger_row 0 [llength $gates] $l $sd_width $sd_end] gate_x column_x diff_x1
 
         set i 0
         foreach gate $gates {
@@ -346,12 +330,6 @@ proc nr::array::build {spec} {
     # the cell's lower left corner goes to the origin
     set dx [expr {-($sx0 - $ring_width)}]
     set dy [expr {-($sy0 - $ring_width)}]
-    set shapes [nr::shift $shapes $dx $dy]
-    set moved_pins [nr::shift_pins $pins $dx $dy]
-    set placement {}
-    foreach unit [dict get $frame placement] {
-        lassign $unit label row x y
-        lappend placement [list $label $row [expr {$x + $dx}] [expr {$y + $dy}]]
-    }
-    return [dict create shapes $shapes pins $moved_pins placement $placement rings [nr::shift_rings $rings $dx $dy]]
+    return [nr::move_geometry [dict create shapes $shapes pins $pins rings $rings \
+                                   placement [dict get $frame placement]] $dx $dy]
 }

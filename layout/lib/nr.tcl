@@ -154,24 +154,48 @@ proc nr::shift {shapes dx dy} {
     return $moved
 }
 
-# Rings are {kind supply x0 y0 x1 y1 width}, the box being the ring's inside
-proc nr::shift_rings {rings dx dy} {
-    set moved {}
-    foreach ring $rings {
-        lassign $ring kind supply x0 y0 x1 y1 width
-        lappend moved [list $kind $supply [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}] $width]
+# A generator's geometry moved by (dx, dy): shapes {layer x0 y0 x1 y1},
+# pins {net layer x0 y0 x1 y1}, rings {kind supply x0 y0 x1 y1 width} with
+# the ring's inside as the box, and the placement {label row x y}
+proc nr::move_geometry {geometry dx dy} {
+    set moved [dict create]
+    dict for {key items} $geometry {
+        switch -- $key {
+            shapes {set first 1; set corners 2}
+            pins - rings {set first 2; set corners 2}
+            placement {set first 2; set corners 1}
+            default {nr::fail "geometry has an unknown part '$key'"}
+        }
+        set shifted {}
+        foreach item $items {
+            for {set i 0} {$i < $corners} {incr i} {
+                set x [expr {$first + 2 * $i}]
+                lset item $x [expr {[lindex $item $x] + $dx}]
+                lset item [expr {$x + 1}] [expr {[lindex $item [expr {$x + 1}]] + $dy}]
+            }
+            lappend shifted $item
+        }
+        dict set moved $key $shifted
     }
     return $moved
 }
 
-# Pins are {net layer x0 y0 x1 y1}
-proc nr::shift_pins {pins dx dy} {
-    set moved {}
-    foreach pin $pins {
-        lassign $pin net layer x0 y0 x1 y1
-        lappend moved [list $net $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+# Gates and source-drain columns of a row of fingers from x0: the outer
+# columns sit one contact-to-gate space off the end gates
+proc nr::finger_row {x0 count l sd_width sd_end} {
+    variable rule
+    set edge_column [expr {$rule(cont_gate) + $rule(cont) / 2}]
+    set gate_x {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend gate_x [expr {$x0 + $sd_end + $i * ($l + $sd_width)}]
     }
-    return $moved
+    set x1 [expr {[lindex $gate_x end] + $l + $sd_end}]
+    set column_x [list [expr {$x0 + $sd_end - $edge_column}]]
+    for {set i 1} {$i < $count} {incr i} {
+        lappend column_x [expr {[lindex $gate_x [expr {$i - 1}]] + $l + $sd_width / 2}]
+    }
+    lappend column_x [expr {$x1 - $sd_end + $edge_column}]
+    return [list $gate_x $column_x $x1]
 }
 
 # Via between two metals, centred on (x, y). The metal pads carry the

@@ -560,13 +560,8 @@ proc nr::caparray::build {params} {
     # lower left corner to the origin
     set dx [expr {-($ring_x0 - $ring_width)}]
     set dy [expr {-($ring_y0 - $ring_width)}]
-    set placement {}
-    foreach unit [nr::caparray::placement $params] {
-        lassign $unit label row x y
-        lappend placement [list $label $row [expr {$x + $dx}] [expr {$y + $dy}]]
-    }
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] \
-                placement $placement rings [nr::shift_rings $rings $dx $dy]]
+    return [nr::move_geometry [dict create shapes $shapes pins $pins rings $rings \
+                                   placement [nr::caparray::placement $params]] $dx $dy]
 }
 
 # One cap_cmim line a unit, top plate first; a switched unit has its own

@@ -185,6 +185,5 @@ proc nr::divider::build {params} {
     # the cell's lower left corner goes to the origin
     set dx [expr {$ring_width - $rx0}]
     set dy [expr {$ring_width - $ry0}]
-    return [dict create shapes [nr::shift $shapes $dx $dy] pins [nr::shift_pins $pins $dx $dy] \
-                rings [nr::shift_rings $rings $dx $dy]]
+    return [nr::move_geometry [dict create shapes $shapes pins $pins rings $rings] $dx $dy]
 }
