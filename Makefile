@@ -32,7 +32,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
 	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
 
-.PHONY: all layout check-rings check-latchup check-wide-metal sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
+.PHONY: all layout merged merge-compare check-rings check-latchup check-wide-metal sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
 .DELETE_ON_ERROR:
 
 all: layout sizing netlists signoff
@@ -50,6 +50,31 @@ endef
 $(foreach gen,$(GENERATORS),$(eval $(call generator_rules,$(gen))))
 
 $(LAYOUTS): | $(BUILD)
+
+# our merged extraction of the cells whose sign-off names it in its extracted
+# key: Magic's capacitance-only netlist with parallel fingers as one device.
+# With the key set, signoff extract hands back our own netlist, so the key's
+# variable is emptied and the header is checked.
+MERGED_CELLS := nr_caparray_stage
+MERGED := $(MERGED_CELLS:%=$(BUILD)/merged/%.spice)
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds tools/merge_extracted.tcl
+	@mkdir -p $(@D)
+	signoff extract signoff/primitives.toml $* -D stage_netlist=
+	@head -n 1 $(BUILD)/extracted/$*.spice | grep -q 'extracted by Magic' \
+		|| { echo "$(BUILD)/extracted/$*.spice is not Magic's own extraction"; exit 1; }
+	tclsh tools/merge_extracted.tcl $(BUILD)/extracted/$*.spice $@
+
+# the capacitance bench at tt on the merged and on Magic's own extraction
+# must give the same stage capacitances within 0.1%
+MERGE_RUN := $(BUILD)/signoff/primitives.sim.cap/spec/cap/tt/run.log
+merge-compare: layout merged
+	signoff sim signoff/primitives.toml cap --corner tt
+	cp $(MERGE_RUN) $(BUILD)/merged/cap_merged.txt
+	signoff sim signoff/primitives.toml cap --corner tt -D stage_netlist=
+	cp $(MERGE_RUN) $(BUILD)/merged/cap_unmerged.txt
+	tclsh tools/compare_merge.tcl $(BUILD)/merged/cap_merged.txt $(BUILD)/merged/cap_unmerged.txt
 
 # each declared guard ring is one closed loop of tap diffusion and reaches its
 # supply's label through contacts and metal; every primitive declares its
@@ -151,7 +176,7 @@ $(XSCHEM_HOME):
 
 # the clock has no layout yet, so its run holds the exported schematic to the
 # rows whose bench exists and ends in SIGNOFF OPEN while the rows are pending
-signoff: layout netlists
+signoff: layout netlists merged
 	signoff run signoff/primitives.toml
 	signoff run signoff/clock.toml
 
@@ -178,6 +203,7 @@ test: setup
 	$(MAKE) netlists
 	$(MAKE) check
 	$(MAKE) signoff
+	$(MAKE) merge-compare
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || true
 

@@ -15,8 +15,8 @@ foreach {cell pattern} {
     nr_caparray_unknown_label  "*row 1 of the map names 'C', which is no capacitor*"
     nr_caparray_unused_cap     "*capacitor C has no unit in the map*"
     nr_caparray_mixed_column   "*column 0 holds top plates PA and PB*"
-    nr_caparray_both_bottoms   "*capacitor A needs either a bottom net or a switch gate*"
-    nr_caparray_no_bottom      "*capacitor A needs either a bottom net or a switch gate*"
+    nr_caparray_both_bottoms   "*either switches its bottom plates or brings them out*"
+    nr_caparray_no_bottom      "*capacitor A needs a bottom net or a switch gate*"
     nr_caparray_no_top         "*capacitor A has no top net*"
     nr_caparray_cap_key        "*capacitor A has an unknown key 'value'*"
     nr_caparray_lower_net      "*net 'pa' of A is not an upper-case name*"
@@ -34,12 +34,35 @@ foreach {cell pattern} {
     nr_caparray_no_dummies     "*dummies must be an integer from 1 to 2, not '0'*"
     nr_caparray_garbled_caps   "*caps must pair each label with its nets*"
     nr_caparray_unknown_key    "*unknown parameter 'side'*"
+    nr_caparray_joined_apart   "*units of A, which joins its bottom plates, do not fill one rectangle*"
+    nr_caparray_joined_vss     "*A joins its bottom plates on VSS, which is no net of its own*"
+    nr_caparray_joined_gate    "*A joins its bottom plates on T0, which is no net of its own*"
+    nr_caparray_joined_twice   "*capacitors A and B both join their bottom plates on NA*"
+    nr_caparray_joined_top     "*PB is both a top net and a joined bottom net*"
+    nr_caparray_lanes_word     "*lanes must be used or all, not 'some'*"
+    nr_caparray_lanes_all_over "*column 0 needs 7 lanes*but a 2.000 um unit fits 6*"
+    nr_caparray_gap_odd        "*gaps must pair map rows with extra space in um*"
+    nr_caparray_gap_row_low    "*a row of gaps must be an integer from -1 to 1, not '-2'*"
+    nr_caparray_gap_row_high   "*a row of gaps must be an integer from -1 to 1, not '2'*"
+    nr_caparray_gap_size       "*the gap below row 0 is 20.005 um, not from 0 to 20 um*"
+    nr_caparray_gap_negative   "*the gap below row 0 is -0.005 um, not from 0 to 20 um*"
+    nr_caparray_fixed_keys     "*fixed must give height and map*"
+    nr_caparray_fixed_low      "*fixed MIMs are 1.995 um high, not from 2 to 75 um*"
+    nr_caparray_fixed_high     "*fixed MIMs are 75.005 um high, not from 2 to 75 um*"
+    nr_caparray_fixed_short    "*the fixed row has 1 labels, not 2*"
+    nr_caparray_fixed_unknown  "*the fixed row names 'X', which is no capacitor*"
+    nr_caparray_fixed_switched "*fixed capacitor B must have its bottom plate on VSS*"
+    nr_caparray_fixed_lead_out "*fixed capacitor B must have its bottom plate on VSS*"
+    nr_caparray_fixed_net      "*column 0 of the fixed row is on PB over a column on PA*"
+    nr_caparray_fixed_dummy    "*column 1 of the fixed row is 'B' over '-', but dummies stand over dummies*"
+    nr_caparray_fixed_area     "*fixed MIM A from column 0 is over the kit's 5625 um2 (MIM.g)*"
 } {
     test refuse_$cell [list expect_refused caparray $caparray_cases/bad_caparray.params $cell $pattern]
 }
 
 # Just inside each limit
-foreach cell {nr_caparray_min_unit nr_caparray_max_unit nr_caparray_lanes_full nr_caparray_switch_long nr_caparray_dummy_column} {
+foreach cell {nr_caparray_min_unit nr_caparray_max_unit nr_caparray_lanes_full nr_caparray_switch_long nr_caparray_dummy_column
+              nr_caparray_joined nr_caparray_gap_ends nr_caparray_fixed_limits nr_caparray_fixed_tall nr_caparray_fixed_largest} {
     test accept_$cell [list apply {{file cell} {
         set params [dict get [nr::read_params $file] $cell]
         set geometry [nr::caparray::build $params]
@@ -102,8 +125,10 @@ test netlist_nr_caparray_l {
     expect_equal {{PA NA 256} {PB NB 256} {PC NC 256} {PD ND 256} {VSS VSS 132}} [caparray_pairs $mims] "plates"
 }
 
-# The stage array takes its counts from the sizing: C0 and 2^j units of bit j
-# a stage, one unit switch of 0.3/0.13 um under every trim unit
+# The stage array takes its counts from the sizing: 2^j units of bit j a
+# stage on one joined bottom net with one switch of 2^j fingers of 0.3/0.13
+# um, and C0 as one unit in the grid and two large MIMs whose model
+# capacitance makes up the rest
 test netlist_nr_caparray_stage {
     set sizes [nr::schematic::sizes]
     set capacitor [dict get $sizes capacitor]
@@ -113,33 +138,33 @@ test netlist_nr_caparray_stage {
     set text [nr::caparray::netlist nr_caparray_stage [dict get $caparray_cells nr_caparray_stage]]
     lassign [caparray_devices $text nr_caparray_stage] ports mims switches
     expect_equal {C1 C2 C3 C4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS} $ports "ports"
-    set trim [expr {(1 << $bits) - 1}]
-    expect_equal [expr {4 * $trim}] [llength $switches] "unit switches"
-    foreach stage {1 2 3 4} {
-        set grounded [llength [lsearch -all -index 1 [lsearch -all -inline -index 2 $mims VSS] C$stage]]
-        expect_equal $c0 $grounded "C0 units of stage $stage"
-    }
-    set per_gate [dict create]
-    set bottoms [dict create]
+    expect_equal [expr {4 * $bits}] [llength $switches] "switches"
     foreach switch $switches {
         lassign $switch name d g s b w l ng
-        expect_equal {VSS VSS 0.3 0.13 1} [list $s $b $w $l $ng] "switch $name"
-        dict incr per_gate $g
-        dict set bottoms $d $g
+        if {![regexp {^B([1-4])_([0-9])$} $d -> stage bit]} {
+            error "switch $name drains $d, which is no joined bottom net"
+        }
+        expect_equal [list TRIM$bit VSS VSS [expr {0.3 * (1 << $bit)}] 0.13 [expr {1 << $bit}]] \
+            [list $g $s $b $w $l $ng] "switch $name"
     }
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        expect_equal [expr {4 * (1 << $bit)}] [dict get $per_gate TRIM$bit] "unit switches of bit $bit"
-    }
-    set switched 0
-    foreach mim $mims {
-        lassign $mim name plus minus w l
-        expect_equal [list $side $side] [list $w $l] "size of $name"
-        if {[dict exists $bottoms $minus]} {
-            incr switched
-            dict unset bottoms $minus
+    set unit [expr {1.5 * $side * $side + 0.16 * $side}]
+    foreach stage {1 2 3 4} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set units [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $mims C$stage] B${stage}_$bit]
+            expect_equal [expr {1 << $bit}] [llength $units] "units of stage $stage bit $bit"
+            foreach mim $units {
+                expect_equal [list $side $side] [lrange $mim 3 4] "size of [lindex $mim 0]"
+            }
+        }
+        set fixed 0.0
+        foreach mim [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $mims C$stage] VSS] {
+            lassign $mim name plus minus w l
+            set fixed [expr {$fixed + 1.5 * $w * $l + 0.08 * ($w + $l)}]
+        }
+        if {abs($fixed / ($c0 * $unit) - 1) > 0.0005} {
+            error "C0 of stage $stage is $fixed fF in the model, not $c0 units of $unit fF"
         }
     }
-    expect_equal [expr {4 * $trim}] $switched "MIM units on a switch of their own"
 }
 
 # Centroids: every capacitor of the two-capacitor array, and every stage of
@@ -173,6 +198,9 @@ test centroid_nr_caparray_l {
     }
 }
 
+# Every stage, and its large C0 MIMs, lies on the array's centre. Each bit
+# of every stage takes the same rows, so that a gradient along the columns
+# moves all four stages alike.
 test centroid_nr_caparray_stage {
     set params [dict get $caparray_cells nr_caparray_stage]
     set placement [caparray_by_top $params]
@@ -180,25 +208,27 @@ test centroid_nr_caparray_stage {
         nr::centroid::check $placement C1 $other 5
     }
     lassign [caparray_centre $placement] cx cy
-    lassign [nr::centroid::of $placement C1] x y
-    if {abs($x - $cx) > 5 || abs($y - $cy) > 5} {
-        error "stage 1 lies at ($x, $y), off the array's centre ($cx, $cy)"
+    foreach net {C1 C2 C3 C4} {
+        lassign [nr::centroid::of $placement $net] x y
+        if {abs($x - $cx) > 5} {
+            error "$net lies at x = $x, off the array's centre $cx"
+        }
     }
-
-    # bits 1 and up sit in point-symmetric pairs; C0 is off by one unit's share
-    set labels [nr::caparray::placement $params]
     foreach stage {A B C D} {
-        for {set bit 1} {$bit < 6} {incr bit} {
-            lassign [nr::centroid::of $labels $stage$bit] x y
-            if {abs($x - $cx) > 5 || abs($y - $cy) > 5} {
-                error "$stage$bit lies at ($x, $y), off the centre ($cx, $cy)"
-            }
+        set fixed [lsearch -all -inline -index 0 [nr::caparray::fixed_placement $params] ${stage}C]
+        expect_equal 2 [llength $fixed] "fixed MIMs of stage $stage"
+        set x [expr {([lindex $fixed 0 1] + [lindex $fixed 1 1]) / 2.0}]
+        if {abs($x - $cx) > 5} {
+            error "the fixed MIMs of stage $stage lie at x = $x, off the centre $cx"
         }
-        lassign [nr::centroid::of $labels ${stage}C] x y
-        lassign [nr::caparray::pitch [nr::nm 2.58]] pitch_x pitch_y
-        if {abs($x - $cx) > $pitch_x / 10.0 || abs($y - $cy) > $pitch_y / 10.0} {
-            error "${stage}C lies at ($x, $y), more than a tenth of a pitch off the centre ($cx, $cy)"
+    }
+    set labels [nr::caparray::placement $params]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set rows {}
+        foreach stage {A B C D} {
+            lappend rows [lsort -integer -unique [lmap unit [lsearch -all -inline -index 0 $labels $stage$bit] {lindex $unit 1}]]
         }
+        expect_equal [lrepeat 4 [lindex $rows 0]] $rows "rows of bit $bit"
     }
 }
 
@@ -229,11 +259,10 @@ test stage_map_matches_the_sizing {
 }
 
 test stage_map_refuses_bad_sizes {
-    expect_error "*C0 must be an odd number of units, not '88'*" {nr::stagemap::build 88 6}
-    expect_error "*C0 must be an odd number of units, not 'x'*" {nr::stagemap::build x 6}
-    expect_error "*bits must be from 1 to 8, not '0'*" {nr::stagemap::build 89 0}
-    expect_error "*bits must be from 1 to 8, not '9'*" {nr::stagemap::build 89 9}
-    expect_error "*154 units a stage do not fill four columns*" {nr::stagemap::build 91 6}
+    expect_error "*C0 must be a whole number of 3 units or more, not '2'*" {nr::stagemap::build 2.58 2 6}
+    expect_error "*C0 must be a whole number of 3 units or more, not 'x'*" {nr::stagemap::build 2.58 x 6}
+    expect_error "*bits must be from 3 to 8, not '2'*" {nr::stagemap::build 2.58 89 2}
+    expect_error "*bits must be from 3 to 8, not '9'*" {nr::stagemap::build 2.58 89 9}
 }
 
 test stage_map_needs_its_markers {
@@ -254,11 +283,20 @@ test stage_map_needs_its_markers {
     expect_error "*has no capacitor entry*" {nr::stagemap::write $scratch/garbled.tcl $scratch/plain.params}
 }
 
-test stage_map_spreads_evenly {
-    expect_equal {A B A B} [nr::stagemap::spread {A 2 B 2} 4] "two labels"
-    expect_equal {B A B B A B} [nr::stagemap::spread {A 2 B 4} 6] "unequal counts"
-    expect_equal {A B A A B A} [nr::stagemap::spread {B 2 A 4} 6] "unequal counts, other order"
-    expect_error "*5 units for 4 slots*" {nr::stagemap::spread {A 3 B 2} 4}
+# Runs of the right pair from the top, and where they end
+test stage_map_runs {
+    expect_equal [list {*}{{A4 A4} {A4 A4} {A4 A4} {A4 A4} {A4 A4} {A4 A4} {A4 A4} {A4 A4} {A3 A3} {A3 A3} {A3 A3}
+                           {A3 A3} {A2 A2} {A2 A2} {A1 A1} {A0 AC}}] [nr::stagemap::right_rows A 6] "rows of six bits"
+    expect_equal {{B1 B1} {B0 BC}} [nr::stagemap::right_rows B 3] "rows of three bits"
+    expect_equal {-1 7 11 13 14 15} [nr::stagemap::run_ends 6] "run ends of six bits"
+    expect_equal {-1 0 1} [nr::stagemap::run_ends 3] "run ends of three bits"
+}
+
+# 457.47 fF over a 6.81 um wide MIM: (457.47 - 0.08 x 6.81) / (1.5 x 6.81
+# + 0.08) = 44.383 um, which the 5 nm grid takes to 44.385 um
+test stage_map_mim_height {
+    expect_equal 44.385 [nr::stagemap::mim_height 6.81 457.47] "height"
+    expect_equal 2.000 [nr::stagemap::mim_height 10.0 30.96] "height of a small MIM"
 }
 
 # Magic stops on a refused cell and writes no file
@@ -289,8 +327,9 @@ test cap_bench_reads_the_typed_arrays {
         [dict create corner.spice [nr::spice::corner_lines $corner] arrays.spice $cells] $names]
 
     set unit [expr {1.5 * 2.58 * 2.58 + 0.04 * 4 * 2.58}]
-    foreach {name units} {caparray_s_a_ff 8 caparray_s_b_ff 8 caparray_l_a_ff 256 caparray_l_d_ff 256
-                          stage_c1_code63_ff 152 stage_c4_code63_ff 152} {
+    set stage [expr {[dict get [nr::schematic::sizes] capacitor c0_units] + 63}]
+    foreach {name units} [list caparray_s_a_ff 8 caparray_s_b_ff 8 caparray_l_a_ff 256 caparray_l_d_ff 256 \
+                              stage_c1_code63_ff $stage stage_c4_code63_ff $stage] {
         set expected [expr {$units * $unit}]
         set found [dict get $figures $name]
         if {abs($found / $expected - 1) > 0.002} {

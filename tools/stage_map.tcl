@@ -2,115 +2,102 @@
 #
 #   tclsh tools/stage_map.tcl build/sizing/sizes.tcl layout/primitives/nr_caparray.params
 #
-# Four stages share the array, four columns each in the order ABCDABCD-DCBADCBA,
-# so that the columns of every stage mirror about a dummy column in the
-# centre. No two columns of a stage are neighbours, so every stage sees the
-# same number of other nets beside its straps. Within a stage
-# every label is placed in pairs that are point-symmetric about the centre.
-# Bit 0 and C0 have odd counts, so bit 0 takes the stage's position nearest
-# the centre and one C0 unit its mirror.
+# Each stage takes two pairs of neighbouring columns in the order
+# AABBCCDD-DDCCBBAA, one pair on each side of a dummy column in the centre,
+# so that every stage lies on the array's centre and sees the same number of
+# other nets beside its columns. The left pair holds the top bit and the
+# right pair the other bits, each bit as one rectangle of units whose bottom
+# plates are joined, largest first from the top. Bit 0 and one C0 unit share
+# the last row. Every run of units ends on extra space, so that no joined
+# plate faces a plate of another bit of its stage across a minimum gap. The
+# rest of C0 is one large MIM over each pair, above the top-plate buses.
 
 namespace eval nr::stagemap {
     variable stages {A B C D}
-    variable column_order {A B C D A B C D - D C B A D C B A}
+    variable pair_order {A B C D}
     variable begin "# stage array: written by tools/stage_map.tcl from the sizing, do not edit"
     variable end "# end of the stage array"
+    # extra space at each end of a run (um)
+    variable run_gap 1.55
 }
 
 proc nr::stagemap::fail {message} {
     return -code error -errorcode {NINRAMP STAGEMAP} "stage map: $message"
 }
 
-# Labels of one stage with their unit counts: C0, then bits 0 up
-proc nr::stagemap::counts {stage c0_units bits} {
-    set counts [list ${stage}C $c0_units]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend counts $stage$bit [expr {1 << $bit}]
-    }
-    return $counts
-}
-
-# Spread labels over a run of slots, each as evenly as its count allows
-proc nr::stagemap::spread {counts slots} {
-    set total 0
-    foreach {label count} $counts {
-        incr total $count
-    }
-    if {$total != $slots} {
-        nr::stagemap::fail "$total units for $slots slots"
-    }
-    set placed [dict create]
-    foreach {label count} $counts {
-        dict set placed $label 0
-    }
-    set sequence {}
-    for {set slot 0} {$slot < $slots} {incr slot} {
-        set best {}
-        set best_lag {}
-        foreach {label count} $counts {
-            if {[dict get $placed $label] >= $count} continue
-            set lag [expr {($slot + 0.5) * $count / double($slots) - [dict get $placed $label]}]
-            if {$best eq {} || $lag > $best_lag} {
-                set best $label
-                set best_lag $lag
-            }
+# Rows of the right pair from the top: the label of its left and right unit
+proc nr::stagemap::right_rows {stage bits} {
+    set rows {}
+    for {set bit [expr {$bits - 2}]} {$bit >= 1} {incr bit -1} {
+        for {set k 0} {$k < (1 << ($bit - 1))} {incr k} {
+            lappend rows [list $stage$bit $stage$bit]
         }
-        lappend sequence $best
-        dict incr placed $best
     }
-    return $sequence
+    lappend rows [list ${stage}0 ${stage}C]
+    return $rows
 }
 
-# The map as rows of labels, and the capacitors' nets
-proc nr::stagemap::build {c0_units bits} {
+# Map rows after which a run of the right pairs ends, -1 for the top
+proc nr::stagemap::run_ends {bits} {
+    set ends {-1}
+    set row -1
+    for {set bit [expr {$bits - 2}]} {$bit >= 1} {incr bit -1} {
+        incr row [expr {1 << ($bit - 1)}]
+        lappend ends $row
+    }
+    lappend ends [expr {$row + 1}]
+    return $ends
+}
+
+# Height of a MIM of the given width (um) whose model capacitance is the
+# target (fF): 1.5 fF/um2 of area and 40 aF/um of perimeter, on a 5 nm grid
+proc nr::stagemap::mim_height {width target} {
+    set height [expr {($target - 0.08 * $width) / (1.5 * $width + 0.08)}]
+    return [format %.3f [expr {round($height * 200) / 200.0}]]
+}
+
+# The map as rows of labels, the capacitors' nets, the gaps and the fixed row
+proc nr::stagemap::build {unit c0_units bits} {
     variable stages
-    variable column_order
-    if {![string is integer -strict $c0_units] || $c0_units < 1 || $c0_units % 2 == 0} {
-        nr::stagemap::fail "C0 must be an odd number of units, not '$c0_units'"
+    variable pair_order
+    variable run_gap
+    if {![string is integer -strict $c0_units] || $c0_units < 3} {
+        nr::stagemap::fail "C0 must be a whole number of 3 units or more, not '$c0_units'"
     }
-    if {![string is integer -strict $bits] || $bits < 1 || $bits > 8} {
-        nr::stagemap::fail "bits must be from 1 to 8, not '$bits'"
+    if {![string is integer -strict $bits] || $bits < 3 || $bits > 8} {
+        nr::stagemap::fail "bits must be from 3 to 8, not '$bits'"
     }
-    set per_stage [expr {$c0_units + (1 << $bits) - 1}]
-    if {$per_stage % 4 != 0} {
-        nr::stagemap::fail "$per_stage units a stage do not fill four columns"
+    set rows [expr {1 << ($bits - 2)}]
+
+    # columns: left pairs, the centre dummy, right pairs in mirror order
+    set column_stages {}
+    foreach stage $pair_order {
+        lappend column_stages $stage $stage
     }
-    set rows [expr {$per_stage / 4}]
-    set columns [llength $column_order]
-    set grid [lrepeat $rows [lrepeat $columns -]]
+    lappend column_stages -
+    foreach stage [lreverse $pair_order] {
+        lappend column_stages $stage $stage
+    }
+    set columns [llength $column_stages]
 
-    set index 0
-    foreach stage $stages {
-        set mine [lsearch -all $column_order $stage]
-        set half [lrange $mine 0 1]
-
-        # bit 0 nearest the centre, C0 at its mirror
-        set centre_row [expr {($rows - 1) / 2}]
-        set near [lindex $half end]
-        lset grid $centre_row $near ${stage}0
-        lset grid [expr {$rows - 1 - $centre_row}] [expr {$columns - 1 - $near}] ${stage}C
-
-        set slots {}
-        for {set row 0} {$row < $rows} {incr row} {
-            foreach column $half {
-                if {$row == $centre_row && $column == $near} continue
-                lappend slots [list $row $column]
+    set grid {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        set seen [dict create]
+        foreach stage $column_stages {
+            if {$stage eq "-"} {
+                lappend line -
+                continue
+            }
+            dict incr seen $stage
+            set count [dict get $seen $stage]
+            if {$count <= 2} {
+                lappend line $stage[expr {$bits - 1}]
+            } else {
+                lappend line [lindex [nr::stagemap::right_rows $stage $bits] $row [expr {$count - 3}]]
             }
         }
-        set counts {}
-        foreach {label count} [nr::stagemap::counts $stage $c0_units $bits] {
-            if {$label eq "${stage}0"} continue
-            if {$label eq "${stage}C"} {
-                set count [expr {$count - 1}]
-            }
-            lappend counts $label [expr {$count / 2}]
-        }
-        foreach slot $slots label [nr::stagemap::spread $counts [llength $slots]] {
-            lassign $slot row column
-            lset grid $row $column $label
-            lset grid [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}] $label
-        }
-        incr index
+        lappend grid $line
     }
 
     set caps {}
@@ -118,19 +105,34 @@ proc nr::stagemap::build {c0_units bits} {
     foreach stage $stages {
         lappend caps ${stage}C [list top C$number bottom VSS]
         for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend caps $stage$bit [list top C$number switch TRIM$bit]
+            lappend caps $stage$bit [list top C$number switch TRIM$bit bottom B${number}_$bit]
         }
         incr number
     }
-    return [list $rows $columns $caps $grid]
+
+    set gaps {}
+    foreach row [nr::stagemap::run_ends $bits] {
+        lappend gaps $row $run_gap
+    }
+
+    # C0 less its unit in the grid, half over each pair
+    lassign [nr::caparray::pitch [nr::nm $unit]] pitch_x
+    set width [expr {($pitch_x + [nr::nm $unit]) / 1000.0}]
+    set unit_ff [expr {1.5 * $unit * $unit + 0.16 * $unit}]
+    set height [nr::stagemap::mim_height $width [expr {($c0_units - 1) * $unit_ff / 2.0}]]
+    set fixed_map [lmap stage $column_stages {expr {$stage eq "-" ? "-" : "${stage}C"}}]
+    return [list $rows $columns $caps $grid $gaps [list height $height map $fixed_map]]
 }
 
 # The entry as it stands in the parameter file, between its two marker lines
 proc nr::stagemap::entry {unit c0_units bits} {
     variable begin
     variable end
-    lassign [nr::stagemap::build $c0_units $bits] rows columns caps grid
-    set lines [list $begin "nr_caparray_stage \{unit $unit rows $rows columns $columns" "    caps \{"]
+    lassign [nr::stagemap::build $unit $c0_units $bits] rows columns caps grid gaps fixed
+    set lines [list $begin "nr_caparray_stage \{unit $unit rows $rows columns $columns lanes all"]
+    lappend lines "    gaps \{$gaps\}"
+    lappend lines "    fixed \{height [dict get $fixed height] map \{[dict get $fixed map]\}\}"
+    lappend lines "    caps \{"
     foreach {label nets} $caps {
         lappend lines "        $label \{$nets\}"
     }
@@ -174,6 +176,9 @@ if {[info exists argv0] && [file tail $argv0] eq "stage_map.tcl"} {
         puts stderr "usage: tclsh tools/stage_map.tcl SIZES PARAMS"
         exit 2
     }
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    source $root/layout/lib/nr.tcl
+    source $root/layout/primitives/nr_caparray.tcl
     if {[catch {nr::stagemap::write {*}$argv} message]} {
         puts stderr $message
         exit 1

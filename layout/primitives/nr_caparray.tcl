@@ -11,6 +11,12 @@
 # switch under the tab whose gate takes a lane. Switch, tab and stack are the
 # same for every unit, so a trim bit's switch and bottom-plate wiring grow
 # with its weight.
+#
+# A switched capacitor that names a bottom net as well has its bottom plates
+# joined: its units fill one rectangle of the map, which one Metal5 plate
+# covers, so that their unit switches are in parallel. Extra space can be
+# put between rows, and a row of large fixed MIMs (C0) can sit above the
+# top-plate buses, each under the straps of the columns below it.
 
 namespace eval nr::caparray {
     variable required {unit rows columns caps map}
@@ -47,7 +53,7 @@ namespace eval nr::caparray {
 }
 
 proc nr::caparray::defaults {} {
-    return {dummies 1 switch {w 0.3 l 0.13}}
+    return {dummies 1 switch {w 0.3 l 0.13} gaps {} lanes used fixed {}}
 }
 
 # Validated parameters: unit side in nm, the map as rows of labels (top row
@@ -81,6 +87,7 @@ proc nr::caparray::check {params} {
     }
     set switched 0
     set lead_out 0
+    set joined_nets [dict create]
     dict for {label nets} $caps {
         if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $label]} {
             nr::fail "caparray: '$label' is not a capacitor label (a letter, then letters or digits)"
@@ -93,8 +100,8 @@ proc nr::caparray::check {params} {
                 nr::fail "caparray: capacitor $label has an unknown key '$key'"
             }
         }
-        if {[dict exists $nets bottom] == [dict exists $nets switch]} {
-            nr::fail "caparray: capacitor $label needs either a bottom net or a switch gate"
+        if {![dict exists $nets bottom] && ![dict exists $nets switch]} {
+            nr::fail "caparray: capacitor $label needs a bottom net or a switch gate"
         }
         foreach key {top bottom switch} {
             if {[dict exists $nets $key] && ![regexp {^[A-Z][A-Z0-9_]*$} [dict get $nets $key]]} {
@@ -106,8 +113,25 @@ proc nr::caparray::check {params} {
         }
         if {[dict exists $nets switch]} {
             incr switched
+            if {[dict exists $nets bottom]} {
+                set joined [dict get $nets bottom]
+                if {$joined eq "VSS" || $joined eq [dict get $nets switch]} {
+                    nr::fail "caparray: capacitor $label joins its bottom plates on $joined, which is no net of its own"
+                }
+                if {[dict exists $joined_nets $joined]} {
+                    nr::fail "caparray: capacitors [dict get $joined_nets $joined] and $label both join their bottom plates on $joined"
+                }
+                dict set joined_nets $joined $label
+            }
         } elseif {[dict get $nets bottom] ne "VSS"} {
             incr lead_out
+        }
+    }
+    foreach net [dict keys $joined_nets] {
+        dict for {label nets} $caps {
+            if {[dict get $nets top] eq $net} {
+                nr::fail "caparray: $net is both a top net and a joined bottom net"
+            }
         }
     }
     if {$switched && $lead_out} {
@@ -162,19 +186,140 @@ proc nr::caparray::check {params} {
     }
 
     # lanes of each column must fit beside its stack
+    if {$lanes ni {used all}} {
+        nr::fail "caparray: lanes must be used or all, not '$lanes'"
+    }
     set lanes_max [nr::caparray::lanes_fit $side]
     for {set column 0} {$column < $columns} {incr column} {
         set labels [lmap line $map {lindex $line $column}]
-        set lanes [nr::caparray::column_lanes $caps [lsearch -all -inline -not -exact $labels -]]
-        if {[llength $lanes] > $lanes_max} {
-            nr::fail "caparray: column $column needs [llength $lanes] lanes ([join $lanes {, }]) but a [nr::um $side] um unit fits $lanes_max"
+        if {$lanes eq "all" && "-" ni $labels} {
+            set labels [dict keys $caps]
         }
+        set needed [nr::caparray::column_lanes $caps [lsearch -all -inline -not -exact $labels -]]
+        if {[llength $needed] > $lanes_max} {
+            nr::fail "caparray: column $column needs [llength $needed] lanes ([join $needed {, }]) but a [nr::um $side] um unit fits $lanes_max"
+        }
+    }
+
+    # joined bottom plates: each label one solid rectangle of the map
+    dict set p joined {}
+    dict for {label nets} $caps {
+        if {![dict exists $nets switch] || ![dict exists $nets bottom]} continue
+        set rows_used {}
+        set columns_used {}
+        set count 0
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                if {[lindex $map $row $column] eq $label} {
+                    lappend rows_used $row
+                    lappend columns_used $column
+                    incr count
+                }
+            }
+        }
+        set row0 [tcl::mathfunc::min {*}$rows_used]
+        set row1 [tcl::mathfunc::max {*}$rows_used]
+        set column0 [tcl::mathfunc::min {*}$columns_used]
+        set column1 [tcl::mathfunc::max {*}$columns_used]
+        if {($row1 - $row0 + 1) * ($column1 - $column0 + 1) != $count} {
+            nr::fail "caparray: the units of $label, which joins its bottom plates, do not fill one rectangle of the map"
+        }
+        dict set p joined $label [list $row0 $column0 $row1 $column1]
+    }
+
+    # extra space below map rows, -1 for the space above row 0
+    if {[catch {dict size $gaps}] || [llength $gaps] % 2 != 0} {
+        nr::fail "caparray: gaps must pair map rows with extra space in um"
+    }
+    set gap_nm [dict create]
+    dict for {row gap} $gaps {
+        nr::require_integer caparray "a row of gaps" $row -1 [expr {$rows - 1}]
+        set extra [nr::nm $gap]
+        if {$extra < 0 || $extra > 20000} {
+            nr::fail "caparray: the gap below row $row is $gap um, not from 0 to 20 um"
+        }
+        dict set gap_nm $row $extra
+    }
+    dict set p gap_nm $gap_nm
+
+    # fixed MIMs above the top-plate buses
+    if {$fixed ne ""} {
+        nr::caparray::check_fixed $p
     }
 
     dict set p side $side
     dict set p switch_w $switch_w
     dict set p switch_l $switch_l
     return $p
+}
+
+# The fixed row: a height and one label a map column, where a run of one
+# label is one MIM across its columns and - a dummy strip. Each column keeps
+# the top net of the column below it, because one strap serves both.
+proc nr::caparray::check_fixed {p} {
+    set fixed [dict get $p fixed]
+    set caps [dict get $p caps]
+    set map [dict get $p map]
+    set columns [dict get $p columns]
+    if {[catch {dict size $fixed}] || ![dict exists $fixed height] || ![dict exists $fixed map]
+        || [dict size $fixed] != 2} {
+        nr::fail "caparray: fixed must give height and map"
+    }
+    set height [nr::nm [dict get $fixed height]]
+    if {$height < 2000 || $height > 75000} {
+        nr::fail "caparray: the fixed MIMs are [dict get $fixed height] um high, not from 2 to 75 um"
+    }
+    set row [dict get $fixed map]
+    if {[catch {llength $row} count] || $count != $columns} {
+        nr::fail "caparray: the fixed row has [expr {[catch {llength $row}] ? "no list of" : $count}] labels, not $columns"
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        set label [lindex $row $column]
+        set below [lindex $map 0 $column]
+        if {$label eq "-" || $below eq "-"} {
+            if {$label ne $below} {
+                nr::fail "caparray: column $column of the fixed row is '$label' over '$below', but dummies stand over dummies"
+            }
+            continue
+        }
+        if {![dict exists $caps $label]} {
+            nr::fail "caparray: the fixed row names '$label', which is no capacitor"
+        }
+        set nets [dict get $caps $label]
+        if {[dict exists $nets switch] || [dict get $nets bottom] ne "VSS"} {
+            nr::fail "caparray: fixed capacitor $label must have its bottom plate on VSS"
+        }
+        if {[dict get $nets top] ne [dict get $caps $below top]} {
+            nr::fail "caparray: column $column of the fixed row is on [dict get $nets top] over a column on [dict get $caps $below top]"
+        }
+    }
+    foreach run [nr::caparray::fixed_runs $p] {
+        lassign $run label column0 width
+        if {$width / 1000.0 * $height / 1000.0 > 5625} {
+            nr::fail "caparray: fixed MIM $label from column $column0 is over the kit's 5625 um2 (MIM.g)"
+        }
+    }
+}
+
+# Runs of the fixed row as {label first_column width_nm}, dummies included
+proc nr::caparray::fixed_runs {p} {
+    set row [dict get [dict get $p fixed] map]
+    lassign [nr::caparray::pitch [nr::nm [dict get $p unit]]] pitch_x
+    set side [nr::nm [dict get $p unit]]
+    set runs {}
+    set column 0
+    while {$column < [llength $row]} {
+        set label [lindex $row $column]
+        set last $column
+        if {$label ne "-"} {
+            while {$last + 1 < [llength $row] && [lindex $row [expr {$last + 1}]] eq $label} {
+                incr last
+            }
+        }
+        lappend runs [list $label $column [expr {($last - $column) * $pitch_x + $side}]]
+        set column [expr {$last + 1}]
+    }
+    return $runs
 }
 
 # Lanes a column needs: switch gates, and bottom nets other than VSS
@@ -253,10 +398,18 @@ proc nr::caparray::grid {p} {
     return [list $total_rows $total_columns $cells]
 }
 
-# Lower left corner of a unit's MIM
+# Lower left corner of a unit's MIM; the extra space of a gap lifts every
+# row above it
 proc nr::caparray::origin {p total_rows row column} {
     lassign [nr::caparray::pitch [dict get $p side]] pitch_x pitch_y
-    return [list [expr {$column * $pitch_x}] [expr {($total_rows - 1 - $row) * $pitch_y}]]
+    set y [expr {($total_rows - 1 - $row) * $pitch_y}]
+    set ring [dict get $p dummies]
+    dict for {gap_row extra} [dict get $p gap_nm] {
+        if {$row <= $gap_row + $ring} {
+            incr y $extra
+        }
+    }
+    return [list [expr {$column * $pitch_x}] $y]
 }
 
 # Centre of every active unit's MIM, as {label row x y}
@@ -270,6 +423,24 @@ proc nr::caparray::placement {params} {
         if {$kind ne "unit"} continue
         lassign [nr::caparray::origin $p $total_rows $row $column] x y
         lappend placement [list $label $row [expr {$x + $side / 2}] [expr {$y + $side / 2}]]
+    }
+    return $placement
+}
+
+# Centre and width of every fixed MIM across the row, as {label x width},
+# in the grid's coordinates
+proc nr::caparray::fixed_placement {params} {
+    set p [nr::caparray::check $params]
+    if {[dict get $p fixed] eq ""} {
+        return {}
+    }
+    lassign [nr::caparray::grid $p] total_rows
+    set placement {}
+    foreach run [nr::caparray::fixed_runs $p] {
+        lassign $run label column width
+        if {$label eq "-"} continue
+        lassign [nr::caparray::origin $p $total_rows 0 [expr {$column + [dict get $p dummies]}]] x
+        lappend placement [list $label [expr {$x + $width / 2}] $width]
     }
     return $placement
 }
@@ -359,12 +530,16 @@ proc nr::caparray::build {params} {
                 lappend labels $label
             }
         }
+        if {[dict get $p lanes] eq "all" && [llength $labels]} {
+            set labels [dict keys $caps]
+        }
         dict set column_lanes $column [nr::caparray::column_lanes $caps [lsort -unique $labels]]
     }
 
     set shapes {}
     set lane_ends [dict create]
     set strap_ends [dict create]
+    set column_top [dict create]
     foreach cell $cells {
         lassign $cell kind label row column
         lassign [nr::caparray::origin $p $total_rows $row $column] x0 y0
@@ -404,6 +579,9 @@ proc nr::caparray::build {params} {
             lappend shapes [nr::rect m1 [expr {$gate_x - 145}] [expr {$pad_y - 130}] [expr {$lane_x + $reach}] [expr {$pad_y + 130}]]
             lappend shapes {*}[nr::via m1 $lane_x $pad_y]
             dict lappend lane_ends [list $net $lane_x] $pad_y
+            if {![dict exists $column_top $column] || $pad_y > [dict get $column_top $column]} {
+                dict set column_top $column $pad_y
+            }
         } elseif {[dict get $nets bottom] eq "VSS"} {
             lappend shapes [nr::rect m1 [expr {$xd - 130}] $yd [expr {$xd + 130}] $rail_y]
         } else {
@@ -413,6 +591,28 @@ proc nr::caparray::build {params} {
             lappend shapes {*}[nr::via m1 $lane_x $yd]
             dict lappend lane_ends [list $net $lane_x] $yd
         }
+    }
+
+    # with every lane in every column, each lane runs up to the column's top
+    # unit, so that every switched unit has the same lanes under its plate
+    if {[dict get $p lanes] eq "all"} {
+        dict for {column top} $column_top {
+            lassign [nr::caparray::origin $p $total_rows 0 $column] x0
+            set lanes [dict get $column_lanes $column]
+            foreach net $lanes {
+                set lane_x [expr {$x0 + $drop_x + $lane_first + [lsearch $lanes $net] * $lane_pitch}]
+                dict lappend lane_ends [list $net $lane_x] $top
+            }
+        }
+    }
+
+    # joined bottom plates: one Metal5 plate over each rectangle of units
+    dict for {label box} [dict get $p joined] {
+        lassign $box row0 column0 row1 column1
+        lassign [nr::caparray::origin $p $total_rows [expr {$row1 + $ring}] [expr {$column0 + $ring}]] x0 y0
+        lassign [nr::caparray::origin $p $total_rows [expr {$row0 + $ring}] [expr {$column1 + $ring}]] x1 y1
+        lappend shapes [nr::rect m5 [expr {$x0 - $plate_margin}] [expr {$y0 - $tab}] \
+                            [expr {$x1 + $side + $plate_margin}] [expr {$y1 + $side + $plate_margin}]]
     }
 
     # extent of the units
@@ -454,38 +654,62 @@ proc nr::caparray::build {params} {
     }
     set bottom_y [expr {$grid_y0 - [llength $nets_down] * $bus_pitch}]
 
-    # top plates: a TopMetal2 strap a column up to its net's TopMetal1 bus
+    # top plates: a TopMetal2 strap a column up to its net's TopMetal1 bus.
+    # With a fixed row, VSS guard buses close the stack on both sides, every
+    # bus runs the whole width and every strap crosses the whole stack up to
+    # the fixed MIM above, so that each net sees the same neighbours.
+    set fixed [expr {[dict get $p fixed] ne ""}]
     set tops {}
     dict for {label nets} $caps {
         if {[dict get $nets top] ni $tops} {
             lappend tops [dict get $nets top]
         }
     }
+    set bus_nets $tops
+    if {$fixed} {
+        set bus_nets [list VSS {*}$tops VSS]
+    }
     set first_bus [expr {$grid_y1 + $tm1_bus_space + $tm1_bus_width / 2}]
     set bus_step [expr {$tm1_bus_width + $tm1_bus_space}]
+    set top_y [expr {$first_bus + ([llength $bus_nets] - 1) * $bus_step + $tm1_bus_width / 2}]
+    set fixed_y0 [expr {$top_y + $tm1_bus_space + $tab}]
+    if {$fixed} {
+        set fixed_height [nr::nm [dict get $p fixed height]]
+        set fixed_y1 [expr {$fixed_y0 + $fixed_height}]
+        set strap_top [expr {$fixed_y1 - $plate_margin}]
+    }
+    set hv [expr {$top_via / 2}]
     set top_spans [dict create]
+    set all_spans {}
     dict for {column ys} $strap_ends {
         set map_column [expr {$column - $ring}]
         set net [dict get $caps [lindex [dict get $p map] 0 $map_column] top]
-        set y_bus [expr {$first_bus + [lsearch $tops $net] * $bus_step}]
+        set y_bus [expr {$first_bus + [lsearch $bus_nets $net] * $bus_step}]
         lassign [nr::caparray::origin $p $total_rows 0 $column] x0
         set cx [expr {$x0 + $half}]
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $top_via / 2}]
-        lappend shapes [nr::rect m7 [expr {$cx - $tm2_strap / 2}] $y0 [expr {$cx + $tm2_strap / 2}] [expr {$y_bus + $tm1_bus_width / 2}]]
-        set hv [expr {$top_via / 2}]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $hv}]
+        set y1 [expr {$fixed ? $strap_top : $y_bus + $tm1_bus_width / 2}]
+        lappend shapes [nr::rect m7 [expr {$cx - $tm2_strap / 2}] $y0 [expr {$cx + $tm2_strap / 2}] $y1]
         lappend shapes [nr::rect via6 [expr {$cx - $hv}] [expr {$y_bus - $hv}] [expr {$cx + $hv}] [expr {$y_bus + $hv}]]
+        if {$fixed} {
+            lappend shapes [nr::rect via6 [expr {$cx - $hv}] [expr {$fixed_y0 + $plate_margin}] [expr {$cx + $hv}] $strap_top]
+        }
         dict lappend top_spans $net $cx
+        lappend all_spans $cx
     }
-    set top_y [expr {$first_bus + ([llength $tops] - 1) * $bus_step + $tm1_bus_width / 2}]
-    foreach net $tops {
-        set y_bus [expr {$first_bus + [lsearch $tops $net] * $bus_step}]
-        set xs [dict get $top_spans $net]
-        set x0 [expr {$grid_x0 - $ring_clear / 2}]
+    set bus_x0 [expr {$grid_x0 - $ring_clear / 2}]
+    foreach net $bus_nets y_bus [lmap index [lsearch -all $bus_nets *] {expr {$first_bus + $index * $bus_step}}] {
+        set xs [expr {$fixed ? $all_spans : [dict get $top_spans $net]}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + $tm2_strap / 2}]
         set y0 [expr {$y_bus - $tm1_bus_width / 2}]
         set y1 [expr {$y_bus + $tm1_bus_width / 2}]
-        lappend shapes [nr::rect m6 $x0 $y0 $x1 $y1]
-        lappend pins [list $net m6 $x0 $y0 [expr {$x0 + $tm1_bus_width}] $y1]
+        if {$net eq "VSS"} {
+            set x1 [expr {$grid_x1 - $pitch_x + $plate_margin + $side}]
+            lappend shapes [nr::rect m6 [expr {$grid_x0 + $plate_margin}] $y0 $x1 $y1]
+            continue
+        }
+        lappend shapes [nr::rect m6 $bus_x0 $y0 $x1 $y1]
+        lappend pins [list $net m6 $bus_x0 $y0 [expr {$bus_x0 + $tm1_bus_width}] $y1]
     }
 
     # dummy top plates: TopMetal1 straps over the ring, down to Metal5 at the corners
@@ -519,16 +743,46 @@ proc nr::caparray::build {params} {
     }
 
     # dummy columns carry a VSS TopMetal2 strap as well, so that every
-    # active strap has a strap beside it on both sides
-    set hv [expr {$top_via / 2}]
+    # active strap has a strap beside it on both sides; with a fixed row the
+    # strap goes on up over the guard buses to the column's dummy strip
     foreach column $dummy_columns {
         lassign [nr::caparray::origin $p $total_rows [expr {$total_rows - 1}] $column] x0 y0
         lassign [nr::caparray::origin $p $total_rows 0 $column] x1 y1
         set cx [expr {$x0 + $half}]
+        set y_end [expr {$fixed ? $strap_top : $y1 + $half + $hv}]
         lappend shapes [nr::rect m7 [expr {$cx - $tm2_strap / 2}] [expr {$y0 + $half - $hv}] \
-                            [expr {$cx + $tm2_strap / 2}] [expr {$y1 + $half + $hv}]]
-        foreach y [list [expr {$y0 + $half}] [expr {$y1 + $half}]] {
+                            [expr {$cx + $tm2_strap / 2}] $y_end]
+        set ties [list [expr {$y0 + $half}] [expr {$y1 + $half}]]
+        if {$fixed} {
+            lappend ties $first_bus [expr {$first_bus + ([llength $bus_nets] - 1) * $bus_step}]
+            lappend shapes [nr::rect via6 [expr {$cx - $hv}] [expr {$fixed_y0 + $plate_margin}] [expr {$cx + $hv}] $strap_top]
+        }
+        foreach y $ties {
             lappend shapes [nr::rect via6 [expr {$cx - $hv}] [expr {$y - $hv}] [expr {$cx + $hv}] [expr {$y + $hv}]]
+        }
+    }
+
+    # fixed MIMs above the buses, bottom plates on a VSS rail of their own
+    if {$fixed} {
+        set fixed_runs [nr::caparray::fixed_runs $p]
+        set ring_runs {}
+        for {set k 0} {$k < $ring} {incr k} {
+            lappend ring_runs [list - [expr {$k - $ring}] $side]
+            lappend ring_runs [list - [expr {$total_columns - 1 - $k - $ring}] $side]
+        }
+        foreach run [concat $fixed_runs $ring_runs] {
+            lassign $run label map_column width
+            set column [expr {$map_column + $ring}]
+            lassign [nr::caparray::origin $p $total_rows 0 $column] x0
+            lappend shapes [nr::rect m5 [expr {$x0 - $plate_margin}] [expr {$fixed_y0 - $tab}] \
+                                [expr {$x0 + $width + $plate_margin}] [expr {$fixed_y1 + $plate_margin}]]
+            lappend shapes [nr::rect mimcc $x0 $fixed_y0 [expr {$x0 + $width}] $fixed_y1]
+            for {set x $x0} {$x < $x0 + $width} {incr x $pitch_x} {
+                set xd [expr {$x + $drop_x}]
+                set yd [expr {$fixed_y0 + $drop_y}]
+                lappend shapes {*}[nr::caparray::drop $xd $yd]
+                lappend shapes [nr::rect m1 [expr {$xd - 130}] $yd [expr {$xd + 130}] [expr {$yd + $rail_offset}]]
+            }
         }
     }
     foreach corner [list [list [expr {$total_rows - 1}] 0 -1] [list [expr {$total_rows - 1}] [expr {$total_columns - 1}] 1]] {
@@ -547,12 +801,18 @@ proc nr::caparray::build {params} {
     set ring_x0 [expr {$inner_x0 - 1200}]
     set ring_x1 [expr {$inner_x1 + 1200}]
     set ring_y0 [expr {$bottom_y - $ring_clear}]
-    set ring_y1 [expr {$top_y + $ring_clear}]
+    set ring_y1 [expr {$fixed ? $fixed_y1 + $plate_margin + $ring_clear : $top_y + $ring_clear}]
     lappend shapes {*}[nr::tap_ring ptap $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width]
     set rings [list [list ptap VSS $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width]]
+    set rails {}
     for {set row 0} {$row < $total_rows} {incr row} {
         lassign [nr::caparray::origin $p $total_rows $row 0] x0 y0
-        set rail_y [expr {$y0 + $drop_y + $rail_offset}]
+        lappend rails [expr {$y0 + $drop_y + $rail_offset}]
+    }
+    if {$fixed} {
+        lappend rails [expr {$fixed_y0 + $drop_y + $rail_offset}]
+    }
+    foreach rail_y $rails {
         lappend shapes [nr::rect m1 $ring_x0 [expr {$rail_y - 130}] $ring_x1 [expr {$rail_y + 130}]]
     }
     lappend pins [list VSS m1 [expr {$ring_x0 - $ring_width}] $ring_y0 $ring_x0 $ring_y1]
@@ -564,14 +824,17 @@ proc nr::caparray::build {params} {
                                    placement [nr::caparray::placement $params]] $dx $dy]
 }
 
-# One cap_cmim line a unit, top plate first; a switched unit has its own
-# bottom node and unit NMOS
+# One cap_cmim line a unit, top plate first. A switched unit has its own
+# bottom node and unit NMOS; the units of a joined capacitor share one bottom
+# net, whose unit switches are written as one device of as many fingers.
+# Then one line a fixed MIM and a dummy strip.
 proc nr::caparray::netlist {cell params} {
     set p [nr::caparray::check $params]
     set caps [dict get $p caps]
     set size [nr::spice_value [dict get $p side]]
     lassign [nr::caparray::grid $p] total_rows total_columns cells
     set lines {}
+    set fingers [dict create]
     foreach unit $cells {
         lassign $unit kind label row column
         set name "${row}_$column"
@@ -581,12 +844,40 @@ proc nr::caparray::netlist {cell params} {
         }
         set nets [dict get $caps $label]
         set top [dict get $nets top]
-        if {[dict exists $nets switch]} {
+        if {[dict exists $nets switch] && [dict exists $nets bottom]} {
+            lappend lines "XC$name $top [dict get $nets bottom] cap_cmim w=$size l=$size"
+            dict incr fingers $label
+        } elseif {[dict exists $nets switch]} {
             lappend lines "XC$name $top B$name cap_cmim w=$size l=$size"
             lappend lines [nr::spice_mos S$name sg13_lv_nmos B$name [dict get $nets switch] VSS VSS \
                                [dict get $p switch_w] [dict get $p switch_l] 1]
         } else {
             lappend lines "XC$name $top [dict get $nets bottom] cap_cmim w=$size l=$size"
+        }
+    }
+    dict for {label count} $fingers {
+        set nets [dict get $caps $label]
+        lappend lines [nr::spice_mos S$label sg13_lv_nmos [dict get $nets bottom] [dict get $nets switch] VSS VSS \
+                           [expr {$count * [dict get $p switch_w]}] [dict get $p switch_l] $count]
+    }
+
+    if {[dict get $p fixed] ne ""} {
+        set height [nr::spice_value [nr::nm [dict get $p fixed height]]]
+        set ring [dict get $p dummies]
+        set strips {}
+        for {set k 0} {$k < $ring} {incr k} {
+            lappend strips [expr {$k - $ring}] [expr {$total_columns - 1 - $k - $ring}]
+        }
+        foreach run [nr::caparray::fixed_runs $p] {
+            lassign $run label column width
+            if {$label eq "-"} {
+                lappend strips $column
+                continue
+            }
+            lappend lines "XF$column [dict get $caps $label top] VSS cap_cmim w=[nr::spice_value $width] l=$height"
+        }
+        foreach column [lsort -integer $strips] {
+            lappend lines "XFD[expr {$column + $ring}] VSS VSS cap_cmim w=$size l=$height"
         }
     }
     return [nr::spice_subckt $cell [nr::caparray::port_list $params] $lines]
