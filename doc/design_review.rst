@@ -7,8 +7,9 @@ plan, how the design changed or why it did not, and the test or run that
 covers it. T1 was found while the plan was written, R1 to R13 by the review,
 R14 to R19 by a second reading of the plan and the review of the recovery
 change that followed it, R20 to R26 by measuring the schematic benches
-against the CI budget, and R27 to R30 by extracting the first laid-out
-capacitor arrays (last table).
+against the CI budget, R27 to R30 by extracting the first laid-out
+capacitor arrays, and R31 and R34 by the review of the plan's change that
+followed them (last table).
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +206,12 @@ capacitor arrays (last table).
        weights, the 31 to 32 step is 0.74% at tt and the trimcarry bench
        holds every carry in the 10 mismatch samples (doc/clock.md, Trim).
        The drawn stage array (nr_caparray_stage) gives every trim unit its
-       own switch and the same wiring, 2.91 to 2.96 fF of bottom-plate
-       parasitic a unit for every bit, and our row stage_carry holds its
-       31 to 32 step within half a step of its 0 to 1 step (R30). The
-       carry bench runs on the extracted array once the core is laid out.
+       own switch, tab, stack and the same six gate lanes under its plate,
+       and joins the plates of a bit within a stage. Bits 1 to 5 add 9.45
+       to 9.53 fF a unit at tt, bit 0 8.97 fF, and our row stage_carry
+       holds the 31 to 32 step at 1.03 to 1.10 of the 0 to 1 step at every
+       locked corner (CI run of commit 45565ad). The carry bench runs on the
+       extracted array once the array is placed in the clock.
    * - R14
      - EN high, C4 at 0.14 V and C1 to C3 at 0 V: only cmp(2) is high, so
        the four comparators are not equal and the stuck detector of R2 says
@@ -566,32 +569,91 @@ found four things that the plan's figures left out.
        estimated under 7,000 um2, so the whole clock will not meet the
        stretch row of 0.02 mm2.
      - Minor (stretch row)
-     - None yet. Fewer and larger C0 units, or C0 units sharing a bottom
-       plate, would save area at a cost in ratio accuracy. We keep the equal
-       units until the core's trim is sized again (R27).
-     - The area figure of nr_caparray_stage in every primitives run
-       (doc/primitives.md).
+     - C0 is drawn as two large MIMs a stage above the top-plate buses
+       (R31), and the array now covers 14,706 um2. At 2.58 um the trim
+       units with their lanes, buses and ring take about 10,600 um2 of it,
+       so the stretch row stays at risk.
+     - The area figure of nr_caparray_stage in every primitives run, and
+       the generator's area at trim units of 2.58 and 2.83 um
+       (doc/primitives.md, Stage array).
    * - R29
      - With the stages interleaved by column in the order ABCDDCBA, each
        stage's capacitance counted from 4 to 8 neighbouring foreign straps
        at about 20 fF each, and the four stages spread by 4.4% (scratch run
        of the capacitance bench).
      - Serious
-     - The stages take the order ABCDABCD-DCBADCBA around a dummy column,
-       so no two columns of a stage are neighbours, and every dummy column
-       carries a VSS strap. The spread is 0.16 to 0.19%.
-     - Our row stage_spread (at most 0.5%) in every primitives run.
+     - The stages took the order ABCDABCD-DCBADCBA around a dummy column,
+       so no two columns of a stage were neighbours, and every dummy column
+       carried a VSS strap (spread 0.16 to 0.19%). The redrawn array takes
+       pairs of columns in the order AABBCCDD-DDCCBBAA, every strap crosses
+       the whole bus stack, the buses run the whole width and VSS buses
+       close the stack, so each stage sees the same neighbours. The spread
+       is 0.041 to 0.049%.
+     - Our row stage_spread (at most 0.5%) in every primitives run (CI run
+       of commit 45565ad), and the six crossings run once on the same
+       commit (doc/primitives.md).
    * - R30
      - An off bit's bottom plate couples to its neighbours' bottom plates
        (0.9 to 1.7 fF a unit), which counts only while the neighbour is on,
        so the step from 31 to 32 is 0.52 to 0.59 of the step from 0 to 1,
        close to R13's half step at ff and 85 C.
      - Moderate
-     - None yet. The bottom-plate parasitic itself is 2.91 to 2.96 fF a
-       unit for every bit, as R13 asks. More space between bottom plates
-       would cost area (R28).
-     - Our row stage_carry (0.5 to 1.5) in every primitives run, and the
-       carry bench once the core is laid out.
+     - The redrawn array puts every bit of a stage in one run under a
+       joined plate (R31), so a plate lies beside its own bit, the same
+       bit of another stage or a dummy, and every run ends on 2.0 um of
+       space. The 31 to 32 step is 1.03 to 1.10 of the 0 to 1 step, and the
+       bottom-plate parasitic falls to about 1.05 fF a unit.
+     - Our row stage_carry (0.5 to 1.5) in every primitives run (CI run of
+       commit 45565ad), the six crossings on the same commit (1.079 to
+       1.100, where the earlier map gave 0.519 at ff, 0 C with best-case
+       MIM), and the carry bench once the array is in the clock.
+
+The review of the plan's change after R27 to R30 found the following, each
+with its failing case worked through the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R31
+     - Magic extracts one device for every finger, and the stage array had
+       a switch for every one of its 252 trim units. The clock bench's
+       0.6 us at tt took 19.7 s on the schematic, 49.4 s with every finger
+       a device and 52.4 s with the unit switches as well, so the extracted
+       clock would take CI past 90 minutes on two cores.
+     - Serious
+     - Each laid-out cell is simulated from our merged extraction
+       (tools/merge_extracted.tcl, the cell's ``extracted`` key): parallel
+       fingers of equal length on the same nets become one device whose w,
+       ng and junctions are the sums, with the fringe that the kit's
+       cfrw/ng takes away put back as two capacitors. The bottom plates of
+       a bit are joined within each stage, so the array's 252 unit
+       switches merge into 24 devices.
+     - The merge's tests (tests/test_merge.tcl, with ngspice holding a
+       merged device against its fingers), ``make merge-compare`` in every
+       CI run (48 stage capacitances within 0.008% of Magic's netlist on
+       commit 45565ad), and signoff's LVS of the merged netlist. The clock
+       bench on both netlists, and the two-core CI time, come with the
+       array in the clock.
+   * - R34
+     - With a bottom plate of its own under every trim unit, a bridge
+       between one unit of bit 3 and one of bit 4 adds a unit to C(15) and
+       to C(16), so the step from 15 to 16 keeps its +0.9% and the planted
+       trim short passes trim_monotonic.
+     - Moderate
+     - The bottom plates of a bit are joined within each stage (R31), and
+       the runs of bits 4 and 3 lie one above the other in each stage's
+       right pair. A bridge across the 2.0 um between their plates joins
+       the two nets, so that stage holds 31 units at code 15 and 24 at
+       code 16, and the period falls where it should rise.
+     - Not yet. The fault entry trim_bits_shorted (lvs and trim_monotonic)
+       comes with the core layout. The 24 joined nets are held by the
+       stage array's netlist test and by its LVS in every primitives run.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

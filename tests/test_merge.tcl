@@ -47,7 +47,7 @@ test merge_sums_two_fingers {
     set result [merge_case merge_two_fingers.spice]
     expect_equal 2 [dict get $result devices] "devices"
     expect_equal 1 [dict get $result merged] "merged devices"
-    expect_equal [list "X0 D G S VSS sg13_lv_nmos ad=0.2496p pd=2.82u as=0.2394p ps=1.98u w=0.71u l=0.13u ng=3 pre_layout=0"] \
+    expect_equal [list "X0 D G S VSS sg13_lv_nmos ad=0.2496p pd=2.82u as=0.2394p ps=1.98u w=0.9u l=0.13u ng=3 pre_layout=0"] \
         [merge_devices $result] "merged device"
 }
 
@@ -58,20 +58,23 @@ test merge_exchanges_areas_of_a_turned_finger {
         [merge_devices $result] "merged device"
 }
 
-# Only X7, whose l of 130n is X0's 0.13u, joins X0
+# X7, whose l of 130n is X0's 0.13u, and X9, two fingers of X0's width,
+# join X0; X8, a finger of 0.6 um, stays apart
 test merge_leaves_different_devices_apart {
     set result [merge_case merge_apart.spice]
-    expect_equal 8 [dict get $result devices] "devices"
-    expect_equal 7 [dict get $result merged] "merged devices"
+    expect_equal 10 [dict get $result devices] "devices"
+    expect_equal 8 [dict get $result merged] "merged devices"
     set devices [merge_devices $result]
-    expect_equal {X0 X1 X2 X3 X4 X5 X6} [lmap line $devices {lindex $line 0}] "device names"
-    expect_equal "X0 D G S VSS sg13_lv_nmos ad=0.2p pd=2.4u as=0.2p ps=2.4u w=1u l=0.13u ng=2 pre_layout=0" \
+    expect_equal {X0 X1 X2 X3 X4 X5 X6 X8} [lmap line $devices {lindex $line 0}] "device names"
+    expect_equal "X0 D G S VSS sg13_lv_nmos ad=0.4p pd=4.8u as=0.4p ps=4.8u w=2u l=0.13u ng=4 pre_layout=0" \
         [lindex $devices 0] "X0"
-    foreach line [lrange $devices 1 end] {
+    foreach line [lrange $devices 1 end-1] {
         if {![string match "* w=0.5u *" $line]} {
             error "merged in '$line'"
         }
     }
+    expect_equal "X8 D G S VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.6u l=0.13u ng=1 pre_layout=0" \
+        [lindex $devices end] "X8"
 }
 
 # The dummies on S merge into X0 and stay, X1 and the supply dummy X3 apart
@@ -252,6 +255,6 @@ test merge_command_writes_and_counts {
     set tool [file join $::nr_root tools merge_extracted.tcl]
     set out [file join $::merge_root merge_apart.spice]
     set message [exec tclsh $tool [file join $::nr_root tests cases merge_apart.spice] $out]
-    expect_equal "merge_apart: 8 MOS devices merged into 7" $message "summary"
+    expect_equal "merge_apart: 10 MOS devices merged into 8" $message "summary"
     expect_equal "[dict get [merge_case merge_apart.spice] text]" [case_text build tests merge merge_apart.spice] "written netlist"
 }

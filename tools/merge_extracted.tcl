@@ -148,12 +148,13 @@ proc nr::merge::device {line number} {
         model $model values $values others $others]
 }
 
-# Devices that may merge share this key. Note that w is summed, not compared,
-# so fingers of unequal width would merge into their mean width per finger.
+# Devices that may merge share this key. Fingers of another width stay
+# apart as well, because the kit's model sees w/ng as the width of a finger.
 proc nr::merge::group_key {scope device} {
     variable summed
-    set parameters {}
-    dict for {name number} [dict get $device values] {
+    set values [dict get $device values]
+    set parameters [list [list finger [format %.6g [expr {[dict get $values w] / [dict get $values ng]}]]]]
+    dict for {name number} $values {
         if {$name ni $summed} {
             lappend parameters [list $name $number]
         }

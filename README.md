@@ -39,6 +39,8 @@ Outside CI, `make long` runs the long form of every bench of the clock (signoff/
 
 `make layout` builds every primitive into build/ (doc/primitives.md), and `make check-rings`, `make check-latchup` and `make check-wide-metal` run our own layout checks on them (doc/checks.md): every guard ring closed and tied, LU.b, and the space beside wide metal. `make test` runs all three after the layouts.
 
+signoff simulates the stage array from our merged extraction, which `make merged` writes into build/merged: Magic's capacitance-only netlist with the parallel fingers of each device merged into one (tools/merge_extracted.tcl, doc/primitives.md, Merged extraction). `make merge-compare`, which `make test` runs after the sign-off, holds the capacitance bench on the merged netlist against Magic's own within 0.1%. `signoff sim signoff/crossings.toml cap` runs the capacitance bench once at six crossings of corners that the locked ones leave out.
+
 The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is not set. signoff judges what we have built and builds nothing itself, so every layout, netlist and bench is ours.
 
 ## Repository
@@ -50,11 +52,11 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | layout/primitives | one generator per primitive with its parameter file, each writing its own netlist (the stage array's map comes from tools/stage_map.tcl, the divider's EXTBlock from a KLayout script, the chains' Verilog models sit beside them) |
 | bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the edge finder that the clock, trim, linearity and supply blocks share (edges.ctl, pasted in by the testbench generator), the script that reads each run's CPU time, and the decks of the primitives' benches (DC balance, capacitance, divider ratios, chain edges) and the release gate |
 | checks/ | our own checks: the common-centroid check of a generator's placement, the check that an exported netlist holds kit devices only, and the layout checks of guard rings, LU.b and wide-metal spacing (doc/checks.md) |
-| signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study), the locked limits and the pending list |
+| signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study, crossings for the corner crossings of the capacitor arrays), the locked limits and the pending list |
 | doc/ | design notes, the primitives and their figures, our own layout checks, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
 | xschem/ | cell descriptions in cells/, the schematics and symbols drawn from them, the drawing library and xschem's start-up file |
-| tools/ | machine set-up, the stage array's map, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare` and `make long` |
+| tools/ | machine set-up, the stage array's map, the merged extraction, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare`, `make merge-compare` and `make long` |
 | .ci/ | the CI entry point |
 
 The other folders of ninramp architecture (Flow and repository), layout/blocks, model/ and views/, arrive with the blocks that need them.

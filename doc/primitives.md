@@ -72,23 +72,40 @@ tests/faults/pair_off_centroid.patch draws the first row of nr_pair_l as ABBAA. 
 
 ## Unit MIM arrays
 
-nr_caparray draws a grid of equal square cap_cmim units and a parameter map that says which capacitor each unit belongs to. Each capacitor names its top net and either a bottom net or a switch gate. The grid is closed by a ring of tied dummy units, and a column of dummies (`-` in the map) can be placed inside as well.
+nr_caparray draws a grid of equal square cap_cmim units and a parameter map that says which capacitor each unit belongs to. Each capacitor names its top net and a bottom net, a switch gate, or both. The grid is closed by a ring of tied dummy units, and a column of dummies (`-` in the map) can be placed inside as well.
 
 Every unit has its own Metal5 bottom plate, 0.6 um larger than the MIM on each side (MIM.c), and a tab below it. A via stack at the tab takes the bottom plate down to Metal1, 0.81 um clear of the MIM so that no Via4 touches the bottom plate under the capacitor. The TopMetal1 over each MIM carries a TopVia2 to a TopMetal2 strap that runs the length of the column. Each column therefore holds one top net, and the generator refuses a map that mixes two. The straps of a net meet on a TopMetal1 bus above the array, where its pin is placed. A bottom plate on VSS joins the Metal1 rail of its row. A bottom plate that is brought out goes on a Metal2 lane of its column and then on a Metal3 bus below the array. A switched unit has its own NMOS (0.3/0.13 um) under the tab, with its drain on the bottom plate, its source on the row's rail and its gate on a lane. Every switched unit therefore carries the same switch, tab, stack and stub, so a trim bit's bottom-plate parasitic and its off-state junction scale with its weight (review R13). Dummy units have both plates on VSS. Their TopMetal1 straps close a ring that drops to Metal5 at two corners, and every dummy column carries a VSS TopMetal2 strap, so every active strap has a strap beside it on both sides. A p+ ring and a p+ tap beside every switch tie the substrate.
+
+Three options serve the stage array. A switched capacitor that also names a bottom net has its bottom plates joined: its units must fill one rectangle of the map, one Metal5 plate covers the rectangle, and its unit switches are then in parallel. `gaps` puts extra space below given map rows, and `lanes all` draws every switch gate's lane in every column, whether a unit there uses it or not. A fixed row (`fixed`) adds one large MIM over each run of equal labels above the top-plate buses, with its bottom plate on VSS. The straps of the columns below run on up to it, so the generator refuses a fixed MIM whose net differs from its columns.
 
 The unit pitch is the unit side plus 1.65 um across the columns and plus 2.0 um along them. For a 2.58 um unit that is 4.23 x 4.58 um, of which the MIM fills 34%. The 1.65 um gap keeps the TopMetal1 of neighbouring units 1.64 um apart (TM1.b), and the 2.0 um holds the tab.
 
 | Cell | Unit (um) | Grid of capacitors | Capacitors | Dummies | Area (um2) |
 |---|---|---|---|---|---|
 | nr_caparray_s | 2.58 | 4 x 4 | A and B of 8 units, columns ABBA | ring of 20 | 1,243 |
-| nr_caparray_stage | 2.58 | 38 x 17 | four stages of C0 (89 units) and six trim bits, 608 units and 252 switches | ring of 114, centre column of 38 | 18,102 |
+| nr_caparray_stage | 2.58 | 16 x 17 | four stages, each of six trim bits (63 units on 6 joined bottom nets, 6 switch devices of 1 to 32 fingers) and C0 (one unit and two MIMs of 6.81 x 44.385 um) | ring of 70, centre column of 16, three strips beside the C0 MIMs | 14,706 |
 | nr_caparray_l | 2.58 | 32 x 32 | A to D of 256 units, columns ABCDDCBA | ring of 132 | 27,069 |
 
-The stage array's map is written from the sizing by tools/stage_map.tcl, and a test fails when the committed map differs from what the script writes from build/sizing/sizes.tcl. The four stages take four columns each in the order ABCDABCD-DCBADCBA, around a dummy column at the centre, so that the columns of a stage mirror about the centre and no two columns of a stage are neighbours. Within a stage every label is placed in pairs that are point-symmetric about the centre. C0 (89 units) and bit 0 (1 unit) have odd counts, so bit 0 takes the stage's place nearest the centre and one C0 unit its mirror. Our centroid test (tests/test_caparray.tcl) holds each capacitor of nr_caparray_s and nr_caparray_l and each stage of the stage array to the array's centre within 5 nm, bits 1 to 5 of every stage too, and C0 within a tenth of a pitch.
+### Stage array
+
+The stage array holds the four stage capacitors of the clock with their trim. Each stage takes two pairs of neighbouring columns, in the order AABBCCDD-DDCCBBAA around a dummy column at the centre, so that every stage lies on the array's centre and every pair has another stage's pair or a dummy column on each side. The left pair holds bit 5, 32 units under one bottom plate. The right pair holds the other bits from the top down as runs under a plate each: bit 4 in eight rows, bit 3 in four, bit 2 in two and bit 1 in one, and the last row holds bit 0 beside one C0 unit. The 24 bottom-plate nets (four stages of six bits) each carry one switch device in the typed netlist, with as many 0.3 um fingers as the bit has units, and Magic's 252 unit switches merge into the same 24 (Merged extraction, below).
+
+Every trim unit keeps its own tab, stack, switch and gate stub, and every column carries all six TRIM lanes under its units, so each unit sees the same metal below its plate whatever its bit. Beside a unit lie only its own plate, the same bit of another stage (which all four stages switch together) or a dummy, and every run ends on 1.55 um of extra space above and below (2.0 um between plates). In the earlier interleaved map an off bit's plate coupled to neighbours of other bits, which counted only while they were on (review R30). The rest of C0, 88 units' worth in the kit's model, is one 6.81 x 44.385 um MIM over each of the stage's two pairs, above the top-plate buses, at 457.5 fF each by hand (1.5 fF/um2 times the area and 40 aF/um times the perimeter). The dummy column and the ring columns continue as MIM strips between and beside them, so each large MIM has a neighbour 1.65 um away on both sides.
+
+Each column's strap runs without a break from its lowest unit through the bus stack to the C0 MIM above, so that every strap crosses all four top-plate buses. The buses run the whole width of the array, and a VSS bus closes the stack at each end, so each bus has a neighbour 1.7 um away on both sides. tools/stage_map.tcl writes the map, the gaps and the C0 height from the sizing's unit side, C0 count and bit count, and a test fails when the committed entry differs from what it writes from build/sizing/sizes.tcl. Our centroid test (tests/test_caparray.tcl) holds every stage and its C0 MIMs to the array's centre within 5 nm across the columns, and checks that each bit takes the same rows in all four stages, so that a gradient along the columns moves the four stages alike.
+
+The array covers 85.77 x 171.28 um (14,706 um2 in the sign-off's area figure), against 18,102 um2 for the earlier map with C0 in units (review R28). The C0 MIMs with their strips, plates and space to the buses take 4,100 um2 of it. For the next sizing we built the same generator at the two trim units it weighs, with today's C0 of 925 fF (`nr::stagemap::entry` for 89 units of 2.58 um and 74 units of 2.83 um, each built by layout/build.tcl into a scratch folder, on commit 45565ad):
+
+| Trim unit (um) | Unit in the model (fF) | C0 MIM height (um) | Size (um) | Area (um2) |
+|---|---|---|---|---|
+| 2.58 | 10.397 | 44.385 | 85.77 x 171.28 | 14,690 |
+| 2.83 | 12.466 | 41.145 | 90.52 x 172.54 | 15,618 |
+
+The sizes are the LEF's. Without the C0 MIMs the trim part takes about 10,600 and 11,600 um2.
 
 ### Capacitance after extraction
 
-The capacitance bench (bench/primitives_cap.sp) drives one top plate at a time with 1 V at 1 MHz, every other net at AC ground, and reads each capacitor from the current in its bottom plate's source, or a stage from the current into its top plate. The stage array is held at codes 0, 1, 31, 32 and 63 with its TRIM inputs tied to the rails. In the kit's model a unit is 1.5 fF/um2 of area and 40 aF/um of perimeter, 9.985 + 0.413 = 10.397 fF for 2.58 um at tt.
+The capacitance bench (bench/primitives_cap.sp) drives one top plate at a time with 1 V at 1 MHz, every other net at AC ground, and reads each capacitor from the current in its bottom plate's source. The stage array is held at codes 0, 2^k - 1 and 2^k of every bit k, and 63, one instance a code with its TRIM inputs tied to the rails, and each stage is read from the current through a 0 V source at its top plate. In the kit's model a unit is 1.5 fF/um2 of area and 40 aF/um of perimeter, 9.985 + 0.413 = 10.397 fF for 2.58 um at tt. The figures of nr_caparray_s and nr_caparray_l come from the CI run of commit 13b10e2 and are unchanged since, and those of the stage array from the two-core CI run of commit 45565ad.
 
 | Figure | Hand calculation at tt | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
@@ -96,19 +113,58 @@ The capacitance bench (bench/primitives_cap.sp) drives one top plate at a time w
 | nr_caparray_s, A less B | 0 | -0.30% | -0.28% | -0.33% |
 | nr_caparray_l, A (fF) | 2,661.7 | 2,752.9 | 3,008.2 | 2,497.8 |
 | nr_caparray_l, spread of A to D | 0 | 0.31% | 0.28% | 0.34% |
-| stage, code 63 (fF) | 1,580.3 | 1,809.2 | 1,960.8 | 1,657.8 |
-| stage, code 0 (fF) | 925.3 and the off bits | 1,255.2 | 1,346.2 | 1,166.0 |
-| stage, spread of the four stages at code 63 | 0 | 0.17% | 0.16% | 0.19% |
-| stage, step 0 to 1 (fF) | 10.4 less the off-state share | 8.50 | 9.45 | 7.53 |
-| stage, step 31 to 32 over step 0 to 1 | 1 | 0.556 | 0.588 | 0.523 |
+| stage, code 63 (fF) | 1,580.4 | 1,703.4 | 1,857.8 | 1,549.1 |
+| stage, code 0 (fF) | 925.4 and the off bits | 1,108.3 | 1,201.2 | 1,017.9 |
+| stage, spread of the four stages at code 63 | 0 | 0.045% | 0.041% | 0.049% |
+| stage, step 0 to 1 (fF) | 10.4 less the off-state share | 8.97 | 9.94 | 7.97 |
+| stage, step 31 to 32 over step 0 to 1, farthest from 1 of the four stages | 1 | 1.088 | 1.079 | 1.102 |
+| stage, largest step of the table over the capacitance below it | | 0.912% | 0.922% | 0.894% |
 
 The two-unit-type arrays come out 3% above the hand calculation. The excess is 0.32 fF a unit, which is the fringe between the MIM and its own bottom plate (40 aF/um of perimeter, 0.41 fF for this unit) that Magic's extraction adds as wiring although the kit's model already counts it. So about 3% of every extracted MIM array is counted twice, and we keep that in mind when we compare extracted and schematic figures. The A and B columns of nr_caparray_s differ by 0.3% because the PA bus lies nearer the array than the PB bus.
 
-A stage capacitor carries about 229 fF of wiring besides its 152 units. For stage 1 at tt that is 81 fF to stage 2 and 38 fF to stage 4 through the neighbouring straps, 106 fF to VSS and its own bottom plates (about 50 fF of it the perimeter counted twice), and 4 fF to other nets (read from the extracted netlist of the bench's tt run in the same CI run). In a scratch run of the same bench with the stages in the order ABCDDCBAABCDDCBA and no dummy straps, the four stages spread by 4.4%, because coupling to neighbouring straps counts in each stage's capacitance and the stages had from 4 to 8 foreign neighbours. The present order gives every stage the same count and brings the spread to 0.17% (review R29).
+A stage capacitor at code 63 carries 123 fF of wiring besides its 64 units and two C0 MIMs at tt, 35 fF of it their perimeter counted twice. The earlier map carried 229 fF. At code 0 the 63 off units add 60 fF, 0.95 fF each in series with about 1.05 fF of bottom-plate parasitic a unit, so each unit switched on adds 10.4/1.10 = 9.45 fF. Bits 1 to 5 come out at 9.45 to 9.53 fF a unit at tt, bit 0 at 8.97 fF, because its plate has a C0 unit (VSS) on one side where every other unit has its own bit. The step from 31 to 32 is therefore 1.03 to 1.10 times the step from 0 to 1 at every locked corner, where the earlier map gave 0.52 to 0.59 (review R30). Stages 1 and 4, whose pairs have a dummy on one side, read 0.8 fF more than stages 2 and 3.
 
-An unswitched bit adds its units in series with their bottom plates' parasitic. The wiring part is 2.91 to 2.96 fF a unit for every bit (read from the same netlist), so it scales with the weight as R13 asks. From 0.9 to 1.7 fF of it, depending on the bit, is coupling to neighbouring bottom plates, which counts only while the neighbour is switched on, so the off-state share of a unit depends on the code. That is why the step from 31 to 32 is only 0.52 to 0.59 of the step from 0 to 1, inside the half step that R13 allows but close to it at ff and 85 C (review R30). Our row stage_carry holds it between 0.5 and 1.5.
+The bench's table of every stage at every corner is what the next sizing works from. Each cell gives the mean of the four stages in fF, with the least and the greatest in brackets:
 
-The array moves the trim away from the sizing (review R27). From the figures above, with the mean step (C63 - C0)/63, code 25 lies 17.5% above code 0 and 18.5% below code 63 at tt (16.7 to 18.1% and 17.9 to 18.9% over the three corners), where the sizing's ratio of 95.17 gives 26.3% and 24.0%. The parasitic of the top plate and of the off bits raises C(0) from 925 fF to 1,255 fF. These are estimates for the array alone. The clock's trim rows are judged when the core is laid out, and its sizing must then take in the extracted array.
+| Code | tt | ss, 0 C | ff, 85 C |
+|---|---|---|---|
+| 0 | 1,108.3 (1,107.9 to 1,108.8) | 1,201.2 (1,200.8 to 1,201.7) | 1,017.9 (1,017.5 to 1,018.3) |
+| 1 | 1,117.3 (1,116.9 to 1,117.8) | 1,211.2 (1,210.8 to 1,211.6) | 1,025.9 (1,025.4 to 1,026.3) |
+| 2 | 1,127.3 (1,126.9 to 1,127.8) | 1,222.2 (1,221.8 to 1,222.6) | 1,034.9 (1,034.4 to 1,035.3) |
+| 3 | 1,136.2 (1,135.8 to 1,136.6) | 1,232.0 (1,231.6 to 1,232.4) | 1,042.7 (1,042.3 to 1,043.1) |
+| 4 | 1,146.5 (1,146.1 to 1,147.0) | 1,243.3 (1,242.9 to 1,243.7) | 1,052.0 (1,051.6 to 1,052.4) |
+| 7 | 1,174.0 (1,173.6 to 1,174.4) | 1,273.7 (1,273.3 to 1,274.1) | 1,076.4 (1,076.0 to 1,076.9) |
+| 8 | 1,184.4 (1,184.0 to 1,184.9) | 1,285.1 (1,284.8 to 1,285.6) | 1,085.9 (1,085.4 to 1,086.3) |
+| 15 | 1,249.7 (1,249.3 to 1,250.1) | 1,357.2 (1,356.9 to 1,357.7) | 1,144.0 (1,143.7 to 1,144.5) |
+| 16 | 1,260.2 (1,259.8 to 1,260.7) | 1,368.7 (1,368.3 to 1,369.2) | 1,153.5 (1,153.1 to 1,154.0) |
+| 31 | 1,401.2 (1,400.9 to 1,401.7) | 1,524.3 (1,524.0 to 1,524.8) | 1,279.3 (1,279.0 to 1,279.8) |
+| 32 | 1,410.6 (1,410.1 to 1,411.1) | 1,534.7 (1,534.2 to 1,535.2) | 1,287.7 (1,287.2 to 1,288.2) |
+| 63 | 1,703.4 (1,703.0 to 1,703.8) | 1,857.8 (1,857.4 to 1,858.2) | 1,549.1 (1,548.8 to 1,549.5) |
+
+The array still moves the trim away from the sizing, which counts C0 as 925 fF and the unit as 10.4 fF (review R27). With these figures, code 25 at tt (interpolated between the codes of the table) lies about 21% above code 0 and 21% below code 63, where the sizing's ratio of 95.17 gives 26.3% and 24.0%. The clock's own figures follow when the array is sized again and placed in the clock.
+
+### Merged extraction
+
+Magic extracts every finger as a device, and the stage array has 252 unit switches. Simulated that way the clock would run at about 85 CPU s per us of transient (review R31), so signoff simulates the stage array from our own netlist, named in its `extracted` key. `make merged` takes Magic's capacitance-only extraction (`signoff extract` with the key emptied, since with the key set it hands back our own netlist) and writes build/merged/CELL.spice with tools/merge_extracted.tcl. Fingers of equal length on the same gate, bulk and source and drain nets (in either order) become one device whose w, ng, ad, as, pd and ps are the sums, named as the first finger. No m= is written. Dummies merge among themselves and are kept, because their junctions load the source net. A finger with as=0, which the kit's subcircuit reads as a request to compute all four junction values itself, first gets the values that the kit would give it.
+
+The kit divides the outer fringe capacitance (cfrw) by ng, so a device of ng fingers has 1/ng of the gate to drain and gate to source fringe that its fingers have apart, 0.2 fF per um of width on an NMOS and 0.1 fF on a PMOS. Unmended, the stage array's merged netlist read 2.5 fF (0.23%) less at code 0 than Magic's. The merge therefore writes the difference back as one capacitor from gate to drain and one from gate to source of each merged device, 1.86 fF for the 32 fingers of bit 5. A test holds eight 0.4 um fingers against their merged device in ngspice: within 0.9% (NMOS) and 0.95% (PMOS) on both sides with the fringe put back, and 35% and 26% low without it. The rest is a small dependence of the kit's intrinsic capacitance on ng.
+
+`make merge-compare`, which `make test` runs, holds the capacitance bench at tt on both netlists together. On commit 45565ad every one of the 48 stage figures agrees within 0.008% (stage 3 at code 0, 1,107.93 against 1,107.84 fF), and code 63, with every switch on, to the last digit. Magic's netlist holds 252 MOS devices and 353 MIM units, the merged one 24 MOS devices, the same 353 MIM units and 40 fringe capacitors. signoff's LVS matches the merged netlist to the schematic (377 devices and 11 ports), and its pex check reads 2,242 fF of wiring in it.
+
+### Corner crossings
+
+`signoff sim signoff/crossings.toml cap` runs the same bench, on the merged netlist, at six crossings that the locked corners leave out (all at 1.2 V). We ran it once on commit 45565ad, outside CI:
+
+| Crossing | Step 31 to 32 over 0 to 1 | Step 0 to 1 over C(0) | Largest step of the table | Spread at code 63 |
+|---|---|---|---|---|
+| ss, 85 C, worst-case MIM | 1.079 | 0.827% | 0.921% | 0.041% |
+| ff, 0 C, best-case MIM | 1.100 | 0.789% | 0.901% | 0.049% |
+| ss, 0 C, best-case MIM | 1.100 | 0.787% | 0.899% | 0.049% |
+| ff, 85 C, worst-case MIM | 1.080 | 0.824% | 0.918% | 0.041% |
+| sf, 27 C | 1.088 | 0.809% | 0.912% | 0.045% |
+| fs, 27 C | 1.088 | 0.810% | 0.913% | 0.045% |
+
+The carry ratio is the stage farthest from 1. Every crossing meets our rows stage_carry (0.5 to 1.5) and stage_spread (at most 0.5%). Only the MIM corner moves the figures, as expected of a passive array whose switches sit at 1 MHz with their gates at the rails. The same crossings on commit 72de5f7, the earlier map with its own bench (stage 1 only), gave a carry ratio of 0.519 at ff, 0 C with best-case MIM and 0.65 to 0.70% for the step at code 0, where this map reads 1.100 and 0.79 to 0.83%.
 
 ## rppd dividers
 
