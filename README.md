@@ -17,7 +17,7 @@ make test   # installs what is missing, runs the sizing, our tests and the sign-
 
 Schematics are drawn from a Tcl description of each cell in xschem/cells: `make schematics` draws them into xschem/, where they are committed, `make schematics-check` fails when a committed schematic or symbol differs from its description, and `make netlists` exports every cell and testbench with xschem into build/. doc/schematics.md describes the format.
 
-Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. The clock has no layout yet, so its run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. Every bench runs its short form there, and `.ci/run` took 42 minutes held to two cores on commit 850e208 and 10.5 minutes on eight on commit e4d0933 (doc/clock.md, Run time). The run leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
+Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. The clock has no layout yet, so its run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. Every bench runs its short form there, and `.ci/run` took 28.8 minutes held to two cores on commit 45565ad and 10.5 minutes on eight on commit e4d0933 (doc/clock.md, Run time). The run leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
 
 Outside CI, `make long` runs the long form of every bench of the clock (signoff/long.toml) at the three locked corners, the carry bench in its 10 samples, and holds the full trim sweep against the short set that CI runs; `make -j4 long` runs four benches at a time. `make clock-compare` holds the one-transient clock and tracking benches against the clock bench of commit 45f360c at tt (signoff/study.toml), and `signoff sim signoff/study.toml period_study --schematic` measures how the period settles. `make plots` draws the trim and control curves from the logs of `make long`.
 

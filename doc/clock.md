@@ -287,7 +287,7 @@ Every bench prints the length of its transient (tran_us) and the CPU time of its
 | recovery | 3 | 20.5 us | 320 s | 15.6 s |
 | total | 58 | 128.8 us | 3,898 s | 30.3 s |
 
-The whole `.ci/run` took 2,053 s (34.2 minutes) held to two cores, 1,974 s of it in the clock's spec check, and 629 s (10.5 minutes) on all eight cores, 553 s of it in the spec check (same commit, a clean clone with an empty HOME). The CI run on commit 007637b, with the earlier benches of 12 to 36 us a run, took 107 minutes on 8 cores and was never run on two. The recovery bench costs half as much per microsecond as the others, because its ring stands still for much of each case. Later commits added the primitives, their benches and our layout checks: `.ci/run` held to two cores took 2,254 s on commit 13b10e2, 2,271 s on f84621f and 2,536 s (42.3 minutes) on 850e208, of which the clock's spec check took 2,122, 2,140 and 2,337 s. The first two ran while a second CI run held two other cores. The spec check's benches did not change between these commits, and we put its spread of about 10% down to the load on the rest of the machine (not separated).
+The whole `.ci/run` took 2,053 s (34.2 minutes) held to two cores, 1,974 s of it in the clock's spec check, and 629 s (10.5 minutes) on all eight cores, 553 s of it in the spec check (same commit, a clean clone with an empty HOME). The CI run on commit 007637b, with the earlier benches of 12 to 36 us a run, took 107 minutes on 8 cores and was never run on two. The recovery bench costs half as much per microsecond as the others, because its ring stands still for much of each case. Later commits added the primitives, their benches and our layout checks: `.ci/run` held to two cores took 2,254 s on commit 13b10e2, 2,271 s on f84621f and 2,536 s (42.3 minutes) on 850e208, of which the clock's spec check took 2,122, 2,140 and 2,337 s. The first two ran while a second CI run held two other cores. The spec check's benches did not change between these commits, and we put its spread of about 10% down to the load on the rest of the machine (not separated). On commit 45565ad, which redrew the stage array but left the clock's schematic and benches as they were, `.ci/run` held to two cores took 1,726 s (28.8 minutes) with the machine otherwise nearly idle, and the clock's benches used 3,091 CPU s for the same 128.7 us, 24.0 s/us.
 
 The rate, about 32 CPU s per us of transient with two runs at a time, is above the 25 to 30 s/us that ninramp architecture (Benches, CI budget) counts. At trtol 1, the first two-core run (commit 12f6990) went at 42 to 47 s/us and took 48.6 minutes, so the benches now integrate at trtol 2 (Clock bench), the carry bench measures one period a code and the linearity bench settles to 0.1%. The short forms came to 129 us against the 111 us that the plan counts for the same benches: the trim sweep holds two measured periods and a settling period a code and a start-up of about eight periods, 5.3 us a corner against 4.2, and the carry bench 3.7 us a sample against 2.5.
 

@@ -101,7 +101,7 @@ The array covers 85.77 x 171.28 um (14,706 um2 in the sign-off's area figure), a
 | 2.58 | 10.397 | 44.385 | 85.77 x 171.28 | 14,690 |
 | 2.83 | 12.466 | 41.145 | 90.52 x 172.54 | 15,618 |
 
-The sizes are the LEF's. Without the C0 MIMs the trim part takes about 10,600 and 11,600 um2.
+The sizes and areas are the LEF's; signoff's area figure, which counts the implants around the ring, reads 14,706 and 15,634 um2. The 2.83 um build passes the kit's DRC and signoff's LVS in a scratch run (`signoff run` with `--only drc,lvs` on a configuration of that cell alone). Without the C0 MIMs the trim part takes about 10,600 and 11,600 um2.
 
 ### Capacitance after extraction
 
