@@ -90,7 +90,7 @@ The unit pitch is the unit side plus 1.65 um across the columns and plus 2.0 um 
 
 The stage array holds the four stage capacitors of the clock with their trim. Each stage takes two pairs of neighbouring columns, in the order AABBCCDD-DDCCBBAA around a dummy column at the centre, so that every stage lies on the array's centre and every pair has another stage's pair or a dummy column on each side. The left pair holds bit 5, 32 units under one bottom plate. The right pair holds the other bits from the top down as runs under a plate each: bit 4 in eight rows, bit 3 in four, bit 2 in two and bit 1 in one, and the last row holds bit 0 beside one C0 unit. The 24 bottom-plate nets (four stages of six bits) each carry one switch device in the typed netlist, with as many 0.3 um fingers as the bit has units, and Magic's 252 unit switches merge into the same 24 (Merged extraction, below).
 
-Every trim unit keeps its own tab, stack, switch and gate stub, and every column carries all six TRIM lanes under its units, so each unit sees the same metal below its plate whatever its bit. Beside a unit lie only its own plate, the same bit of another stage (which all four stages switch together) or a dummy, and every run ends on 1.55 um of extra space above and below (2.0 um between plates). In the earlier interleaved map an off bit's plate coupled to neighbours of other bits, which counted only while they were on (review R30). The rest of C0, 88 units' worth in the kit's model, is one 6.81 x 44.385 um MIM over each of the stage's two pairs, above the top-plate buses, at 457.5 fF each by hand (1.5 fF/um2 times the area and 40 aF/um times the perimeter). The dummy column and the ring columns continue as MIM strips between and beside them, so each large MIM has a neighbour 1.65 um away on both sides.
+Every trim unit keeps its own tab, stack, switch and gate stub, and every column carries all six TRIM lanes under its units, so each unit sees the same metal below its plate whatever its bit. Beside a unit lie only its own plate, the same bit of another stage (which all four stages switch together), a dummy or, for bit 0, a C0 unit, and every run ends on 1.55 um of extra space above and below (2.0 um between plates). In the earlier interleaved map an off bit's plate coupled to neighbours of other bits, which counted only while they were on (review R30). The rest of C0, 88 units' worth in the kit's model, is one 6.81 x 44.385 um MIM over each of the stage's two pairs, above the top-plate buses, at 457.5 fF each by hand (1.5 fF/um2 times the area and 40 aF/um times the perimeter). The dummy column and the ring columns continue as MIM strips between and beside them, so each large MIM has a neighbour 1.65 um away on both sides.
 
 Each column's strap runs without a break from its lowest unit through the bus stack to the C0 MIM above, so that every strap crosses all four top-plate buses. The buses run the whole width of the array, and a VSS bus closes the stack at each end, so each bus has a neighbour 1.7 um away on both sides. tools/stage_map.tcl writes the map, the gaps and the C0 height from the sizing's unit side, C0 count and bit count, and a test fails when the committed entry differs from what it writes from build/sizing/sizes.tcl. Our centroid test (tests/test_caparray.tcl) holds every stage and its C0 MIMs to the array's centre within 5 nm across the columns, and checks that each bit takes the same rows in all four stages, so that a gradient along the columns moves the four stages alike.
 
@@ -145,9 +145,9 @@ The array still moves the trim away from the sizing, which counts C0 as 925 fF a
 
 ### Merged extraction
 
-Magic extracts every finger as a device, and the stage array has 252 unit switches. Simulated that way the clock would run at about 85 CPU s per us of transient (review R31), so signoff simulates the stage array from our own netlist, named in its `extracted` key. `make merged` takes Magic's capacitance-only extraction (`signoff extract` with the key emptied, since with the key set it hands back our own netlist) and writes build/merged/CELL.spice with tools/merge_extracted.tcl. Fingers of equal length on the same gate, bulk and source and drain nets (in either order) become one device whose w, ng, ad, as, pd and ps are the sums, named as the first finger. No m= is written. Dummies merge among themselves and are kept, because their junctions load the source net. A finger with as=0, which the kit's subcircuit reads as a request to compute all four junction values itself, first gets the values that the kit would give it.
+Magic extracts every finger as a device, and the stage array has 252 unit switches. Simulated that way the clock would run at about 85 CPU s per us of transient (review R31), so signoff simulates the stage array from our own netlist, named in its `extracted` key. `make merged` takes Magic's capacitance-only extraction (`signoff extract` with the key emptied, since with the key set it hands back our own netlist) and writes build/merged/CELL.spice with tools/merge_extracted.tcl. Fingers of equal length and width on the same gate, bulk and source and drain nets (in either order) become one device whose w, ng, ad, as, pd and ps are the sums, named as the first finger. No m= is written. Dummies merge among themselves and are kept, because their junctions load the source net. A finger with as=0, which the kit's subcircuit reads as a request to compute all four junction values itself, first gets the values that the kit would give it.
 
-The kit divides the outer fringe capacitance (cfrw) by ng, so a device of ng fingers has 1/ng of the gate to drain and gate to source fringe that its fingers have apart, 0.2 fF per um of width on an NMOS and 0.1 fF on a PMOS. Unmended, the stage array's merged netlist read 2.5 fF (0.23%) less at code 0 than Magic's. The merge therefore writes the difference back as one capacitor from gate to drain and one from gate to source of each merged device, 1.86 fF for the 32 fingers of bit 5. A test holds eight 0.4 um fingers against their merged device in ngspice: within 0.9% (NMOS) and 0.95% (PMOS) on both sides with the fringe put back, and 35% and 26% low without it. The rest is a small dependence of the kit's intrinsic capacitance on ng.
+The kit divides the outer fringe capacitance (cfrw) by ng, so a device of ng fingers has 1/ng of the gate to drain and gate to source fringe that its fingers have apart, 0.2 fF per um of width on an NMOS and 0.1 fF on a PMOS. Without it, the stage array's merged netlist read 2.5 fF (0.23%) less at code 0 than Magic's (a scratch run of the bench at tt before the fringe was put back). The merge therefore writes the difference back as one capacitor from gate to drain and one from gate to source of each merged device, 1.86 fF for the 32 fingers of bit 5. A test holds eight 0.4 um fingers against their merged device in ngspice: within 0.9% (NMOS) and 0.95% (PMOS) on both sides with the fringe put back, and 35% and 26% low without it. The rest is a small dependence of the kit's intrinsic capacitance on ng.
 
 `make merge-compare`, which `make test` runs, holds the capacitance bench at tt on both netlists together. On commit 45565ad every one of the 48 stage figures agrees within 0.008% (stage 3 at code 0, 1,107.93 against 1,107.84 fF), and code 63, with every switch on, to the last digit. Magic's netlist holds 252 MOS devices and 353 MIM units, the merged one 24 MOS devices, the same 353 MIM units and 40 fringe capacitors. signoff's LVS matches the merged netlist to the schematic (377 devices and 11 ports), and its pex check reads 2,242 fF of wiring in it.
 
