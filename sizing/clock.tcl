@@ -42,10 +42,14 @@ proc nr::sizing::failures {records} {
     return $failed
 }
 
-# Unit capacitor of side a (um): the area and perimeter terms of the kit's
+# MIM of width and length in um: the area and perimeter terms of the kit's
 # cmim_core model, the area term scaled by the MIM corner
+proc nr::sizing::mim_capacitance {width length scale} {
+    return [expr {($scale * 1.5 * $width * $length + 0.04 * 2 * ($width + $length)) * 1e-15}]
+}
+
 proc nr::sizing::unit_capacitance {side scale} {
-    return [expr {($scale * 1.5 * $side * $side + 2 * 0.04 * 2 * $side) * 1e-15}]
+    return [nr::sizing::mim_capacitance $side $side $scale]
 }
 
 # Side of the unit on a 5 nm grid that comes closest to the capacitance

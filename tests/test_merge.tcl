@@ -22,12 +22,8 @@ proc merge_close {expected actual what} {
 }
 
 proc merge_kit_file {model} {
-    set root /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set root $::env(PDK_ROOT)
-    }
     set kind [lindex [split $model _] 1]
-    return [file join $root ihp-sg13g2 libs.tech ngspice models sg13g2_mos${kind}_mod.lib]
+    return [file join [nr::spice::pdk] libs.tech ngspice models sg13g2_mos${kind}_mod.lib]
 }
 
 # The subcircuit of one model in the kit, from .subckt to .ends
@@ -42,7 +38,7 @@ proc merge_kit_subckt {model} {
 }
 
 # 0.102 + 0.1476 = 0.2496p, 1.28 + 1.54 = 2.82u, 0.0861 + 0.1533 = 0.2394p,
-# 0.83 + 1.15 = 1.98u, 0.3 + 0.41 = 0.71u and 1 + 2 = 3 fingers
+# 0.83 + 1.15 = 1.98u, 0.3 + 0.6 = 0.9u and 1 + 2 = 3 fingers
 test merge_sums_two_fingers {
     set result [merge_case merge_two_fingers.spice]
     expect_equal 2 [dict get $result devices] "devices"

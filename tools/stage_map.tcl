@@ -49,10 +49,12 @@ proc nr::stagemap::run_ends {bits} {
     return $ends
 }
 
-# Height of a MIM of the given width (um) whose model capacitance is the
-# target (fF): 1.5 fF/um2 of area and 40 aF/um of perimeter, on a 5 nm grid
+# Height of a MIM of the given width (um) whose capacitance in the kit's
+# model is the target (fF), on a 5 nm grid; the model is linear in height
 proc nr::stagemap::mim_height {width target} {
-    set height [expr {($target - 0.08 * $width) / (1.5 * $width + 0.08)}]
+    set base [expr {[nr::sizing::mim_capacitance $width 0 1.0] * 1e15}]
+    set per_um [expr {[nr::sizing::mim_capacitance $width 1 1.0] * 1e15 - $base}]
+    set height [expr {($target - $base) / $per_um}]
     return [format %.3f [expr {round($height * 200) / 200.0}]]
 }
 
@@ -118,7 +120,7 @@ proc nr::stagemap::build {unit c0_units bits} {
     # C0 less its unit in the grid, half over each pair
     lassign [nr::caparray::pitch [nr::nm $unit]] pitch_x
     set width [expr {($pitch_x + [nr::nm $unit]) / 1000.0}]
-    set unit_ff [expr {1.5 * $unit * $unit + 0.16 * $unit}]
+    set unit_ff [expr {[nr::sizing::unit_capacitance $unit 1.0] * 1e15}]
     set height [nr::stagemap::mim_height $width [expr {($c0_units - 1) * $unit_ff / 2.0}]]
     set fixed_map [lmap stage $column_stages {expr {$stage eq "-" ? "-" : "${stage}C"}}]
     return [list $rows $columns $caps $grid $gaps [list height $height map $fixed_map]]
@@ -179,6 +181,7 @@ if {[info exists argv0] && [file tail $argv0] eq "stage_map.tcl"} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     source $root/layout/lib/nr.tcl
     source $root/layout/primitives/nr_caparray.tcl
+    source $root/sizing/clock.tcl
     if {[catch {nr::stagemap::write {*}$argv} message]} {
         puts stderr $message
         exit 1

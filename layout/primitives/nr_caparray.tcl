@@ -191,11 +191,8 @@ proc nr::caparray::check {params} {
     }
     set lanes_max [nr::caparray::lanes_fit $side]
     for {set column 0} {$column < $columns} {incr column} {
-        set labels [lmap line $map {lindex $line $column}]
-        if {$lanes eq "all" && "-" ni $labels} {
-            set labels [dict keys $caps]
-        }
-        set needed [nr::caparray::column_lanes $caps [lsearch -all -inline -not -exact $labels -]]
+        set labels [lsearch -all -inline -not -exact [lmap line $map {lindex $line $column}] -]
+        set needed [nr::caparray::lanes_of $caps $lanes $labels]
         if {[llength $needed] > $lanes_max} {
             nr::fail "caparray: column $column needs [llength $needed] lanes ([join $needed {, }]) but a [nr::um $side] um unit fits $lanes_max"
         }
@@ -320,6 +317,15 @@ proc nr::caparray::fixed_runs {p} {
         set column [expr {$last + 1}]
     }
     return $runs
+}
+
+# Lanes of a column that holds these labels: with lanes all, every switch
+# gate of the array in a column that holds any unit
+proc nr::caparray::lanes_of {caps mode labels} {
+    if {$mode eq "all" && [llength $labels]} {
+        set labels [dict keys $caps]
+    }
+    return [nr::caparray::column_lanes $caps [lsort -unique $labels]]
 }
 
 # Lanes a column needs: switch gates, and bottom nets other than VSS
@@ -530,10 +536,7 @@ proc nr::caparray::build {params} {
                 lappend labels $label
             }
         }
-        if {[dict get $p lanes] eq "all" && [llength $labels]} {
-            set labels [dict keys $caps]
-        }
-        dict set column_lanes $column [nr::caparray::column_lanes $caps [lsort -unique $labels]]
+        dict set column_lanes $column [nr::caparray::lanes_of $caps [dict get $p lanes] $labels]
     }
 
     set shapes {}
