@@ -4,6 +4,8 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 BUILD := build
+# simulations at a time in make test, one a core of the two-core CI machine
+JOBS ?= 2
 
 # every layout/primitives/nr_GEN.tcl is a generator whose cells are the names
 # at the start of the lines of its nr_GEN.params
@@ -30,7 +32,8 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem/home)
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q --rcfile xschem/xschemrc
 
 SIZING_SOURCES := $(wildcard sizing/*.tcl) sizing/stage_op.sp signoff/clock.limits.toml \
-	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl
+	layout/primitives/nr_pair.params layout/primitives/nr_mirror.params layout/lib/nr.tcl \
+	layout/primitives/nr_caparray.tcl
 
 .PHONY: all layout merged merge-compare check-rings check-latchup check-wide-metal sizing sizing-doc sizing-doc-check schematics schematics-check netlists signoff plots clock-compare long check test setup clean
 .DELETE_ON_ERROR:
@@ -152,13 +155,18 @@ if grep -n 'IS MISSING' $(1); then echo "$(1): xschem did not find every symbol"
 grep -qvE '^([*.+]|[[:space:]]*$$)' $(1) || { echo "$(1) is empty: xschem wrote no device"; exit 1; }
 endef
 
-# a cell's netlist must hold kit devices and our own cells only, with no m=
-$(BUILD)/xschem/%.spice: xschem/%.sch $(XSCHEM_FILES) checks/netlist.tcl | $(XSCHEM_HOME)
+# a cell's netlist must hold kit devices and our own cells only, with no m=;
+# the schematics name the laid-out stage array by its symbol alone, so the
+# check reads its cells from the netlist that its layout generator writes
+SCHEMATIC_LAYOUT_CELLS := nr_caparray_stage
+SCHEMATIC_LAYOUT_GDS := $(SCHEMATIC_LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+SCHEMATIC_LAYOUT_NETLISTS := $(SCHEMATIC_LAYOUT_CELLS:%=$(BUILD)/netlist/%.spice)
+$(BUILD)/xschem/%.spice: xschem/%.sch $(XSCHEM_FILES) checks/netlist.tcl $(SCHEMATIC_LAYOUT_GDS) | $(XSCHEM_HOME)
 	@mkdir -p $(@D)
 	$(XSCHEM) --tcl "set top_is_subckt 1" -o $(abspath $(@D)) -N $(@F) $< >$(@:.spice=.log) 2>&1 \
 		|| { tail -n 5 $(@:.spice=.log); exit 1; }
 	@$(call check_netlist,$@)
-	@tclsh checks/netlist.tcl $@ $* >/dev/null || { rm -f $@; exit 1; }
+	@tclsh checks/netlist.tcl $@ $* $(SCHEMATIC_LAYOUT_NETLISTS) >/dev/null || { rm -f $@; exit 1; }
 
 # testbenches: a plain deck whose first line is the title, with its subcircuits
 $(BUILD)/bench/%.spice: xschem/%.sch $(XSCHEM_FILES) | $(XSCHEM_HOME)
@@ -180,11 +188,12 @@ signoff: layout netlists merged
 	signoff run signoff/primitives.toml
 	signoff run signoff/clock.toml
 
-# trim and control curves from the long forms of make long, for doc/clock.md
+# trim and control curves from the long forms of make long on the mixed netlist,
+# for doc/clock.md
 SIM_RUNS := $(BUILD)/signoff
 plots:
-	tclsh tools/plot_curves.tcl trim doc/trim_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SIM_RUNS)/long.sim.trimsweep/spec/trimsweep/$(corner)/run.log)
-	tclsh tools/plot_curves.tcl control doc/control_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(SIM_RUNS)/long.sim.linearity/spec/linearity/$(corner)/run.log)
+	tclsh tools/plot_curves.tcl trim doc/trim_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(BUILD)/mixed/long/trimsweep/$(corner)/run/ngspice.log)
+	tclsh tools/plot_curves.tcl control doc/control_curve.svg $(foreach corner,tt ss_cold ff_hot,$(corner)=$(BUILD)/mixed/long/linearity/$(corner)/run/ngspice.log)
 
 check:
 	tclsh tests/run.tcl
@@ -203,7 +212,10 @@ test: setup
 	$(MAKE) netlists
 	$(MAKE) check
 	$(MAKE) signoff
+	$(MAKE) array-compare
 	$(MAKE) merge-compare
+	$(MAKE) -j$(JOBS) mixed
+	$(MAKE) mixed-compare
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || true
 
@@ -219,22 +231,61 @@ clock-compare: netlists
 	tclsh tools/compare_clock.tcl $(SIM_RUNS)/study.sim.clock_reference/spec/clock_reference/tt/run.log \
 		$(SIM_RUNS)/clock.sim.clock/spec/clock/tt/run.log $(SIM_RUNS)/clock.sim.tracking/spec/tracking/tt/run.log
 
-# long forms of the clock's benches at the locked corners (the carry bench in
-# its 10 samples), outside CI, and the full trim sweep held against the short
-# set at each corner; make -j4 long runs four benches at a time
+# The clock's benches on the mixed netlist, the schematic of the rest with our
+# merged extraction of the stage array (tools/mixed_sim.tcl). signoff holds the
+# array's own schematic to the ROW/schematic items, so these runs judge the
+# clock as it is trimmed. CI runs the short forms at the locked corners; make
+# long runs the samples, every long form and the full trim sweep against the
+# short set. make -jN runs N simulations at a time.
 CORNERS := tt ss_cold ff_hot
-LONG_BENCHES := clock tracking trimsweep trimcarry linearity supplysens recovery
-long: long-compare-trim
+STAGE_ARRAY := $(BUILD)/merged/nr_caparray_stage.spice
+MIXED_BENCHES := clock tracking trimsweep linearity
+LONG_BENCHES := clock tracking trimsweep linearity supplysens recovery
+MIXED_RUNS = $(foreach bench,$(MIXED_BENCHES),$(CORNERS:%=$(BUILD)/mixed/$(bench)/%))
+MIXED_SAMPLES = $(foreach seed,$(shell seq 1 30),$(BUILD)/mixed/clock/seed_$(seed)) \
+	$(foreach seed,$(shell seq 1 10),$(BUILD)/mixed/trimcarry/seed_$(seed))
+LONG_RUNS = $(foreach bench,$(LONG_BENCHES),$(CORNERS:%=$(BUILD)/mixed/long/$(bench)/%)) \
+	$(foreach seed,$(shell seq 1 10),$(BUILD)/mixed/long/trimcarry/seed_$(seed))
 
-$(LONG_BENCHES:%=long-%): long-%: netlists
-	signoff sim signoff/long.toml $* --schematic $(if $(filter trimcarry,$*),,--samples 0)
+# stem BENCH/POINT or long/BENCH/POINT, POINT a corner or seed_N at tt
+mixed_words = $(subst /, ,$1)
+mixed_point = $(lastword $(call mixed_words,$1))
+mixed_bench = $(word $(words $(wordlist 2,$(words $(call mixed_words,$1)),$(call mixed_words,$1))),$(call mixed_words,$1))
+mixed_deck = $(firstword $(if $(filter long/%,$1),$(wildcard $(BUILD)/bench/tb_$(call mixed_bench,$1)_long.spice)) \
+	$(BUILD)/bench/tb_$(call mixed_bench,$1).spice)
+mixed_corner = $(if $(filter seed_%,$(call mixed_point,$1)),tt,$(call mixed_point,$1))
+mixed_seed = $(patsubst seed_%,%,$(filter seed_%,$(call mixed_point,$1)))
 
-long-short-trimsweep: netlists
-	signoff sim signoff/clock.toml trimsweep --schematic --samples 0
+$(BUILD)/mixed/%/figures.txt: $(NETLISTS) $(STAGE_ARRAY) tools/mixed_sim.tcl
+	tclsh tools/mixed_sim.tcl run $(@D) $(call mixed_deck,$*) $(STAGE_ARRAY) $(call mixed_corner,$*) $(call mixed_seed,$*)
 
-long-compare-trim: $(LONG_BENCHES:%=long-%) long-short-trimsweep
+mixed: $(MIXED_RUNS:%=%/figures.txt)
+	tclsh tools/mixed_sim.tcl judge signoff/clock.limits.toml $(MIXED_RUNS)
+
+# the sizing's model of the array from the table before (round 1) against the
+# redrawn array's capacitance bench in sign-off, within 3% at each corner
+array-compare:
+	tclsh tools/compare_array.tcl $(BUILD)/sizing/table.tcl \
+		$(foreach corner,$(CORNERS),$(corner)=$(SIM_RUNS)/primitives/spec/cap/$(corner)/run.log)
+
+# the short trim sweep on the mixed netlist against the sizing's prediction,
+# each figure within a tenth of the predicted step (doc/clock.md, Trim)
+prediction-compare: $(foreach corner,$(CORNERS),$(BUILD)/mixed/trimsweep/$(corner)/figures.txt)
+	tclsh tools/compare_prediction.tcl $(BUILD)/sizing/table.tcl signoff/clock.limits.toml \
+		$(foreach corner,$(CORNERS),$(corner)=$(BUILD)/mixed/trimsweep/$(corner)/run/ngspice.log)
+
+# the clock bench at tt on Magic's own extraction of the array against the
+# merged one: the same code, the period within 0.05%, the edges within 10 ps
+mixed-compare: $(BUILD)/mixed/clock/tt/figures.txt
+	tclsh tools/mixed_sim.tcl run $(BUILD)/mixed/unmerged/clock/tt $(BUILD)/bench/tb_clock.spice \
+		$(BUILD)/extracted/nr_caparray_stage.spice tt
+	tclsh tools/compare_mixed.tcl $(BUILD)/mixed/clock/tt/run/ngspice.log $(BUILD)/mixed/unmerged/clock/tt/run/ngspice.log
+
+long: $(MIXED_RUNS:%=%/figures.txt) $(MIXED_SAMPLES:%=%/figures.txt) $(LONG_RUNS:%=%/figures.txt)
+	tclsh tools/mixed_sim.tcl judge signoff/clock.limits.toml $(MIXED_RUNS) $(MIXED_SAMPLES)
+	tclsh tools/mixed_sim.tcl judge signoff/clock.limits.toml $(LONG_RUNS)
 	tclsh tools/compare_trim.tcl $(foreach corner,$(CORNERS),$(corner) \
-		$(SIM_RUNS)/clock.sim.trimsweep/spec/trimsweep/$(corner)/run.log \
-		$(SIM_RUNS)/long.sim.trimsweep/spec/trimsweep/$(corner)/run.log)
+		$(BUILD)/mixed/trimsweep/$(corner)/run/ngspice.log \
+		$(BUILD)/mixed/long/trimsweep/$(corner)/run/ngspice.log)
 
-.PHONY: $(LONG_BENCHES:%=long-%) long-short-trimsweep long-compare-trim
+.PHONY: mixed mixed-compare array-compare prediction-compare

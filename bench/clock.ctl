@@ -25,7 +25,7 @@ let stop_slack = 1n
 let slow_margin = 1.3
 let tail_time = 200n
 let stop_limit = 400
-let ictl_base = 40u
+let ictl_base = icontrol_sized
 let fast_ratio = 1.5
 let fast_hz = 15e6
 

@@ -6,7 +6,7 @@ let mid_level = 0.6
 let max_step = 0.5n
 let step_at = 2.4u
 let run_end = 3.6u
-let fast_ictl = 60u
+let fast_ictl = 1.5 * icontrol_sized
 let settled_from = 12
 let shown = 8
 

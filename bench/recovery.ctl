@@ -1,6 +1,6 @@
 .control
 * Recovery of the clock from stuck and slow states, and from short EN low
-* pulses, at the 10 MHz and the 5 MHz point (Icontrol 40 and 20 uA, code 25)
+* pulses, at the 10 MHz and the 5 MHz point (the sized Icontrol and half of it, code 25)
 *
 * Single-ramp mode is read from which capacitors are above VREF1. In it the
 * state s = [C1] + 2 [C2] + 4 [C3] + 8 [C4] walks the cycle 8 9 1 3 2 6 4 12,
@@ -22,7 +22,9 @@ let never_us = 999
 compose cycle_steps values 137 145 19 50 38 100 76 200
 
 * the points: Icontrol and the nominal period
-compose point_ictl values 40u 20u
+let point_ictl = vector(2)
+let point_ictl[0] = icontrol_sized
+let point_ictl[1] = icontrol_sized / 2
 compose point_period values 100n 200n
 
 * states: C1 to C4 at the start

@@ -40,7 +40,7 @@ let abs_pct_per_v = dead_pct
 while run lt runs
   let supply = supplies[run]
   alterparam vdd = $&supply
-  alterparam ictl = 40u
+  alterparam ictl = $&icontrol_sized
   alterparam enable = 1
   alterparam b0 = 1
   alterparam b1 = 0

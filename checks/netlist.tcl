@@ -1,6 +1,10 @@
 # Exported schematic netlists: kit devices only, no m= on our own cells
 #
-#   tclsh checks/netlist.tcl NETLIST TOP
+#   tclsh checks/netlist.tcl NETLIST TOP [LAYOUT_NETLIST ...]
+#
+# A cell drawn in layout has only a symbol in xschem, so the exported
+# netlist names it without its .subckt. Each LAYOUT_NETLIST (the netlist that
+# the layout generator writes) adds its cells, which are then walked too.
 
 namespace eval nr::netlist {
     # kit devices that a signed-off block may hold
@@ -72,6 +76,20 @@ proc nr::netlist::read {path} {
     return $cells
 }
 
+# Adds the cells of the netlists of laid-out cells to CELLS; a cell that is
+# in both is an error
+proc nr::netlist::add {cells paths} {
+    foreach path $paths {
+        dict for {name cell} [read $path] {
+            if {[dict exists $cells $name]} {
+                error "netlist: $name is defined in the schematic and again in $path"
+            }
+            dict set cells $name $cell
+        }
+    }
+    return $cells
+}
+
 # Every element under TOP is a kit device or one of our own cells; returns
 # the number of each kit device in the flattened cell
 proc nr::netlist::check {cells top} {
@@ -135,12 +153,12 @@ proc nr::netlist::walk {cells cell counts path} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {$argc != 2} {
-        puts stderr "usage: tclsh checks/netlist.tcl NETLIST TOP"
+    if {$argc < 2} {
+        puts stderr "usage: tclsh checks/netlist.tcl NETLIST TOP \[LAYOUT_NETLIST ...\]"
         exit 2
     }
-    lassign $argv path top
-    if {[catch {nr::netlist::check [nr::netlist::read $path] $top} counts]} {
+    set layouts [lassign $argv path top]
+    if {[catch {nr::netlist::check [nr::netlist::add [nr::netlist::read $path] $layouts] $top} counts]} {
         puts stderr $counts
         exit 1
     }

@@ -8,7 +8,7 @@ covers it. T1 was found while the plan was written, R1 to R13 by the review,
 R14 to R19 by a second reading of the plan and the review of the recovery
 change that followed it, R20 to R26 by measuring the schematic benches
 against the CI budget, R27 to R30 by extracting the first laid-out
-capacitor arrays, and R31 and R34 by the review of the plan's change that
+capacitor arrays, and R31 to R35 by the review of the plan's change that
 followed them (last table).
 
 .. list-table::
@@ -556,12 +556,16 @@ found four things that the plan's figures left out.
        specification (estimate for the array alone, from the capacitance
        bench in the CI run of commit 13b10e2).
      - Serious
-     - Not yet. The sizing has to take in the extracted array, with fewer
-       C0 units or a larger trim share, when the core is laid out. About
-       50 fF of the wiring is the MIM perimeter that Magic's extraction
-       counts a second time.
-     - Not yet. Comes with the core laid out whole, whose trimsweep bench
-       judges trim_range_up and trim_range_down after extraction.
+     - The sizing reads the drawn array's capacitance table at codes 0,
+       2^k - 1, 2^k and 63 and keeps the wiring as measured (R32). C0 went
+       from 89 units of 2.58 um to one unit and two MIMs of 7.15 x 37.0 um
+       (812.5 fF by the kit's model at tt) with 2.75 um trim units, so
+       C(0) is 995 fF at tt. On the mixed netlist code 25 lies 24.0% above
+       code 0 and 22.9% below code 63 at tt (trimsweep, make mixed on the
+       change after commit 3755c7e).
+     - ``make mixed`` in every CI run, which holds trim_range_up and
+       trim_range_down on the mixed netlist at the three corners (23.2% and
+       22.5% at worst, both at ff and 85 C, on the same change).
    * - R28
      - MIM.c's 0.6 um bottom plate margin, the tab that keeps Via4 0.81 um
        from the MIM and the 1.64 um TopMetal1 space make a 2.58 um unit take
@@ -570,12 +574,13 @@ found four things that the plan's figures left out.
        stretch row of 0.02 mm2.
      - Minor (stretch row)
      - C0 is drawn as two large MIMs a stage above the top-plate buses
-       (R31), and the array now covers 14,706 um2. At 2.58 um the trim
-       units with their lanes, buses and ring take about 10,600 um2 of it,
-       so the stretch row stays at risk.
+       (R31). Drawn again with 2.75 um units and C0 MIMs of 37.0 um, the
+       array covers 14,874 um2 (primitives sign-off on the change after
+       commit 3755c7e), against 14,706 um2 at 2.58 um, so the stretch row
+       stays at risk (R35).
      - The area figure of nr_caparray_stage in every primitives run, and
-       the generator's area at trim units of 2.58 and 2.83 um
-       (doc/primitives.md, Stage array).
+       the generator's area at each trim unit tried (doc/primitives.md,
+       Stage array).
    * - R29
      - With the stages interleaved by column in the order ABCDDCBA, each
        stage's capacitance counted from 4 to 8 neighbouring foreign straps
@@ -637,9 +642,53 @@ with its failing case worked through the plan.
      - The merge's tests (tests/test_merge.tcl, with ngspice holding a
        merged device against its fingers), ``make merge-compare`` in every
        CI run (48 stage capacitances within 0.008% of Magic's netlist on
-       commit 45565ad), and signoff's LVS of the merged netlist. The clock
-       bench on both netlists, and the two-core CI time, come with the
-       array in the clock.
+       commit 45565ad), and signoff's LVS of the merged netlist.
+       ``make mixed-compare`` in every CI run holds the clock bench at tt
+       on the merged and on Magic's own netlist of the array (doc/clock.md,
+       Mixed netlist), and doc/clock.md (Run time) gives the two-core CI
+       time with the array in the clock.
+   * - R32
+     - With Cu = 10.4 fF and Cp = 2.9 fF the on-unit adds Cu^2/(Cu + Cp) =
+       8.13 fF, not the 8.5 fF the plan counts, a carry rather than the
+       step at code 0 is the largest, and about half of C(0) does not
+       follow the MIM's corner. At C0 near 400 fF the largest step is about
+       1.12% at ss while the down range at ff is 22.4%, and only a C0
+       window 10 to 15 fF wide meets both 1.1% and 22%.
+     - Serious
+     - The sizing works from the drawn array's capacitance table at the
+       three corners (sizing/array.tcl), adds the node capacitance from an
+       ngspice operating point, and centres each unit tried (2.58 to
+       2.83 um) so that the step margin and the range margin are equal. It
+       keeps the widest window whose headroom holds with the stage
+       capacitance 3% high: 2.75 um, C0 812.5 fF, code 25, a window of
+       324 fF, with 11.2% of step margin at ss and 12.4% of range margin
+       at ff predicted. A second round on the table of the redrawn array
+       kept the same sizes (doc/sizing.md, Two rounds).
+     - ``make array-compare`` in every CI run holds the first round's
+       model within 3% of the redrawn array's bench (+0.05 to +0.58% on
+       the change after commit 3755c7e). ``make prediction-compare`` (run
+       once on the same change) gives 15.3% of step margin at ss and 12.5%
+       of range margin at ff on the mixed netlist. The largest step comes
+       within a tenth of a step of the prediction at every corner, but
+       range_up reads 0.44 to 0.88% and range_down at tt and ss 0.29 to
+       0.37% below it, so that part is not met (doc/clock.md, Trim).
+   * - R33
+     - The wiring and off-bit capacitance of the drawn array cannot be
+       drawn in the schematic without an ideal capacitor or units that
+       fail LVS. With the new C0 the schematic alone runs fast at code 25
+       and misses frequency/schematic and trim_step/schematic.
+     - Serious
+     - The new C0 landed with the stage array as a ``[[cell]]`` of the
+       clock. signoff still simulates the array's schematic in the
+       ROW/schematic items, where the clock reads -3.45% after trim at ff
+       and 85 C and a largest step of 1.26% at ss and 0 C, so those items
+       stand in signoff/pending under 'tool:' reasons, and ``make mixed``
+       runs the benches with our merged extraction inside the schematic
+       of the rest.
+     - ``make mixed`` in every CI run (every binding row that the clock,
+       tracking, trimsweep and linearity benches print, at the three
+       corners), and ``make long`` for the 30 clock samples and the 10
+       carry samples on the mixed netlist (doc/clock.md, Mixed netlist).
    * - R34
      - With a bottom plate of its own under every trim unit, a bridge
        between one unit of bit 3 and one of bit 4 adds a unit to C(15) and
@@ -654,6 +703,20 @@ with its failing case worked through the plan.
      - Not yet. The fault entry trim_bits_shorted (lvs and trim_monotonic)
        comes with the core layout. The 24 joined nets are held by the
        stage array's netlist test and by its LVS in every primitives run.
+   * - R35
+     - The generator's own geometry gives about 10,000 um2 for the 252
+       trim units with their lanes, buses and ring, which leaves under
+       1,000 um2 of an 11,000 um2 array for about 1.7 pF of C0.
+       sg13_lv_nmos as a capacitor at VREF2 is depleted and gives only
+       1.2 times MIM.
+     - Moderate (stretch row)
+     - The stage array's area is read from the generator for each unit
+       tried before it is drawn (doc/primitives.md, Stage array), and the
+       drawn array covers 14,874 um2. MOS decoupling at the VREF1 taps is
+       not drawn yet, and the whole clock is measured against the 0.02 mm2
+       stretch row at its first complete layout.
+     - The area figure of nr_caparray_stage in every primitives run. Not
+       yet for the clock, whose area comes with its complete layout.
 
 We keep this table up to date as tests land. A row marked "Not yet" names the
 step of the plan (Order of work) that adds its test, and once that test exists

@@ -61,7 +61,8 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
         "ninramp sizing: device characterisation at one corner" \
         ".include corner.spice" \
         "VDD vdd 0 {vdd}" \
-        "VREF1 vref1 0 {vdd*$vref1}"]
+        "VREF1 vref1 0 {vdd*$vref1}" \
+        "VREF2 vref2 0 {vdd*[expr {double([dict get $string vref2_units]) / [dict get $string units]}]}"]
     set measures {}
     set nodesets {}
 
@@ -102,7 +103,11 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
     lappend measures "let unit_resistance = v(vdd) / i(VRU)"
 
     # Stage node at points spread over 0 to VREF1: M1 of its own stage (on),
-    # M3 (off) and the pair of the next stage, whose M2 gate sits on it
+    # M3 (off), the pair of the next stage, whose M2 gate sits on it, and the
+    # comparator's input pair with its other gate at VREF2 and its tail
+    # current, both drains at ground
+    set comparator [dict get $plan comparator]
+    set cmp_device [dict merge {nf 1} [dict get $comparator input]]
     set node_measures {}
     dict for {cell device} $pairs {
         lappend lines "" "* stage node with $cell"
@@ -116,9 +121,13 @@ proc nr::characterise::deck {plan pairs tails unit_length} {
                 [nr::characterise::switch ${cell}_m3_$index $node 0 $switch short] \
                 "I${cell}_t$index vdd ${cell}_t$index $itail" \
                 [nr::characterise::pmos ${cell}_next1_$index 0 vref1 ${cell}_t$index $device] \
-                [nr::characterise::pmos ${cell}_next2_$index 0 $node ${cell}_t$index $device]
+                [nr::characterise::pmos ${cell}_next2_$index 0 $node ${cell}_t$index $device] \
+                "I${cell}_c$index vdd ${cell}_c$index [dict get $plan comparator_current]" \
+                [nr::characterise::pmos ${cell}_cmpp_$index 0 $node ${cell}_c$index $cmp_device] \
+                [nr::characterise::pmos ${cell}_cmpm_$index 0 vref2 ${cell}_c$index $cmp_device]
             lappend node_measures "let ${cell}_node_$index = -imag(i(V$node)) / (2 * pi * 1e6)"
-            lappend nodesets "v(${cell}_s$index)={vdd*0.75}" "v(${cell}_t$index)={vdd*0.75}"
+            lappend nodesets "v(${cell}_s$index)={vdd*0.75}" "v(${cell}_t$index)={vdd*0.75}" \
+                "v(${cell}_c$index)={vdd*0.6}"
         }
     }
 

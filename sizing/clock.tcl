@@ -84,48 +84,224 @@ proc nr::sizing::icontrol {frequency vref1 stages stage_capacitance} {
     return [expr {2.0 * $vref1 * $stages * $stage_capacitance * $frequency}]
 }
 
-# Stage capacitor at the default code from eq. (23), with C0 in whole units.
-# The node's own capacitance counts in C0 + Cpar, so x is met on the sum.
-proc nr::sizing::capacitors {plan vref1 cpar} {
-    set trim [dict get $plan trim]
-    set default [dict get $trim default]
-    set ctot [expr {[dict get $plan icontrol] / (2.0 * $vref1 * [dict get $plan frequency])}]
-    set cstage [expr {$ctot / [dict get $plan stages]}]
-    set base [expr {$cstage / (1 + $default * [dict get $trim x])}]
-    set side [nr::sizing::unit_side [expr {[dict get $trim x] * $base}]]
-    set cu [nr::sizing::unit_capacitance $side 1.0]
-    set c0_units [expr {round(($cstage - $cpar) / $cu) - $default}]
-    set c0 [expr {$c0_units * $cu}]
-    return [dict create ctot $ctot cstage $cstage cpar $cpar unit_side $side cu $cu \
-        c0_units $c0_units c0 $c0 x [expr {$cu / $c0}] x_effective [expr {$cu / ($c0 + $cpar)}]]
+# The stage array for one pair: the unit, C0 and default code that centre
+# the design in its window, from the drawn array's table (sizing/array.tcl).
+#
+# At each corner the stage capacitance is the array's C(code) plus the
+# node capacitance Cpar of the pair, switch and comparator, and the period
+# at fixed Icontrol is proportional to it plus the fixed time t of the
+# period as capacitance, t Icontrol / (8 VREF1). The margins are those of
+# the largest step against its limit and of the smaller range against its
+# limit, each as a fraction of the limit, the worst over the corners. The
+# step's margin grows with C0 and the range's falls, so for each default
+# code C0 is found where they are equal, the code with the largest equal
+# margin is kept, and of the units tried the one whose window is widest
+# among those whose headroom stays positive with the stage capacitance, and
+# so the current, raised by the model's tolerance against the drawn array.
+namespace eval nr::sizing {
+    variable arrays {}
 }
 
-# Stage capacitance at a corner and code
-proc nr::sizing::stage_capacitance {capacitors scale cpar code} {
-    set cu [nr::sizing::unit_capacitance [dict get $capacitors unit_side] $scale]
-    return [expr {([dict get $capacitors c0_units] + $code) * $cu + $cpar}]
-}
-
-# Trim figures at one MIM corner, from f proportional to 1/(C0 + Cpar + k Cu)
-proc nr::sizing::trim {c0 cu cpar bits default} {
-    set top [expr {(1 << $bits) - 1}]
-    set base [expr {$c0 + $cpar}]
-    set f_default [expr {1.0 / ($base + $default * $cu)}]
-    set range_up [expr {100.0 * ((1.0 / $base) / $f_default - 1)}]
-    set range_down [expr {100.0 * (1 - (1.0 / ($base + $top * $cu)) / $f_default)}]
-
-    # step from k to k+1 over the lower frequency, f(k+1)
-    set step_max 0.0
-    for {set code 0} {$code < $top} {incr code} {
-        set step [expr {100.0 * $cu / ($base + $code * $cu)}]
-        set step_max [expr {max($step_max, $step)}]
+proc nr::sizing::capacitors {plan limits facts devices pair tail} {
+    variable arrays
+    set key [list $pair $tail [dict get $plan trim] [dict get $plan array run]]
+    if {[dict exists $arrays $key]} {
+        return [dict get $arrays $key]
     }
-    set carry [expr {(1 << ($bits - 1)) - 1}]
-    set carry_step [expr {100.0 * $cu / ($base + $carry * $cu)}]
-    return [dict create range_up $range_up range_down $range_down step_max $step_max \
-        carry_step $carry_step carry_code $carry]
+    set best {}
+    set tried {}
+    foreach unit [dict get $plan trim units] {
+        set candidate [nr::sizing::centre $plan $limits $facts $pair $unit]
+        dict set candidate headroom_nominal [nr::sizing::headroom_margin \
+            [nr::sizing::headroom_rows $plan $limits $facts $devices $pair $tail $candidate]]
+        set headroom [nr::sizing::headroom_margin \
+            [nr::sizing::headroom_rows $plan $limits $facts $devices $pair $tail $candidate \
+                [expr {1 + [dict get $plan trim model_tolerance]}]]]
+        dict set candidate headroom $headroom
+        lappend tried [dict create unit $unit margin [dict get $candidate margin] \
+            step_margin [dict get $candidate step_margin] range_margin [dict get $candidate range_margin] \
+            window [dict get $candidate window] default [dict get $candidate default] \
+            c0 [dict get $candidate c0] icontrol [dict get $candidate icontrol] \
+            headroom_nominal [dict get $candidate headroom_nominal] headroom $headroom]
+        if {$best eq ""} {
+            set best $candidate
+        } elseif {($headroom >= 0) != ([dict get $best headroom] >= 0)} {
+            if {$headroom >= 0} {
+                set best $candidate
+            }
+        } elseif {$headroom < 0} {
+            if {$headroom > [dict get $best headroom]} {
+                set best $candidate
+            }
+        } elseif {[dict get $candidate window] > [dict get $best window]} {
+            set best $candidate
+        }
+    }
+    dict set best tried $tried
+    dict set arrays $key $best
+    return $best
 }
 
+# Per corner: C(0) and d(k) of the array at this unit and C0 height, Cpar,
+# and the fixed time's capacitance at the tt Icontrol of 10 MHz at the code
+proc nr::sizing::array_corners {plan limits facts pair unit height default} {
+    set table [dict get $plan array]
+    set corners {}
+    foreach corner [dict get $limits corners] {
+        set name [dict get $corner name]
+        set parts [nr::array::scaled $table $name [nr::sizing::cap_scale $corner] $unit $height]
+        dict set parts cpar [dict get $facts $name nodes $pair]
+        dict set parts vref1 [nr::sizing::vref1 $plan [dict get $corner vdd]]
+        dict set parts fixed_time [dict get $plan fixed_time $name]
+        dict set corners $name $parts
+    }
+    set tt [dict get $corners tt]
+    set cstage [expr {[nr::array::code_capacitance [dict get $tt c0] [dict get $tt d] $default] + [dict get $tt cpar]}]
+    set period [expr {1.0 / [dict get $plan frequency]}]
+    set icontrol [expr {8 * [dict get $tt vref1] * $cstage / ($period - [dict get $tt fixed_time])}]
+    dict for {name parts} $corners {
+        dict set corners $name extra [expr {[dict get $parts cpar] \
+            + [dict get $parts fixed_time] * $icontrol / (8 * [dict get $parts vref1])}]
+        dict set corners $name trim [nr::array::trim [dict get $parts c0] [dict get $parts d] \
+            [dict get $corners $name extra] $default]
+    }
+    return [list $corners $icontrol]
+}
+
+# Worst step and range margins over the corners, as fractions of the limits
+proc nr::sizing::array_margins {corners limits} {
+    set step_limit [nr::spice::limit $limits trim_step max]
+    set up_limit [nr::spice::limit $limits trim_range_up min]
+    set down_limit [nr::spice::limit $limits trim_range_down min]
+    set step Inf
+    set range Inf
+    dict for {name parts} $corners {
+        set trim [dict get $parts trim]
+        set step [expr {min($step, ($step_limit - [dict get $trim step_max]) / $step_limit)}]
+        set range [expr {min($range, ([dict get $trim range_up] - $up_limit) / $up_limit, \
+            ([dict get $trim range_down] - $down_limit) / $down_limit)}]
+    }
+    return [list $step $range]
+}
+
+proc nr::sizing::array_balance {plan limits facts pair unit default height} {
+    lassign [nr::sizing::array_corners $plan $limits $facts $pair $unit $height $default] corners
+    lassign [nr::sizing::array_margins $corners $limits] step range
+    return [expr {$step - $range}]
+}
+
+# Height where f(height), rising with the height, crosses zero, by bisection
+proc nr::sizing::bisect {script low high} {
+    set f_low [{*}$script $low]
+    set f_high [{*}$script $high]
+    if {$f_low > 0 || $f_high < 0} {
+        return {}
+    }
+    for {set i 0} {$i < 40 && $high - $low > 0.001} {incr i} {
+        set mid [expr {($low + $high) / 2}]
+        if {[{*}$script $mid] < 0} {
+            set low $mid
+        } else {
+            set high $mid
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+proc nr::sizing::step_margin_at {plan limits facts pair unit default height} {
+    lassign [nr::sizing::array_corners $plan $limits $facts $pair $unit $height $default] corners
+    return [lindex [nr::sizing::array_margins $corners $limits] 0]
+}
+
+proc nr::sizing::range_margin_at {plan limits facts pair unit default height} {
+    lassign [nr::sizing::array_corners $plan $limits $facts $pair $unit $height $default] corners
+    return [expr {-[lindex [nr::sizing::array_margins $corners $limits] 1]}]
+}
+
+# The centred C0 at one unit: the default code and C0 MIM height of the
+# largest equal margin, the height drawn on the 5 nm grid, and the window
+# of C0 (typical MIM) inside which both margins are positive
+proc nr::sizing::centre {plan limits facts pair unit} {
+    lassign [dict get $plan trim codes] first last
+    lassign [dict get $plan trim heights] low high
+    set best {}
+    for {set default $first} {$default <= $last} {incr default} {
+        set height [nr::sizing::bisect [list nr::sizing::array_balance $plan $limits $facts $pair $unit $default] \
+            $low $high]
+        if {$height eq ""} continue
+        lassign [nr::sizing::array_corners $plan $limits $facts $pair $unit $height $default] corners
+        set margin [tcl::mathfunc::min {*}[nr::sizing::array_margins $corners $limits]]
+        if {$best eq "" || $margin > [dict get $best margin]} {
+            set best [dict create default $default height $height margin $margin]
+        }
+    }
+    if {$best eq ""} {
+        error "sizing: no C0 MIM height from $low to $high um balances the step and range margins with $unit um units"
+    }
+    set default [dict get $best default]
+
+    # the window, each edge where one margin reaches zero
+    set step_edge [nr::sizing::bisect [list nr::sizing::step_margin_at $plan $limits $facts $pair $unit $default] $low $high]
+    set range_edge [nr::sizing::bisect [list nr::sizing::range_margin_at $plan $limits $facts $pair $unit $default] $low $high]
+    if {$step_edge eq "" || $range_edge eq ""} {
+        set window 0.0
+    } else {
+        set window [expr {[nr::array::c0 $unit $range_edge 1.0] - [nr::array::c0 $unit $step_edge 1.0]}]
+    }
+
+    # drawn on the grid
+    set height [expr {round([dict get $best height] * 200) / 200.0}]
+    lassign [nr::sizing::array_corners $plan $limits $facts $pair $unit $height $default] corners icontrol
+    lassign [nr::sizing::array_margins $corners $limits] step_margin range_margin
+    set tt [dict get $corners tt]
+    return [dict create unit_side $unit c0_height $height default $default \
+        c0 [nr::array::c0 $unit $height 1.0] cu [nr::sizing::unit_capacitance $unit 1.0] \
+        margin [expr {min($step_margin, $range_margin)}] step_margin $step_margin range_margin $range_margin \
+        window $window window_edges [list $step_edge $range_edge] \
+        icontrol $icontrol corner $corners cpar [dict get $tt cpar] \
+        trim_ratio [nr::array::code_ratio [dict get $tt c0] [dict get $tt d] [dict get $tt extra]]]
+}
+
+# Round 1: the sizes that the previous table gave, and its model of the
+# array as drawn now, at the current table's codes (fF)
+proc nr::sizing::previous_round {plan limits facts devices pair tail} {
+    set previous [dict get $plan array_previous]
+    set current [dict get $plan array]
+    set round [nr::sizing::capacitors [dict replace $plan array $previous] $limits $facts $devices $pair $tail]
+    set model {}
+    foreach corner [dict get $limits corners] {
+        set name [dict get $corner name]
+        set parts [nr::array::scaled $previous $name [nr::sizing::cap_scale $corner] \
+            [dict get $current unit_side] [dict get $current c0_height]]
+        foreach code [nr::array::table_codes [dict get $current bits]] {
+            dict set model $name $code [expr {[nr::array::code_capacitance [dict get $parts c0] [dict get $parts d] $code] * 1e15}]
+        }
+    }
+    return [dict create run [dict get $previous run] table_unit [dict get $previous unit_side] \
+        table_height [dict get $previous c0_height] unit_side [dict get $round unit_side] \
+        c0_height [dict get $round c0_height] c0 [dict get $round c0] default [dict get $round default] \
+        icontrol [dict get $round icontrol] step_margin [dict get $round step_margin] \
+        range_margin [dict get $round range_margin] model $model]
+}
+
+# Stage capacitance at a corner and code: the array and the node (F)
+proc nr::sizing::stage_capacitance {capacitors corner code} {
+    set parts [dict get $capacitors corner $corner]
+    return [expr {[nr::array::code_capacitance [dict get $parts c0] [dict get $parts d] $code] + [dict get $parts cpar]}]
+}
+
+# The MIM part of the stage capacitance at a code: C0 and the units that are on
+proc nr::sizing::mim_part {capacitors scale code} {
+    set unit [dict get $capacitors unit_side]
+    set units 0
+    for {set bit 0} {$code >> $bit} {incr bit} {
+        if {$code >> $bit & 1} {
+            incr units [expr {1 << $bit}]
+        }
+    }
+    return [expr {[nr::array::c0 $unit [dict get $capacitors c0_height] $scale] \
+        + $units * [nr::sizing::unit_capacitance $unit $scale]}]
+}
 # Headroom with M1 carrying the whole tail current, its drain at the peak
 proc nr::sizing::headroom {pair_fit pair_ratio tail_fit tail_ratio vdd vref1 itail peak temp} {
     set vgb [expr {$vdd - $vref1}]
@@ -145,20 +321,23 @@ proc nr::sizing::ratio {device} {
 # Headroom at every corner for one pair and tail unit, at the largest tail
 # current of the linearity range with the plan's allowance on eq. (23)
 proc nr::sizing::headrooms {plan limits facts devices pair tail} {
+    return [nr::sizing::headroom_rows $plan $limits $facts $devices $pair $tail \
+        [nr::sizing::capacitors $plan $limits $facts $devices $pair $tail]]
+}
+
+# scale multiplies the stage capacitance, and so the current, of each corner
+proc nr::sizing::headroom_rows {plan limits facts devices pair tail capacitors {scale 1.0}} {
     set string [dict get $plan string]
     set r [expr {double([dict get $string vref2_units]) / [dict get $string vref1_units]}]
     set high [dict get $plan frequency_high]
     set stop [dict get [nr::sizing::timing [expr {1.0 / $high}] $r [dict get $plan release_delay]] stop]
-    set tt_vref1 [nr::sizing::vref1 $plan [dict get [lindex [dict get $limits corners] 0] vdd]]
-    set capacitors [nr::sizing::capacitors $plan $tt_vref1 [dict get $facts tt nodes $pair]]
 
     set rows {}
     foreach corner [dict get $limits corners] {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
         set vref1 [nr::sizing::vref1 $plan $vdd]
-        set cpar [dict get $facts $name nodes $pair]
-        set cstage [nr::sizing::stage_capacitance $capacitors [nr::sizing::cap_scale $corner] $cpar [dict get $plan trim default]]
+        set cstage [expr {$scale * [nr::sizing::stage_capacitance $capacitors $name [dict get $capacitors default]]}]
         set itail [expr {[nr::sizing::icontrol $high $vref1 [dict get $plan stages] $cstage] / 2 * (1 + [dict get $plan current_allowance])}]
         set peak [expr {$vref1 + $itail / $cstage * $stop}]
         dict set rows $name [nr::sizing::headroom \
@@ -348,7 +527,7 @@ proc nr::sizing::code63_check {where timeout period} {
 proc nr::sizing::watchdog {plan limits facts capacitors pair tail} {
     set watchdog [dict get $plan watchdog]
     set stages [dict get $plan stages]
-    set default [dict get $plan trim default]
+    set default [dict get $capacitors default]
     set top [expr {(1 << [dict get $plan trim bits]) - 1}]
     set side [dict get $capacitors unit_side]
     set allowance [dict get $watchdog mim_allowance]
@@ -357,7 +536,7 @@ proc nr::sizing::watchdog {plan limits facts capacitors pair tail} {
     set tt [lindex [dict get $limits corners] 0]
     set fact [dict get $facts [dict get $tt name] watchdog]
     set scale [nr::sizing::cap_scale $tt]
-    set cstage [nr::sizing::stage_capacitance $capacitors $scale [dict get $facts [dict get $tt name] nodes $pair] $default]
+    set cstage [nr::sizing::stage_capacitance $capacitors [dict get $tt name] $default]
     set period [nr::sizing::period [nr::sizing::vref1 $plan [dict get $tt vdd]] $stages $cstage [dict get $fact rails 10]]
     set charge [nr::sizing::charge_time [dict get $fact drains] [dict get $fact currents $pair $tail 10] [dict get $fact vm]]
     set units [nr::sizing::watchdog_units [dict get $watchdog periods] $period $charge \
@@ -370,14 +549,14 @@ proc nr::sizing::watchdog {plan limits facts capacitors pair tail} {
         set name [dict get $corner name]
         set fact [dict get $facts $name watchdog]
         set scale [nr::sizing::cap_scale $corner]
-        set cpar [dict get $facts $name nodes $pair]
         set vref1 [nr::sizing::vref1 $plan [dict get $corner vdd]]
         set drains [dict get $fact drains]
         set vm [dict get $fact vm]
         set cwd [expr {$units * [nr::sizing::unit_capacitance $side $scale]}]
         set cwd_typical [expr {$units * [nr::sizing::unit_capacitance $side 1.0]}]
-        set cstage [nr::sizing::stage_capacitance $capacitors $scale $cpar $default]
-        set cstage_top [nr::sizing::stage_capacitance $capacitors [expr {$scale * $allowance}] $cpar $top]
+        set cstage [nr::sizing::stage_capacitance $capacitors $name $default]
+        set cstage_top [expr {[nr::sizing::stage_capacitance $capacitors $name $top] \
+            + ($allowance - 1) * [nr::sizing::mim_part $capacitors $scale $top]}]
         set row [dict create vm $vm cwd $cwd cwd_typical $cwd_typical cstage_top $cstage_top]
 
         foreach label {5 10 15} {
@@ -445,14 +624,18 @@ proc nr::sizing::size {plan limits facts devices} {
 
     # capacitors
     set frequency [dict get $plan frequency]
-    set icontrol [dict get $plan icontrol]
     set trim [dict get $plan trim]
-    set default [dict get $trim default]
     set bits [dict get $trim bits]
-    set capacitors [nr::sizing::capacitors $plan $vref1 [dict get $facts tt nodes $pair]]
-    dict set capacitors f_default [nr::sizing::frequency $icontrol $vref1 $stages \
-        [nr::sizing::stage_capacitance $capacitors 1.0 [dict get $capacitors cpar] $default]]
+    set capacitors [nr::sizing::capacitors $plan $limits $facts $devices $pair $tail]
+    set default [dict get $capacitors default]
+    set icontrol [dict get $capacitors icontrol]
+    dict set capacitors cstage [nr::sizing::stage_capacitance $capacitors tt $default]
+    dict set capacitors f_eq23 [nr::sizing::frequency $icontrol $vref1 $stages [dict get $capacitors cstage]]
     dict set table capacitor $capacitors
+    dict set table icontrol $icontrol
+    if {[dict exists $plan array_previous]} {
+        dict set table previous [nr::sizing::previous_round $plan $limits $facts $devices $pair $tail]
+    }
 
     # watchdog capacitor and timeout
     set watchdog [nr::sizing::watchdog $plan $limits $facts $capacitors $pair $tail]
@@ -488,17 +671,19 @@ proc nr::sizing::size {plan limits facts devices} {
         set pair_fit [dict get $fact fits $pair]
         set cpar [dict get $fact nodes $pair]
         set cu [nr::sizing::unit_capacitance [dict get $capacitors unit_side] $scale]
-        set cstage [nr::sizing::stage_capacitance $capacitors $scale $cpar $default]
+        set cstage [nr::sizing::stage_capacitance $capacitors $name $default]
+        set fixed_time [dict get $plan fixed_time $name]
         set corner_vdd [dict get $corner vdd]
         set row [dict create vdd $corner_vdd vref1 $corner_vref1 \
             vref2 [expr {$corner_vdd * [dict get $string vref2_units] / $units}] \
             string_current [expr {$corner_vdd / ($units * [dict get $fact unit_resistance])}] \
-            cu $cu cpar $cpar cstage $cstage \
-            f_nominal [nr::sizing::frequency $icontrol $corner_vref1 $stages $cstage] \
-            cstage_top [nr::sizing::stage_capacitance $capacitors $scale $cpar [expr {(1 << $bits) - 1}]]]
+            cu $cu cpar $cpar cstage $cstage fixed_time $fixed_time \
+            c0 [nr::sizing::stage_capacitance $capacitors $name 0] \
+            f_nominal [expr {1.0 / (1.0 / [nr::sizing::frequency $icontrol $corner_vref1 $stages $cstage] + $fixed_time)}] \
+            cstage_top [nr::sizing::stage_capacitance $capacitors $name [expr {(1 << $bits) - 1}]]]
 
-        # trim at this MIM corner
-        set figures [nr::sizing::trim [expr {[dict get $capacitors c0_units] * $cu}] $cu $cpar $bits $default]
+        # trim at this corner, from the array's table
+        set figures [dict get $capacitors corner $name trim]
         dict set row trim $figures
         lappend checks {*}[nr::sizing::trim_checks $name $figures $trim_limits]
 
@@ -509,7 +694,7 @@ proc nr::sizing::size {plan limits facts devices} {
 
         foreach {label f} [list 5 $low 10 $frequency 15 $high] {
             set period [expr {1.0 / $f}]
-            set current [nr::sizing::icontrol $f $corner_vref1 $stages $cstage]
+            set current [expr {[nr::sizing::icontrol $f $corner_vref1 $stages $cstage] / (1 - $f * $fixed_time)}]
             set itail [expr {$current / 2}]
 
             # eq. (14): gm0 is dI(M1)/dVdiff at balance, half the gm of one device

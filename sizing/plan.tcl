@@ -8,6 +8,19 @@
 # lengths. Eq. (23) leaves out the delays and the comparator and wiring load,
 # so the headroom is checked at 10% more current than it gives for 15 MHz.
 #
+# The stage capacitor comes from the drawn array's capacitance table
+# (sizing/array_table.tcl). The run tries each trim unit side of trim units,
+# each default code from the first to the last of codes, and C0 MIM heights
+# between the two of heights (um), and keeps the centred design of the
+# widest window whose headroom stays positive with the stage capacitance
+# model_tolerance higher: the test of the model against the redrawn array's
+# bench allows that much. icontrol is the current at which the devices are
+# characterised; the clock's Icontrol comes from the stage capacitance.
+#
+# fixed_time is the part of the period that does not scale with Icontrol
+# (comparator, logic, release), as the tracking bench measured it on the
+# schematic in the two-core CI run on commit e4d0933: 0.38, 0.08 and 1.35 ns.
+#
 # The watchdog fires after about 2.5 nominal periods, and must stay within 2
 # to 3 periods everywhere. Its capacitor need not track the stage capacitors,
 # so it must still outlast code 63 at the typical MIM with the stage MIM 10%
@@ -22,7 +35,9 @@ return {
 
     string {units 30 vref1_units 10 vref2_units 3 current 5e-6 width 0.5 decoupling 2e-12}
 
-    trim {bits 6 default 25 x 0.0105}
+    trim {bits 6 units {2.58 2.65 2.7 2.75 2.83} codes {16 36} heights {5 80} model_tolerance 0.03}
+
+    fixed_time {tt 0.38e-9 ss_cold 0.08e-9 ff_hot 1.35e-9}
 
     pair_cells {nr_pair_s nr_pair_m nr_pair_l}
     tail_cells {nr_mirror1_s nr_mirror1_m nr_mirror1_l}
@@ -32,6 +47,7 @@ return {
 
     switch {w 1.5 l_short 0.13 l_long 0.26 ron 600 corner ss_cold}
     comparator_current 10e-6
+    comparator {input {w 8 l 1 nf 2}}
 
     release_delay 3.5e-9
     logic_current 5e-6

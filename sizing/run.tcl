@@ -7,7 +7,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/lib/nr.tcl
-foreach file {ngspice devices characterise clock opcheck report} {
+source $root/layout/primitives/nr_caparray.tcl
+foreach file {ngspice devices characterise array clock opcheck report} {
     source $root/sizing/$file.tcl
 }
 
@@ -41,6 +42,10 @@ proc nr::sizing::describe {root} {
 
 proc nr::sizing::run {root out} {
     set plan [source $root/sizing/plan.tcl]
+    dict set plan array [nr::array::read_table $root/sizing/array_table.tcl]
+    if {[file exists $root/sizing/array_table_previous.tcl]} {
+        dict set plan array_previous [nr::array::read_table $root/sizing/array_table_previous.tcl]
+    }
     set limits [nr::spice::read_limits $root/signoff/clock.limits.toml]
     set library [nr::sizing::library $root $plan]
     set pairs [dict get $library pair_cells]

@@ -71,24 +71,31 @@ proc expect_error {pattern script} {
 
 # A bench deck of tests/cases with its control block from bench/ written in
 # place of its include and its shared pieces pasted in, as the testbench
-# generator does; edits are pairs of text in the block and its replacement
-proc bench_deck {deck_name block_name {edits {}}} {
+# generator does; edits are pairs of text in the block and its replacement.
+# The test's own Icontrol goes where the generator puts the sizing's: in
+# the deck's @ICONTROL@ and as the block's vector icontrol_sized.
+proc bench_deck {deck_name block_name icontrol {edits {}}} {
     set deck [case_text tests cases $deck_name]
-    set block "[nr::schematic::control_text $deck_name [file rootname $block_name]]\n"
+    set control [file rootname $block_name]
+    set block "[nr::schematic::control_text $deck_name $control]\n"
     foreach {old new} $edits {
         if {[string first $old $block] < 0} {
             error "$block_name has no text '[string trim $old]'"
         }
         set block [string map [list $old $new] $block]
     }
+    set block [nr::schematic::sized_measurement $deck_name $control $block $icontrol]
     set include "\n.include $block_name\n"
     if {[string first $include $deck] < 0} {
         error "$deck_name does not include $block_name"
     }
+    if {[string first @ICONTROL@ $deck] < 0} {
+        error "$deck_name has no @ICONTROL@ for the mirror's input"
+    }
 
     # sign-off writes the project's root for $ROOT
     set block [string map [list {$ROOT} $::nr_root] $block]
-    return [string map [list $include "\n$block"] $deck]
+    return [string map [list $include "\n$block" @ICONTROL@ $icontrol] $deck]
 }
 
 # A stand-in of tests/cases without the lines that start with the element
@@ -210,6 +217,20 @@ proc once {key script} {
         error $result
     }
     return $result
+}
+
+# Exit status of one of our scripts and what it printed to either stream
+proc script_run {script args} {
+    set status [catch {exec tclsh [file join $::nr_root $script] {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "the script did not run: $output"
+        }
+        set code [lindex $code 2]
+    }
+    return [list $code $output]
 }
 
 proc expect_equal {expected actual {what value}} {

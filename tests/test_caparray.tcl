@@ -127,12 +127,15 @@ test netlist_nr_caparray_l {
 
 # The stage array takes its counts from the sizing: 2^j units of bit j a
 # stage on one joined bottom net with one switch of 2^j fingers of 0.3/0.13
-# um, and C0 as one unit in the grid and two large MIMs whose model
-# capacitance makes up the rest
+# um, and C0 as one unit in the grid and two large MIMs of the sizing's C0
+# height. Each large MIM spans a pair of columns, 2 x unit + 1.65 um wide
+# (pitch of unit + 2 x 0.6 + 0.45 um, plus a unit), so at 2.75 um and 37 um
+# it is 1.5 x 7.15 x 37 + 0.08 x 44.15 = 400.357 fF, and C0 is 11.784 +
+# 2 x 400.357 = 812.50 fF, the sizing's c0_ff
 test netlist_nr_caparray_stage {
     set sizes [nr::schematic::sizes]
     set capacitor [dict get $sizes capacitor]
-    set c0 [dict get $capacitor c0_units]
+    set height [dict get $capacitor c0_height]
     set bits [dict get $capacitor bits]
     set side [dict get $capacitor unit_side]
     set text [nr::caparray::netlist nr_caparray_stage [dict get $caparray_cells nr_caparray_stage]]
@@ -148,6 +151,11 @@ test netlist_nr_caparray_stage {
             [list $g $s $b $w $l $ng] "switch $name"
     }
     set unit [expr {1.5 * $side * $side + 0.16 * $side}]
+    set width [expr {2 * $side + 1.65}]
+    set c0 [expr {$unit + 2 * (1.5 * $width * $height + 0.08 * ($width + $height))}]
+    if {abs($c0 / [dict get $capacitor c0_ff] - 1) > 0.0005} {
+        error "C0 of $c0 fF from the unit and height differs from the sizing's [dict get $capacitor c0_ff] fF"
+    }
     foreach stage {1 2 3 4} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set units [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $mims C$stage] B${stage}_$bit]
@@ -156,13 +164,23 @@ test netlist_nr_caparray_stage {
                 expect_equal [list $side $side] [lrange $mim 3 4] "size of [lindex $mim 0]"
             }
         }
-        set fixed 0.0
-        foreach mim [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $mims C$stage] VSS] {
-            lassign $mim name plus minus w l
-            set fixed [expr {$fixed + 1.5 * $w * $l + 0.08 * ($w + $l)}]
+        set fixed [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $mims C$stage] VSS]
+        set shapes [lsort -real -index 0 [lmap mim $fixed {lrange $mim 3 4}]]
+        expect_equal 3 [llength $shapes] "C0 MIMs of stage $stage"
+        foreach shape $shapes expected [list [list $side $side] [list $width $height] [list $width $height]] {
+            foreach found $shape size $expected {
+                if {abs($found - $size) > 1e-6} {
+                    error "C0 MIMs of stage $stage are [join $shapes {, }] um, expected [join $expected {, }]"
+                }
+            }
         }
-        if {abs($fixed / ($c0 * $unit) - 1) > 0.0005} {
-            error "C0 of stage $stage is $fixed fF in the model, not $c0 units of $unit fF"
+        set total 0.0
+        foreach mim $fixed {
+            lassign $mim name plus minus w l
+            set total [expr {$total + 1.5 * $w * $l + 0.08 * ($w + $l)}]
+        }
+        if {abs($total / $c0 - 1) > 1e-9} {
+            error "C0 of stage $stage is $total fF in the model, not $c0 fF"
         }
     }
 }
@@ -251,18 +269,25 @@ test centroid_catches_a_swapped_unit {
 # the sizing
 test stage_map_matches_the_sizing {
     set capacitor [dict get [nr::schematic::sizes] capacitor]
-    set entry [nr::stagemap::entry [dict get $capacitor unit_side] [dict get $capacitor c0_units] [dict get $capacitor bits]]
+    set entry [nr::stagemap::entry [dict get $capacitor unit_side] [dict get $capacitor c0_height] [dict get $capacitor bits]]
     set text [case_text layout primitives nr_caparray.params]
     if {[string first $entry $text] < 0} {
         error "layout/primitives/nr_caparray.params differs from tools/stage_map.tcl: run it on build/sizing/sizes.tcl"
     }
 }
 
+# The C0 MIM must be at least two units high and on the 5 nm grid
 test stage_map_refuses_bad_sizes {
-    expect_error "*C0 must be a whole number of 3 units or more, not '2'*" {nr::stagemap::build 2.58 2 6}
-    expect_error "*C0 must be a whole number of 3 units or more, not 'x'*" {nr::stagemap::build 2.58 x 6}
-    expect_error "*bits must be from 3 to 8, not '2'*" {nr::stagemap::build 2.58 89 2}
-    expect_error "*bits must be from 3 to 8, not '9'*" {nr::stagemap::build 2.58 89 9}
+    expect_error "*C0 MIM height must be a number of at least two units (5.16 um), not '2'*" {nr::stagemap::build 2.58 2 6}
+    expect_error "*C0 MIM height must be a number of at least two units (5.16 um), not 'x'*" {nr::stagemap::build 2.58 x 6}
+    expect_error "*C0 MIM height must be a number of at least two units (5.16 um), not '5.155'*" {nr::stagemap::build 2.58 5.155 6}
+    nr::stagemap::build 2.58 5.16 6
+    expect_error "*C0 MIM height 37.002 um is off the 5 nm grid*" {nr::stagemap::build 2.58 37.002 6}
+    nr::stagemap::build 2.58 37.005 6
+    expect_error "*bits must be from 3 to 8, not '2'*" {nr::stagemap::build 2.58 37 2}
+    expect_error "*bits must be from 3 to 8, not '9'*" {nr::stagemap::build 2.58 37 9}
+    nr::stagemap::build 2.58 37 3
+    nr::stagemap::build 2.58 37 8
 }
 
 test stage_map_needs_its_markers {
@@ -270,7 +295,7 @@ test stage_map_needs_its_markers {
     file delete -force $scratch
     file mkdir $scratch
     set handle [open $scratch/sizes.tcl w]
-    puts $handle {return {capacitor {unit_side 2.58 c0_units 89 bits 6}}}
+    puts $handle {return {capacitor {unit_side 2.58 c0_height 44.385 bits 6}}}
     close $handle
     set handle [open $scratch/plain.params w]
     puts $handle "nr_caparray_s {unit 2.58}"
@@ -292,11 +317,11 @@ test stage_map_runs {
     expect_equal {-1 0 1} [nr::stagemap::run_ends 3] "run ends of three bits"
 }
 
-# 457.47 fF over a 6.81 um wide MIM: (457.47 - 0.08 x 6.81) / (1.5 x 6.81
-# + 0.08) = 44.383 um, which the 5 nm grid takes to 44.385 um
+# The fixed row is drawn at the sizing's C0 height, to the nm
 test stage_map_mim_height {
-    expect_equal 44.385 [nr::stagemap::mim_height 6.81 457.47] "height"
-    expect_equal 2.000 [nr::stagemap::mim_height 10.0 30.96] "height of a small MIM"
+    expect_equal 44.385 [dict get [lindex [nr::stagemap::build 2.58 44.385 6] 5] height] "height"
+    expect_equal 37.000 [dict get [lindex [nr::stagemap::build 2.75 37 6] 5] height] "height of a whole number"
+    expect_equal 5.160 [dict get [lindex [nr::stagemap::build 2.58 5.16 3] 5] height] "height of the smallest MIM"
 }
 
 # Magic stops on a refused cell and writes no file
@@ -306,7 +331,8 @@ test caparray_magic_writes_nothing {
 }
 
 # The capacitance bench on the typed netlists, where no wiring is added,
-# reads every capacitor as its units times the kit's 1.5 fF/um2 and 40 aF/um
+# reads every capacitor as its MIMs at the kit's 1.5 fF/um2 and 40 aF/um: a
+# stage at code 63 is 64 units and the two C0 MIMs of the sizing's height
 test cap_bench_reads_the_typed_arrays {
     set limits [nr::spice::read_limits $::nr_root/signoff/primitives.limits.toml]
     set corner [lindex [dict get $limits corners] [lsearch -index 1 [dict get $limits corners] tt]]
@@ -327,13 +353,18 @@ test cap_bench_reads_the_typed_arrays {
         [dict create corner.spice [nr::spice::corner_lines $corner] arrays.spice $cells] $names]
 
     set unit [expr {1.5 * 2.58 * 2.58 + 0.04 * 4 * 2.58}]
-    set stage [expr {[dict get [nr::schematic::sizes] capacitor c0_units] + 63}]
-    foreach {name units} [list caparray_s_a_ff 8 caparray_s_b_ff 8 caparray_l_a_ff 256 caparray_l_d_ff 256 \
-                              stage_c1_code63_ff $stage stage_c4_code63_ff $stage] {
-        set expected [expr {$units * $unit}]
+    set capacitor [dict get [nr::schematic::sizes] capacitor]
+    set side [dict get $capacitor unit_side]
+    set width [expr {2 * $side + 1.65}]
+    set height [dict get $capacitor c0_height]
+    set stage_unit [expr {1.5 * $side * $side + 0.04 * 4 * $side}]
+    set stage [expr {64 * $stage_unit + 2 * (1.5 * $width * $height + 0.04 * 2 * ($width + $height))}]
+    foreach {name expected} [list caparray_s_a_ff [expr {8 * $unit}] caparray_s_b_ff [expr {8 * $unit}] \
+                                 caparray_l_a_ff [expr {256 * $unit}] caparray_l_d_ff [expr {256 * $unit}] \
+                                 stage_c1_code63_ff $stage stage_c4_code63_ff $stage] {
         set found [dict get $figures $name]
         if {abs($found / $expected - 1) > 0.002} {
-            error "$name is $found fF, expected $expected fF from $units units"
+            error "$name is $found fF, expected $expected fF"
         }
     }
     foreach name {stage_spread_pct caparray_s_match_pct} {

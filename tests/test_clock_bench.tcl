@@ -33,7 +33,7 @@ proc clock_run {name temp changes {bench clock} {stub clock_stub.sp}} {
         }
         set folder [file join $::clock_root $bench $name]
         file mkdir $folder
-        nr::spice::write_file $folder/bench.sp [bench_deck clock_bench.sp clock.ctl $edits]
+        nr::spice::write_file $folder/bench.sp [bench_deck clock_bench.sp clock.ctl 40u $edits]
         nr::spice::run $folder $folder/bench.sp \
             [dict create clock_stub.sp [stub_text $stub] stub.param "[join $lines \n]\n"] $names
     }]
@@ -391,7 +391,7 @@ test clock_refuses_a_missing_clk {
             lappend lines ".param $key=$value"
         }
         nr::spice::write_file $folder/bench.sp [string map {" clk ninramp_clock" " out ninramp_clock" "Cload clk" "Cload out"} \
-            [bench_deck clock_bench.sp clock.ctl]]
+            [bench_deck clock_bench.sp clock.ctl 40u]]
         nr::spice::run $folder $folder/bench.sp \
             [dict create clock_stub.sp [stub_text clock_stub.sp] stub.param "[join $lines \n]\n"] $::clock_names
     }
@@ -449,6 +449,44 @@ test bench_block_with_a_missing_piece_fails {
     set status [catch {nr::schematic::control_text test paste_missing} message]
     set nr::schematic::root $saved
     if {!$status || ![string match "*no measurement*no_such_piece.ctl*" $message]} {
+        error "status $status: $message"
+    }
+}
+
+# Icontrol goes on the line after .control, as the testbench generator
+# writes the sizing's
+test bench_block_gets_icontrol_after_its_control_line {
+    set text [nr::schematic::sized_measurement test clock "* head\n.control\nlet a = 1\n.endc\n" 43.95u]
+    expect_equal "* head\n.control\n* the sizing's Icontrol of 10 MHz (build/sizing/sizes.tcl)\nlet icontrol_sized = 43.95u\nlet a = 1\n.endc\n" \
+        $text "block"
+}
+
+test bench_block_without_a_control_line_is_refused {
+    expect_error "*bench/clock.ctl has no .control line*" {
+        nr::schematic::sized_measurement test clock "* head\nlet a = 1\n.endc\n" 40u
+    }
+    expect_error "*bench/clock.ctl has no .control line*" {
+        nr::schematic::sized_measurement test clock "" 40u
+    }
+}
+
+test bench_block_with_a_garbled_icontrol_is_refused {
+    foreach value {4x.5u 40uA -40u 0u {} 1e-5} {
+        expect_error "*Icontrol '$value' for bench/clock.ctl is not a positive number*" [list \
+            nr::schematic::sized_measurement test clock ".control\nlet a = 1\n.endc\n" $value]
+    }
+}
+
+test bench_deck_without_the_mirror_input_is_refused {
+    set folder [file join $::clock_root no_icontrol]
+    file mkdir $folder/tests/cases
+    set deck [string map {@ICONTROL@ 40u} [case_text tests cases clock_bench.sp]]
+    nr::spice::write_file $folder/tests/cases/clock_bench.sp $deck
+    set saved $::nr_root
+    set ::nr_root $folder
+    set status [catch {bench_deck clock_bench.sp clock.ctl 40u} message]
+    set ::nr_root $saved
+    if {!$status || ![string match "*has no @ICONTROL@*" $message]} {
         error "status $status: $message"
     }
 }

@@ -42,7 +42,7 @@ proc linearity_case {bench name changes} {
         }
         set folder [file join $::linearity_root $bench $name]
         file mkdir $folder
-        nr::spice::write_file $folder/bench.sp [bench_deck ${bench}_bench.sp $bench.ctl]
+        nr::spice::write_file $folder/bench.sp [bench_deck ${bench}_bench.sp $bench.ctl 40u]
         set names [set ::${bench}_names]
         nr::spice::run $folder $folder/bench.sp \
             [dict create linearity_stub.sp [stub_text linearity_stub.sp $drop] stub.param "[join $lines \n]\n"] $names

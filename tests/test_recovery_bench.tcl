@@ -51,7 +51,7 @@ proc recovery_run {name changes {form long}} {
             set edits {}
             set names $::recovery_short_names
         }
-        nr::spice::write_file $folder/bench.sp [bench_deck recovery_bench.sp recovery.ctl $edits]
+        nr::spice::write_file $folder/bench.sp [bench_deck recovery_bench.sp recovery.ctl 40u $edits]
         nr::spice::run $folder $folder/bench.sp \
             [dict create recovery_stub.sp [stub_text recovery_stub.sp $drop] stub.param "[join $lines \n]\n"] $names
     }]

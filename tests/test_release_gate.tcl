@@ -6,10 +6,11 @@ proc release_gate_run {corner} {
     set name [dict get $corner name]
     return [once release_gate:$name {
         set files [dict create corner.spice [nr::spice::corner_lines $corner]]
-        foreach cell {nr_level nr_stage} {
-            set path [file join $::nr_root build xschem $cell.spice]
+        foreach {cell folder target} {nr_level xschem netlists nr_stage xschem netlists
+                nr_caparray_stage netlist layout} {
+            set path [file join $::nr_root build $folder $cell.spice]
             if {![file exists $path]} {
-                error "$path is missing: run make netlists"
+                error "$path is missing: run make $target"
             }
             set handle [open $path r]
             dict set files $cell.spice [read $handle]

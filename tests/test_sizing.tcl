@@ -236,23 +236,27 @@ test sizing_headroom_just_below_zero {
     expect_equal {{M1 headroom at the peak, 36.0 uA, here}} $names "M1 failures"
 }
 
-# trim by hand: C0 + Cpar = 100 Cu, default code 25, six bits
+# trim by hand: C(0) + extra = 100 Cu with exactly binary bits of Cu = 1 fF,
+# default code 25, six bits
 test sizing_trim_by_hand {
-    set figures [nr::sizing::trim 90e-15 1e-15 10e-15 6 25]
+    set bits {1e-15 2e-15 4e-15 8e-15 16e-15 32e-15}
+    set figures [nr::array::trim 90e-15 $bits 10e-15 25]
     # up 125/100 - 1, down 1 - 125/163, step 1/100, carry 1/131
     foreach {key expected} {range_up 25.0 range_down 23.3129 step_max 1.0 carry_step 0.763359} {
         if {abs([dict get $figures $key] - $expected) > 1e-4} {
             error "$key is [dict get $figures $key], by hand $expected"
         }
     }
+    expect_equal {0 31 0} [list [dict get $figures step_code] [dict get $figures carry_code] [dict get $figures reversals]] \
+        "step code, carry code and reversals"
     set limits {range_up 20 range_down 20 step 1.2}
     expect_equal {} [nr::sizing::failures [nr::sizing::trim_checks here $figures $limits]] "failures"
-    set figures [nr::sizing::trim 70e-15 1e-15 12e-15 6 25]
+    set figures [nr::array::trim 70e-15 $bits 12e-15 25]
     set names [lmap check [nr::sizing::failures [nr::sizing::trim_checks here $figures $limits]] {dict get $check name}]
-    expect_equal {{largest trim step, here}} $names "failures at C0 + Cpar = 82 Cu"
-    set figures [nr::sizing::trim 190e-15 1e-15 10e-15 6 25]
+    expect_equal {{largest trim step, here}} $names "failures at C(0) + extra = 82 Cu"
+    set figures [nr::array::trim 190e-15 $bits 10e-15 25]
     set names [lmap check [nr::sizing::failures [nr::sizing::trim_checks here $figures $limits]] {dict get $check name}]
-    expect_equal {{trim range up, here} {trim range down, here}} $names "failures at C0 + Cpar = 200 Cu"
+    expect_equal {{trim range up, here} {trim range down, here}} $names "failures at C(0) + extra = 200 Cu"
 }
 
 test sizing_unit_capacitor_by_hand {

@@ -24,7 +24,7 @@ set trim_nominal {
 proc trim_deck {codes changes} {
     set sweep "\ncompose codes values [join $::trim_sweep_codes { }]\n"
     set list "\ncompose codes values [join $codes { }]\n"
-    return [bench_deck trim_bench.sp trim.ctl [list $sweep $list {*}$changes]]
+    return [bench_deck trim_bench.sp trim.ctl 40u [list $sweep $list {*}$changes]]
 }
 
 # The figures a list of codes gives

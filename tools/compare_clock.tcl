@@ -76,14 +76,14 @@ proc nr::compare::rows {reference clock tracking} {
     return $rows
 }
 
-proc nr::compare::report {rows} {
-    set lines [list "| Figure | Reference | One transient | Difference | Tolerance | |" "|---|---|---|---|---|---|"]
+proc nr::compare::report {rows {labels {Reference "One transient"}}} {
+    set lines [list "| Figure | [join $labels { | }] | Difference | Tolerance | |" "|---|---|---|---|---|---|"]
     set outside 0
     foreach row $rows {
         lassign $row name long now difference kind tolerance verdict
         if {$kind eq "relative"} {
-            set shown [format "%+.2f%%" [expr {100 * $difference}]]
-            set allowed [format "%.1f%%" [expr {100 * $tolerance}]]
+            set shown [format "%+.3f%%" [expr {100 * $difference}]]
+            set allowed [format "%.3g%%" [expr {100 * $tolerance}]]
         } else {
             set shown [format %+.4g $difference]
             set allowed $tolerance

@@ -10,7 +10,8 @@
 # plates are joined, largest first from the top. Bit 0 and one C0 unit share
 # the last row. Every run of units ends on extra space, so that no joined
 # plate faces a plate of another bit of its stage across a minimum gap. The
-# rest of C0 is one large MIM over each pair, above the top-plate buses.
+# rest of C0 is one large MIM over each pair, above the top-plate buses, of
+# the height that the sizing gives.
 
 namespace eval nr::stagemap {
     variable stages {A B C D}
@@ -49,22 +50,16 @@ proc nr::stagemap::run_ends {bits} {
     return $ends
 }
 
-# Height of a MIM of the given width (um) whose capacitance in the kit's
-# model is the target (fF), on a 5 nm grid; the model is linear in height
-proc nr::stagemap::mim_height {width target} {
-    set base [expr {[nr::sizing::mim_capacitance $width 0 1.0] * 1e15}]
-    set per_um [expr {[nr::sizing::mim_capacitance $width 1 1.0] * 1e15 - $base}]
-    set height [expr {($target - $base) / $per_um}]
-    return [format %.3f [expr {round($height * 200) / 200.0}]]
-}
-
 # The map as rows of labels, the capacitors' nets, the gaps and the fixed row
-proc nr::stagemap::build {unit c0_units bits} {
+proc nr::stagemap::build {unit c0_height bits} {
     variable stages
     variable pair_order
     variable run_gap
-    if {![string is integer -strict $c0_units] || $c0_units < 3} {
-        nr::stagemap::fail "C0 must be a whole number of 3 units or more, not '$c0_units'"
+    if {![string is double -strict $c0_height] || $c0_height < 2 * $unit} {
+        nr::stagemap::fail "the C0 MIM height must be a number of at least two units ([expr {2 * $unit}] um), not '$c0_height'"
+    }
+    if {abs($c0_height * 200 - round($c0_height * 200)) > 1e-6} {
+        nr::stagemap::fail "the C0 MIM height $c0_height um is off the 5 nm grid"
     }
     if {![string is integer -strict $bits] || $bits < 3 || $bits > 8} {
         nr::stagemap::fail "bits must be from 3 to 8, not '$bits'"
@@ -117,20 +112,18 @@ proc nr::stagemap::build {unit c0_units bits} {
         lappend gaps $row $run_gap
     }
 
-    # C0 less its unit in the grid, half over each pair
-    lassign [nr::caparray::pitch [nr::nm $unit]] pitch_x
-    set width [expr {($pitch_x + [nr::nm $unit]) / 1000.0}]
-    set unit_ff [expr {[nr::sizing::unit_capacitance $unit 1.0] * 1e15}]
-    set height [nr::stagemap::mim_height $width [expr {($c0_units - 1) * $unit_ff / 2.0}]]
+    # C0 less its unit in the grid, half over each pair, as the sizing's
+    # nr::array::c0 counts it
+    set height [format %.3f $c0_height]
     set fixed_map [lmap stage $column_stages {expr {$stage eq "-" ? "-" : "${stage}C"}}]
     return [list $rows $columns $caps $grid $gaps [list height $height map $fixed_map]]
 }
 
 # The entry as it stands in the parameter file, between its two marker lines
-proc nr::stagemap::entry {unit c0_units bits} {
+proc nr::stagemap::entry {unit c0_height bits} {
     variable begin
     variable end
-    lassign [nr::stagemap::build $unit $c0_units $bits] rows columns caps grid gaps fixed
+    lassign [nr::stagemap::build $unit $c0_height $bits] rows columns caps grid gaps fixed
     set lines [list $begin "nr_caparray_stage \{unit $unit rows $rows columns $columns lanes all"]
     lappend lines "    gaps \{$gaps\}"
     lappend lines "    fixed \{height [dict get $fixed height] map \{[dict get $fixed map]\}\}"
@@ -157,7 +150,7 @@ proc nr::stagemap::write {sizes_file params_file} {
         nr::stagemap::fail "$sizes_file has no capacitor entry"
     }
     set capacitor [dict get $sizes capacitor]
-    set entry [nr::stagemap::entry [dict get $capacitor unit_side] [dict get $capacitor c0_units] [dict get $capacitor bits]]
+    set entry [nr::stagemap::entry [dict get $capacitor unit_side] [dict get $capacitor c0_height] [dict get $capacitor bits]]
 
     set handle [open $params_file r]
     set text [read $handle]

@@ -122,7 +122,7 @@ proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
+.param ictl=@ICONTROL@ enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
 .nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12
 .option cshunt=1e-16}}]
     dict for {instance device} $changes {
@@ -131,7 +131,13 @@ proc nr::schematic::clock_bench {name control {edits {}} {changes {}}} {
         }
         dict set instances $instance $device
     }
-    dict set instances MEASURE [list code text $text]
+
+    # the mirror's input is the sizing's Icontrol of 10 MHz, in the deck's
+    # parameter and as the vector icontrol_sized of the measurement
+    set icontrol [icontrol]
+    set models [dict get $instances MODELS]
+    dict set instances MODELS [lreplace $models 2 2 [string map [list @ICONTROL@ $icontrol] [lindex $models 2]]]
+    dict set instances MEASURE [list code text [sized_measurement $name $control $text $icontrol]]
     return [cell $name [list ports {} instances $instances]]
 }
 
@@ -148,6 +154,23 @@ proc nr::schematic::control_text {name control} {
         }
     }
     return [join $lines \n]
+}
+
+# The measurement of bench/CONTROL.ctl with Icontrol set as the vector
+# icontrol_sized on the line after .control. The tests write their stand-in
+# decks through this proc too, with an Icontrol of their own.
+proc nr::schematic::sized_measurement {name control text icontrol} {
+    if {![regexp {^(\d+(\.\d*)?|\.\d+)[fpnum]?$} $icontrol number] || [scan $number %f] <= 0} {
+        fail $name "Icontrol '$icontrol' for bench/$control.ctl is not a positive number in ngspice's notation"
+    }
+    set lines [split $text \n]
+    set index [lsearch -exact $lines .control]
+    if {$index < 0} {
+        fail $name "bench/$control.ctl has no .control line"
+    }
+    return [join [linsert $lines [expr {$index + 1}] \
+        "* the sizing's Icontrol of 10 MHz (build/sizing/sizes.tcl)" \
+        "let icontrol_sized = $icontrol"] \n]
 }
 
 proc nr::schematic::read_bench_file {name file} {
@@ -179,7 +202,7 @@ proc nr::schematic::recovery_bench {name {edits {}}} {
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.param ictl=40u pulse_at=1 pulse_width=2n
+.param ictl=@ICONTROL@ pulse_at=1 pulse_width=2n
 .param c1_ic=0 c2_ic=0 c3_ic=0 c4_ic=0 latch_ic=0
 .nodeset v(XXDUT.VREF1)=0.4 v(XXDUT.VREF2)=0.12
 .ic v(XXDUT.XXCORE.C1)={c1_ic} v(XXDUT.XXCORE.C2)={c2_ic} v(XXDUT.XXCORE.C3)={c3_ic} v(XXDUT.XXCORE.C4)={c4_ic}
@@ -906,6 +929,15 @@ proc nr::schematic::save {folder files} {
         lappend written [file join $folder $file]
     }
     return $written
+}
+
+# The sizing's Icontrol of 10 MHz in ngspice's notation, to 0.01 uA
+proc nr::schematic::icontrol {} {
+    set value [dict get [sizes] bias icontrol]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "the sizing's Icontrol '$value' is not a positive number"
+    }
+    return [format %.2fu [expr {$value * 1e6}]]
 }
 
 # Sizes of the clock, as the sizing run writes them

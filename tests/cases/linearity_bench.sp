@@ -1,6 +1,6 @@
 * ninramp linearity bench on a stand-in clock
 .param vdd=1.2
-.param ictl=40u enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
+.param ictl=@ICONTROL@ enable=1 b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
 Vvdd vdd 0 {vdd}
 
 * the user's mirror: its input on a 1 Ohm resistor, its output gain

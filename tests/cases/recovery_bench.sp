@@ -1,7 +1,7 @@
 * ninramp recovery bench on a stand-in clock, wired as the recovery
 * testbench of the schematic
 .param vdd=1.2
-.param ictl=40u pulse_at=1 pulse_width=2n
+.param ictl=@ICONTROL@ pulse_at=1 pulse_width=2n
 .param c1_ic=0 c2_ic=0 c3_ic=0 c4_ic=0 latch_ic=0
 VVDD VDD 0 {vdd}
 IREF 0 NREF {ictl}

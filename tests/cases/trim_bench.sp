@@ -1,6 +1,6 @@
 * ninramp trim bench on a stand-in clock
 .param vdd=1.2
-.param ictl=40u b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
+.param ictl=@ICONTROL@ b0=1 b1=0 b2=0 b3=1 b4=1 b5=0
 VVDD VDD 0 {vdd}
 IICTL ICTL 0 {ictl}
 VEN EN 0 PWL(0 0 50n 0 50.2n {vdd})

@@ -7,7 +7,8 @@
 set sizes [nr::schematic::sizes]
 set tail [dict get $sizes tail]
 set ratio [expr {[dict get $sizes bias comparator_current] / ([dict get $sizes bias icontrol] / 2.0)}]
-set tail_w [expr {[dict get $tail w] * $ratio}]
+# on the 5 nm grid
+set tail_w [expr {round([dict get $tail w] * $ratio * 200) / 200.0}]
 set tail_nf [expr {max(1, int(round([dict get $tail nf] * $ratio)))}]
 
 nr::schematic::cell nr_cmp [subst {

@@ -1,4 +1,9 @@
-# Oscillator core: four stages, the discharge logic and the preset latch
+# Oscillator core: four stages, their capacitor array, the discharge logic
+# and the preset latch
+#
+# The four stage capacitors with their binary trim are one laid-out array,
+# nr_caparray_stage, whose netlist comes from its layout: signoff simulates
+# our merged extraction of it inside this schematic.
 #
 # Stage k's comparator is high while C(k) is above VREF2. The discharge of
 # C(i) runs from the VREF2 crossing of ramp i+2 to that of ramp i+3, so
@@ -21,9 +26,12 @@ foreach stage {1 2 3 4} {
     set previous [expr {$stage == 1 ? 4 : $stage - 1}]
     set rail [expr {$stage % 2 ? "RAILA" : "RAILB"}]
     lappend instances XS$stage [list nr_stage VDD VDD VSS VSS BIAS $rail VREF1 VREF1 VREF2 VREF2 \
-        PREV C$previous C C$stage G G$stage TRIM\[5:0\] TRIM\[5:0\] \
+        PREV C$previous C C$stage G G$stage \
         CMP CMP$stage CMPB CMPB$stage EN EN ENB ENB]
 }
+
+lappend instances XARRAY {nr_caparray_stage C1 C1 C2 C2 C3 C3 C4 C4
+    TRIM0 TRIM[0] TRIM1 TRIM[1] TRIM2 TRIM[2] TRIM3 TRIM[3] TRIM4 TRIM[4] TRIM5 TRIM[5] VSS VSS}
 
 # discharge logic, each into its switch through a gate and an inverter
 foreach stage {1 2 3 4} {

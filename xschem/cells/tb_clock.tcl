@@ -12,13 +12,14 @@
 # same until the tolerances of bench/clock.ctl were relaxed, so it helps and
 # does not cure. A node of the layout will carry far more than 0.1 fF.
 #
-# The user's sink on ICTL is an NMOS mirror of 16/4 um from an ideal 40 uA,
-# as a user would build it. With an ideal source on the pin, and 1 pF and
-# 100 MOhm beside it, transients stopped on a time step too small in about
-# one mismatch sample in ten, each time blamed on ICTL. Without the 1 pF on
-# the mirror's gate line (NREF) the recovery bench's 20 ns EN pulse at 5 MHz
-# stopped on a time step too small at ff and 85 C, blamed on NREF; with it,
-# or with reltol 1e-4, or with a 0.25 ns maximum step, the case ran.
+# The user's sink on ICTL is an NMOS mirror of 16/4 um from an ideal source
+# at the sizing's Icontrol, as a user would build it. With an ideal source on
+# the pin, and 1 pF and 100 MOhm beside it, transients stopped on a time step
+# too small in about one mismatch sample in ten, each time blamed on ICTL.
+# Without the 1 pF on the mirror's gate line (NREF) the recovery bench's
+# 20 ns EN pulse at 5 MHz stopped on a time step too small at ff and 85 C,
+# blamed on NREF; with it, or with reltol 1e-4, or with a 0.25 ns maximum
+# step, the case ran.
 
 set sizes [nr::schematic::sizes]
 set ratio [dict get $sizes capacitor trim_ratio]

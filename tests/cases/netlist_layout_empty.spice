@@ -1,0 +1,1 @@
+* nr_caparray_stage: written by the ninramp generator from its parameters

@@ -1,0 +1,7 @@
+* inner: written by the ninramp generator from its parameters
+.subckt inner A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
+XMP Y A VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
+XC Y VSS cap_cmim w=2.580u l=2.580u
+XD VSS VSS cap_cmim w=2.580u l=2.580u
+.ends inner

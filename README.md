@@ -17,9 +17,11 @@ make test   # installs what is missing, runs the sizing, our tests and the sign-
 
 Schematics are drawn from a Tcl description of each cell in xschem/cells: `make schematics` draws them into xschem/, where they are committed, `make schematics-check` fails when a committed schematic or symbol differs from its description, and `make netlists` exports every cell and testbench with xschem into build/. doc/schematics.md describes the format.
 
-Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. The clock has no layout yet, so its run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. Every bench runs its short form there, and `.ci/run` took 28.8 minutes held to two cores on commit 45565ad and 10.5 minutes on eight on commit e4d0933 (doc/clock.md, Run time). The run leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
+Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. Only the clock's stage array (nr_caparray_stage) is laid out so far, so the clock's run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. Every bench runs its short form there. The run leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
 
-Outside CI, `make long` runs the long form of every bench of the clock (signoff/long.toml) at the three locked corners, the carry bench in its 10 samples, and holds the full trim sweep against the short set that CI runs; `make -j4 long` runs four benches at a time. `make clock-compare` holds the one-transient clock and tracking benches against the clock bench of commit 45f360c at tt (signoff/study.toml), and `signoff sim signoff/study.toml period_study --schematic` measures how the period settles. `make plots` draws the trim and control curves from the logs of `make long`.
+signoff's schematic items simulate the stage array's schematic, not our extraction of it, and that schematic lacks the array's wiring and bottom-plate capacitance, about 150 fF of the 1,270 fF of each stage capacitor at code 25. The clock is sized for the drawn array, so those items miss the trimmed frequency (the rows in signoff/pending whose reason starts with 'tool:'). `make mixed`, which `make test` runs after the sign-off, stands in for them: it runs the clock, tracking, trimsweep and linearity benches with our merged extraction of the array inside the schematic of the rest at the three locked corners, and holds every binding row of signoff/clock.limits.toml that they print (tools/mixed_sim.tcl, doc/clock.md, Mixed netlist). `make mixed-compare` then holds the clock bench at tt on the merged extraction against Magic's own, and `make array-compare` the sizing's model of the array against its capacitance bench in the primitives' run. The two-core CI time is in doc/clock.md (Run time).
+
+Outside CI, `make long` runs the 30 clock samples and the 10 carry samples on the mixed netlist, the long form of every bench at the three locked corners and the carry bench's long form in its 10 samples, judges them all, and holds the full trim sweep against the short set that CI runs; `make -j6 long` runs six simulations at a time. `make prediction-compare` holds the short trim sweep against the sizing's prediction. `make clock-compare` holds the one-transient clock and tracking benches against the clock bench of commit 45f360c at tt on the schematic alone (signoff/study.toml), and `signoff sim signoff/study.toml period_study --schematic` measures how the period settles. `make plots` draws the trim and control curves from the logs of `make long`.
 
 ## Tools
 
@@ -39,7 +41,7 @@ Outside CI, `make long` runs the long form of every bench of the clock (signoff/
 
 `make layout` builds every primitive into build/ (doc/primitives.md), and `make check-rings`, `make check-latchup` and `make check-wide-metal` run our own layout checks on them (doc/checks.md): every guard ring closed and tied, LU.b, and the space beside wide metal. `make test` runs all three after the layouts.
 
-signoff simulates the stage array from our merged extraction, which `make merged` writes into build/merged: Magic's capacitance-only netlist with the parallel fingers of each device merged into one (tools/merge_extracted.tcl, doc/primitives.md, Merged extraction). `make merge-compare`, which `make test` runs after the sign-off, holds the capacitance bench on the merged netlist against Magic's own within 0.1%. `signoff sim signoff/crossings.toml cap` runs the capacitance bench once at six crossings of corners that the locked ones leave out.
+signoff checks the stage array, and `make mixed` simulates it, from our merged extraction, which `make merged` writes into build/merged: Magic's capacitance-only netlist with the parallel fingers of each device merged into one (tools/merge_extracted.tcl, doc/primitives.md, Merged extraction). `make merge-compare`, which `make test` runs after the sign-off, holds the capacitance bench on the merged netlist against Magic's own within 0.1%. `signoff sim signoff/crossings.toml cap` runs the capacitance bench once at six crossings of corners that the locked ones leave out.
 
 The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is not set. signoff judges what we have built and builds nothing itself, so every layout, netlist and bench is ours.
 
@@ -52,11 +54,11 @@ The PDK is read from $PDK_ROOT/ihp-sg13g2, and PDK_ROOT is /opt/pdk when it is n
 | layout/primitives | one generator per primitive with its parameter file, each writing its own netlist (the stage array's map comes from tools/stage_map.tcl, the divider's EXTBlock from a KLayout script, the chains' Verilog models sit beside them) |
 | bench/ | measurement control blocks that the sign-off runs, each pasted into its xschem testbench (clock for the clock and tracking benches, recovery, trim for trimsweep and trimcarry, linearity, supplysens, and the study benches), the edge finder that the clock, trim, linearity and supply blocks share (edges.ctl, pasted in by the testbench generator), the script that reads each run's CPU time, and the decks of the primitives' benches (DC balance, capacitance, divider ratios, chain edges) and the release gate |
 | checks/ | our own checks: the common-centroid check of a generator's placement, the check that an exported netlist holds kit devices only, and the layout checks of guard rings, LU.b and wide-metal spacing (doc/checks.md) |
-| signoff/ | sign-off configurations (primitives and clock for CI, long for `make long`, study for the comparison and the period study, crossings for the corner crossings of the capacitor arrays), the locked limits and the pending list |
+| signoff/ | sign-off configurations (primitives and clock for CI, study for the comparison and the period study, crossings for the corner crossings of the capacitor arrays), the locked limits and the pending list |
 | doc/ | design notes, the primitives and their figures, our own layout checks, the sizing table and the design review table |
 | tests/ | tests of our own code, run by `tclsh tests/run.tcl`, with our own inputs in cases/, inputs taken from elsewhere in fixtures/, planted faults in faults/ and failing cases listed in misses |
 | xschem/ | cell descriptions in cells/, the schematics and symbols drawn from them, the drawing library and xschem's start-up file |
-| tools/ | machine set-up, the stage array's map, the merged extraction, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare`, `make merge-compare` and `make long` |
+| tools/ | machine set-up, the stage array's map and capacitance table, the merged extraction, the benches on the mixed netlist, the SVG plots of the trim and control curves (`make plots`), and the comparisons of `make clock-compare`, `make merge-compare`, `make mixed-compare`, `make array-compare`, `make prediction-compare` and `make long` |
 | .ci/ | the CI entry point |
 
 The other folders of ninramp architecture (Flow and repository), layout/blocks, model/ and views/, arrive with the blocks that need them.

@@ -78,34 +78,36 @@ Every unit has its own Metal5 bottom plate, 0.6 um larger than the MIM on each s
 
 Three options serve the stage array. A switched capacitor that also names a bottom net has its bottom plates joined: its units must fill one rectangle of the map, one Metal5 plate covers the rectangle, and its unit switches are then in parallel. `gaps` puts extra space below given map rows, and `lanes all` draws every switch gate's lane in every column, whether a unit there uses it or not. A fixed row (`fixed`) adds one large MIM over each run of equal labels above the top-plate buses, with its bottom plate on VSS. The straps of the columns below run on up to it, so the generator refuses a fixed MIM whose net differs from its columns.
 
-The unit pitch is the unit side plus 1.65 um across the columns and plus 2.0 um along them. For a 2.58 um unit that is 4.23 x 4.58 um, of which the MIM fills 34%. The 1.65 um gap keeps the TopMetal1 of neighbouring units 1.64 um apart (TM1.b), and the 2.0 um holds the tab.
+The unit pitch is the unit side plus 1.65 um across the columns and plus 2.0 um along them. For a 2.58 um unit that is 4.23 x 4.58 um, of which the MIM fills 34%, and for the stage array's 2.75 um unit 4.40 x 4.75 um (36%). The 1.65 um gap keeps the TopMetal1 of neighbouring units 1.64 um apart (TM1.b), and the 2.0 um holds the tab.
 
 | Cell | Unit (um) | Grid of capacitors | Capacitors | Dummies | Area (um2) |
 |---|---|---|---|---|---|
 | nr_caparray_s | 2.58 | 4 x 4 | A and B of 8 units, columns ABBA | ring of 20 | 1,243 |
-| nr_caparray_stage | 2.58 | 16 x 17 | four stages, each of six trim bits (63 units on 6 joined bottom nets, 6 switch devices of 1 to 32 fingers) and C0 (one unit and two MIMs of 6.81 x 44.385 um) | ring of 70, centre column of 16, three strips beside the C0 MIMs | 14,706 |
+| nr_caparray_stage | 2.75 | 16 x 17 | four stages, each of six trim bits (63 units on 6 joined bottom nets, 6 switch devices of 1 to 32 fingers) and C0 (one unit and two MIMs of 7.15 x 37.0 um) | ring of 70, centre column of 16, three strips beside the C0 MIMs | 14,874 |
 | nr_caparray_l | 2.58 | 32 x 32 | A to D of 256 units, columns ABCDDCBA | ring of 132 | 27,069 |
+
+The areas are signoff's area figures. Those of nr_caparray_s and nr_caparray_l come from the CI run of commit 13b10e2, and that of the stage array from `signoff run signoff/primitives.toml` on the change after commit 3755c7e (SIGNOFF PASS).
 
 ### Stage array
 
 The stage array holds the four stage capacitors of the clock with their trim. Each stage takes two pairs of neighbouring columns, in the order AABBCCDD-DDCCBBAA around a dummy column at the centre, so that every stage lies on the array's centre and every pair has another stage's pair or a dummy column on each side. The left pair holds bit 5, 32 units under one bottom plate. The right pair holds the other bits from the top down as runs under a plate each: bit 4 in eight rows, bit 3 in four, bit 2 in two and bit 1 in one, and the last row holds bit 0 beside one C0 unit. The 24 bottom-plate nets (four stages of six bits) each carry one switch device in the typed netlist, with as many 0.3 um fingers as the bit has units, and Magic's 252 unit switches merge into the same 24 (Merged extraction, below).
 
-Every trim unit keeps its own tab, stack, switch and gate stub, and every column carries all six TRIM lanes under its units, so each unit sees the same metal below its plate whatever its bit. Beside a unit lie only its own plate, the same bit of another stage (which all four stages switch together), a dummy or, for bit 0, a C0 unit, and every run ends on 1.55 um of extra space above and below (2.0 um between plates). In the earlier interleaved map an off bit's plate coupled to neighbours of other bits, which counted only while they were on (review R30). The rest of C0, 88 units' worth in the kit's model, is one 6.81 x 44.385 um MIM over each of the stage's two pairs, above the top-plate buses, at 457.5 fF each by hand (1.5 fF/um2 times the area and 40 aF/um times the perimeter). The dummy column and the ring columns continue as MIM strips between and beside them, so each large MIM has a neighbour 1.65 um away on both sides.
+Every trim unit keeps its own tab, stack, switch and gate stub, and every column carries all six TRIM lanes under its units, so each unit sees the same metal below its plate whatever its bit. Beside a unit lie only its own plate, the same bit of another stage (which all four stages switch together), a dummy or, for bit 0, a C0 unit, and every run ends on 1.55 um of extra space above and below (2.0 um between plates). In the earlier interleaved map an off bit's plate coupled to neighbours of other bits, which counted only while they were on (review R30). The rest of C0, about 68 units' worth in the kit's model, is one 7.15 x 37.0 um MIM over each of the stage's two pairs, above the top-plate buses, at 400.4 fF each by hand (1.5 fF/um2 times the area and 40 aF/um times the perimeter). The dummy column and the ring columns continue as MIM strips between and beside them, so each large MIM has a neighbour 1.65 um away on both sides.
 
-Each column's strap runs without a break from its lowest unit through the bus stack to the C0 MIM above, so that every strap crosses all four top-plate buses. The buses run the whole width of the array, and a VSS bus closes the stack at each end, so each bus has a neighbour 1.7 um away on both sides. tools/stage_map.tcl writes the map, the gaps and the C0 height from the sizing's unit side, C0 count and bit count, and a test fails when the committed entry differs from what it writes from build/sizing/sizes.tcl. Our centroid test (tests/test_caparray.tcl) holds every stage and its C0 MIMs to the array's centre within 5 nm across the columns, and checks that each bit takes the same rows in all four stages, so that a gradient along the columns moves the four stages alike.
+Each column's strap runs without a break from its lowest unit through the bus stack to the C0 MIM above, so that every strap crosses all four top-plate buses. The buses run the whole width of the array, and a VSS bus closes the stack at each end, so each bus has a neighbour 1.7 um away on both sides. tools/stage_map.tcl writes the map, the gaps and the fixed row from the sizing's unit side, C0 MIM height (on a 5 nm grid) and bit count, and a test fails when the committed entry differs from what it writes from build/sizing/sizes.tcl. Our centroid test (tests/test_caparray.tcl) holds every stage and its C0 MIMs to the array's centre within 5 nm across the columns, and checks that each bit takes the same rows in all four stages, so that a gradient along the columns moves the four stages alike.
 
-The array covers 85.77 x 171.28 um (14,706 um2 in the sign-off's area figure), against 18,102 um2 for the earlier map with C0 in units (review R28). The C0 MIMs with their strips, plates and space to the buses take 4,100 um2 of it. For the next sizing we built the same generator at the two trim units it weighs, with today's C0 of 925 fF (`nr::stagemap::entry` for 89 units of 2.58 um and 74 units of 2.83 um, each built by layout/build.tcl into a scratch folder, on commit 45565ad):
+The array covers 89.000 x 166.950 um in its LEF (build/lef/nr_caparray_stage.lef) and 14,874 um2 in signoff's area figure of the run named above. The earlier drawing, of 2.58 um units with C0 MIMs of 6.81 x 44.385 um, covered 85.77 x 171.28 um (14,706 um2), against 18,102 um2 for the map before it with C0 in units (review R28). Its C0 MIMs with their strips, plates and space to the buses took 4,100 um2. Before the sizing read the drawn array, we built the same generator at the two trim units it then weighed, with the C0 of 925 fF of that time (`nr::stagemap::entry` for 89 units of 2.58 um and 74 units of 2.83 um, each built by layout/build.tcl into a scratch folder, on commit 45565ad):
 
 | Trim unit (um) | Unit in the model (fF) | C0 MIM height (um) | Size (um) | Area (um2) |
 |---|---|---|---|---|
 | 2.58 | 10.397 | 44.385 | 85.77 x 171.28 | 14,690 |
 | 2.83 | 12.466 | 41.145 | 90.52 x 172.54 | 15,618 |
 
-The sizes and areas are the LEF's; signoff's area figure, which counts the implants around the ring, reads 14,706 and 15,634 um2. The 2.83 um build passes the kit's DRC and signoff's LVS in a scratch run (`signoff run` with `--only drc,lvs` on a configuration of that cell alone). Without the C0 MIMs the trim part takes about 10,600 and 11,600 um2.
+The sizes and areas are the LEF's; signoff's area figure, which counts the implants around the ring, reads 14,706 and 15,634 um2. The 2.83 um build passes the kit's DRC and signoff's LVS in a scratch run (`signoff run` with `--only drc,lvs` on a configuration of that cell alone). Without the C0 MIMs the trim part takes about 10,600 and 11,600 um2. The sizing then kept 2.75 um with a C0 of 812.5 fF (Clock sizing, Two rounds), so the C0 MIMs shrank to 37.0 um high and the array grew by only 168 um2 over the 2.58 um drawing. An intermediate drawing at 2.7 um passed the same sign-off at 14,548 um2 in a scratch run and was not kept.
 
 ### Capacitance after extraction
 
-The capacitance bench (bench/primitives_cap.sp) drives one top plate at a time with 1 V at 1 MHz, every other net at AC ground, and reads each capacitor from the current in its bottom plate's source. The stage array is held at codes 0, 2^k - 1 and 2^k of every bit k, and 63, one instance a code with its TRIM inputs tied to the rails, and each stage is read from the current through a 0 V source at its top plate. In the kit's model a unit is 1.5 fF/um2 of area and 40 aF/um of perimeter, 9.985 + 0.413 = 10.397 fF for 2.58 um at tt. The figures of nr_caparray_s and nr_caparray_l come from the CI run of commit 13b10e2 and are unchanged since, and those of the stage array from the two-core CI run of commit 45565ad.
+The capacitance bench (bench/primitives_cap.sp) drives one top plate at a time with 1 V at 1 MHz, every other net at AC ground, and reads each capacitor from the current in its bottom plate's source. The stage array is held at codes 0, 2^k - 1 and 2^k of every bit k, and 63, one instance a code with its TRIM inputs tied to the rails, and each stage is read from the current through a 0 V source at its top plate. In the kit's model a unit is 1.5 fF/um2 of area and 40 aF/um of perimeter at tt, 9.985 + 0.413 = 10.397 fF for 2.58 um and 11.344 + 0.440 = 11.784 fF for the stage array's 2.75 um. The stage's C0 is then 11.78 + 2 x 400.36 = 812.5 fF. The figures of nr_caparray_s and nr_caparray_l come from the CI run of commit 13b10e2 and are unchanged since. Those of the stage array come from `signoff run signoff/primitives.toml` on the change after commit 3755c7e (SIGNOFF PASS), whose logs are build/signoff/primitives/spec/cap/CORNER/run.log. The figures of the earlier 2.58 um drawing quoted below came from the two-core CI run of commit 45565ad.
 
 | Figure | Hand calculation at tt | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|---|
@@ -113,35 +115,39 @@ The capacitance bench (bench/primitives_cap.sp) drives one top plate at a time w
 | nr_caparray_s, A less B | 0 | -0.30% | -0.28% | -0.33% |
 | nr_caparray_l, A (fF) | 2,661.7 | 2,752.9 | 3,008.2 | 2,497.8 |
 | nr_caparray_l, spread of A to D | 0 | 0.31% | 0.28% | 0.34% |
-| stage, code 63 (fF) | 1,580.4 | 1,703.4 | 1,857.8 | 1,549.1 |
-| stage, code 0 (fF) | 925.4 and the off bits | 1,108.3 | 1,201.2 | 1,017.9 |
-| stage, spread of the four stages at code 63 | 0 | 0.045% | 0.041% | 0.049% |
-| stage, step 0 to 1 (fF) | 10.4 less the off-state share | 8.97 | 9.94 | 7.97 |
-| stage, step 31 to 32 over step 0 to 1, farthest from 1 of the four stages | 1 | 1.088 | 1.079 | 1.102 |
-| stage, largest step of the table over the capacitance below it | | 0.912% | 0.922% | 0.894% |
+| stage, code 63 (fF) | 1,554.9 | 1,676.1 | 1,827.9 | 1,524.4 |
+| stage, code 0 (fF) | 812.5 and the off bits | 995.4 | 1,077.0 | 915.9 |
+| stage, spread of the four stages at code 63 | 0 | 0.043% | 0.039% | 0.047% |
+| stage, step 0 to 1 (fF) | 11.8 less the off-state share | 10.30 | 11.41 | 9.17 |
+| stage, step 31 to 32 over step 0 to 1, farthest from 1 of the four stages | 1 | 1.080 | 1.072 | 1.092 |
+| stage, largest step of the table over the capacitance below it | | 1.147% | 1.161% | 1.123% |
+
+Codes 0 and 63 and the step from 0 to 1 are means of the four stages, and the carry ratio and the largest step are those of the worst stage. The largest step is larger than on the 2.58 um drawing (0.912% at tt) because C0 is now 69 units' worth against 89.
 
 The two-unit-type arrays come out 3% above the hand calculation. The excess is 0.32 fF a unit, which is the fringe between the MIM and its own bottom plate (40 aF/um of perimeter, 0.41 fF for this unit) that Magic's extraction adds as wiring although the kit's model already counts it. So about 3% of every extracted MIM array is counted twice, and we keep that in mind when we compare extracted and schematic figures. The A and B columns of nr_caparray_s differ by 0.3% because the PA bus lies nearer the array than the PB bus.
 
-A stage capacitor at code 63 carries 123 fF of wiring besides its 64 units and two C0 MIMs at tt, 35 fF of it their perimeter counted twice. The earlier map carried 229 fF. At code 0 the 63 off units add 60 fF, 0.95 fF each in series with about 1.05 fF of bottom-plate parasitic a unit, so each unit switched on adds 10.4/1.10 = 9.45 fF. Bits 1 to 5 come out at 9.45 to 9.53 fF a unit at tt, bit 0 at 8.97 fF, because its plate has a C0 unit (VSS) on one side where every other unit has its own bit. The step from 31 to 32 is therefore 1.03 to 1.10 times the step from 0 to 1 at every locked corner, where the earlier map gave 0.52 to 0.59 (review R30). Stages 1 and 4, whose pairs have a dummy on one side, read 0.8 fF more than stages 2 and 3.
+A stage capacitor at code 63 carries 121 fF of wiring at tt besides its 64 units and two C0 MIMs (1,676.1 fF less 64 x 11.78 and 2 x 400.36 fF by the kit's model), 35 fF of it their perimeter counted twice. The 2.58 um drawing carried 123 fF and the interleaved map before it 229 fF. At code 0 the 63 off units add 60 fF, 0.95 fF each in series with about 1.03 fF of bottom-plate parasitic a unit, so each unit switched on adds 11.78/1.088 = 10.83 fF. What is left of C(0) after C0 and the off units, 123 fF, agrees with the wiring at code 63. Read from each bit alone (C(2^k) less C(0)), bits 1 to 5 come out at 10.80 to 10.90 fF a unit at tt and bit 0 at 10.30 fF, because its plate has a C0 unit (VSS) on one side where every other unit has its own bit. The sizing reads its bit weights from neighbouring codes instead and fits 0.905 fF of parasitic (Clock sizing, Stage capacitor from the drawn array). The step from 31 to 32 is 1.02 to 1.09 times the step from 0 to 1 in every stage at every locked corner, against 1.03 to 1.10 on the 2.58 um drawing and 0.52 to 0.59 on the interleaved map (review R30). Stages 1 and 4, whose pairs have a dummy on one side, read 0.4 to 0.9 fF more than stages 2 and 3 at every code and corner. These figures are worked from the three logs of the run above and the kit's model.
 
-The bench's table of every stage at every corner is what the next sizing works from. Each cell gives the mean of the four stages in fF, with the least and the greatest in brackets:
+The array behaves as its AC table in large signal too. In a scratch transient run at tt (the array alone on our merged extraction), a ramp of 0.1 to 0.4 V on one stage's top plate read 995.1, 1,265.7 and 1,676.4 fF at codes 0, 25 and 63, where the bench reads 995.4 and 1,676.1 fF and the table's sum of bits gives 1,268.9 fF for code 25. The array's schematic netlist (build/netlist/nr_caparray_stage.spice), which holds no wiring, read 824.7, 1,114.4 and 1,554.9 fF in the same ramp, the last being the hand calculation.
+
+Each cell of the bench's table gives the mean of the four stages in fF, with the least and the greatest in brackets:
 
 | Code | tt | ss, 0 C | ff, 85 C |
 |---|---|---|---|
-| 0 | 1,108.3 (1,107.9 to 1,108.8) | 1,201.2 (1,200.8 to 1,201.7) | 1,017.9 (1,017.5 to 1,018.3) |
-| 1 | 1,117.3 (1,116.9 to 1,117.8) | 1,211.2 (1,210.8 to 1,211.6) | 1,025.9 (1,025.4 to 1,026.3) |
-| 2 | 1,127.3 (1,126.9 to 1,127.8) | 1,222.2 (1,221.8 to 1,222.6) | 1,034.9 (1,034.4 to 1,035.3) |
-| 3 | 1,136.2 (1,135.8 to 1,136.6) | 1,232.0 (1,231.6 to 1,232.4) | 1,042.7 (1,042.3 to 1,043.1) |
-| 4 | 1,146.5 (1,146.1 to 1,147.0) | 1,243.3 (1,242.9 to 1,243.7) | 1,052.0 (1,051.6 to 1,052.4) |
-| 7 | 1,174.0 (1,173.6 to 1,174.4) | 1,273.7 (1,273.3 to 1,274.1) | 1,076.4 (1,076.0 to 1,076.9) |
-| 8 | 1,184.4 (1,184.0 to 1,184.9) | 1,285.1 (1,284.8 to 1,285.6) | 1,085.9 (1,085.4 to 1,086.3) |
-| 15 | 1,249.7 (1,249.3 to 1,250.1) | 1,357.2 (1,356.9 to 1,357.7) | 1,144.0 (1,143.7 to 1,144.5) |
-| 16 | 1,260.2 (1,259.8 to 1,260.7) | 1,368.7 (1,368.3 to 1,369.2) | 1,153.5 (1,153.1 to 1,154.0) |
-| 31 | 1,401.2 (1,400.9 to 1,401.7) | 1,524.3 (1,524.0 to 1,524.8) | 1,279.3 (1,279.0 to 1,279.8) |
-| 32 | 1,410.6 (1,410.1 to 1,411.1) | 1,534.7 (1,534.2 to 1,535.2) | 1,287.7 (1,287.2 to 1,288.2) |
-| 63 | 1,703.4 (1,703.0 to 1,703.8) | 1,857.8 (1,857.4 to 1,858.2) | 1,549.1 (1,548.8 to 1,549.5) |
+| 0 | 995.4 (995.0 to 995.8) | 1,077.0 (1,076.7 to 1,077.4) | 915.9 (915.5 to 916.3) |
+| 1 | 1,005.7 (1,005.3 to 1,006.1) | 1,088.5 (1,088.1 to 1,088.8) | 925.1 (924.7 to 925.5) |
+| 2 | 1,017.1 (1,016.7 to 1,017.5) | 1,101.0 (1,100.7 to 1,101.4) | 935.3 (935.0 to 935.8) |
+| 3 | 1,027.2 (1,026.9 to 1,027.6) | 1,112.2 (1,111.9 to 1,112.6) | 944.4 (944.0 to 944.7) |
+| 4 | 1,039.0 (1,038.6 to 1,039.4) | 1,125.1 (1,124.8 to 1,125.5) | 954.9 (954.6 to 955.4) |
+| 7 | 1,070.5 (1,070.1 to 1,070.8) | 1,159.9 (1,159.6 to 1,160.3) | 983.0 (982.7 to 983.4) |
+| 8 | 1,082.4 (1,082.0 to 1,082.8) | 1,173.0 (1,172.6 to 1,173.4) | 993.7 (993.4 to 994.2) |
+| 15 | 1,157.1 (1,156.8 to 1,157.5) | 1,255.5 (1,255.2 to 1,255.8) | 1,060.4 (1,060.1 to 1,060.8) |
+| 16 | 1,169.0 (1,168.7 to 1,169.5) | 1,268.5 (1,268.2 to 1,269.0) | 1,071.2 (1,070.9 to 1,071.7) |
+| 31 | 1,330.3 (1,330.1 to 1,330.8) | 1,446.5 (1,446.3 to 1,447.0) | 1,215.3 (1,215.1 to 1,215.8) |
+| 32 | 1,341.1 (1,340.7 to 1,341.6) | 1,458.4 (1,458.0 to 1,458.9) | 1,225.0 (1,224.6 to 1,225.5) |
+| 63 | 1,676.1 (1,675.8 to 1,676.5) | 1,827.9 (1,827.6 to 1,828.3) | 1,524.4 (1,524.1 to 1,524.8) |
 
-The array still moves the trim away from the sizing, which counts C0 as 925 fF and the unit as 10.4 fF (review R27). With these figures, code 25 at tt (interpolated between the codes of the table) lies about 21% above code 0 and 21% below code 63, where the sizing's ratio of 95.17 gives 26.3% and 24.0%. The clock's own figures follow when the array is sized again and placed in the clock.
+tools/array_table.tcl writes the means to sizing/array_table.tcl, and the sizing takes the stage capacitor from it (How the clock is sized, and review R32). The table of the 2.58 um drawing is kept as sizing/array_table_previous.tcl. At tt, code 25 (1,268.9 fF as the table's sum of bits) lies 27.5% above code 0 and 24.3% below code 63 in the array alone, and with the node capacitance and the fixed time of the period the sizing gives a trim range of 24.86% up and 23.22% down (Clock sizing, At each corner). The sizing's round-1 model of this array, made from the 2.58 um table, lies 0.05 to 0.58% above the bench at every code and corner, most at code 63 (0.55% at tt, 0.51% at ss and 0 C, 0.58% at ff and 85 C, Clock sizing, Two rounds). `make test` runs `make array-compare` (tools/compare_array.tcl), which holds that model within 3% of the bench at every code and corner.
 
 ### Merged extraction
 
@@ -153,7 +159,7 @@ The kit divides the outer fringe capacitance (cfrw) by ng, so a device of ng fin
 
 ### Corner crossings
 
-`signoff sim signoff/crossings.toml cap` runs the same bench, on the merged netlist, at six crossings that the locked corners leave out (all at 1.2 V). We ran it once on commit 45565ad, outside CI:
+`signoff sim signoff/crossings.toml cap` runs the same bench, on the merged netlist, at six crossings that the locked corners leave out (all at 1.2 V). We ran it once on commit 45565ad, on the 2.58 um drawing, outside CI:
 
 | Crossing | Step 31 to 32 over 0 to 1 | Step 0 to 1 over C(0) | Largest step of the table | Spread at code 63 |
 |---|---|---|---|---|
