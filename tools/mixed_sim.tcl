@@ -176,7 +176,7 @@ proc nr::mixed::judge {limits records} {
             }
         }
         if {$samples > 0 && [llength $runs] == 0} {
-            lappend rows [list $name "not judged" "no sample run of $bench here (make mixed-long)"]
+            lappend rows [list $name "not judged" "no sample run of $bench here (make long)"]
             continue
         }
 
