@@ -19,7 +19,7 @@ Schematics are drawn from a Tcl description of each cell in xschem/cells: `make 
 
 Sign-off is the `signoff` command, and `make` runs it as `signoff run signoff/primitives.toml` and then `signoff run signoff/clock.toml`. Only the clock's stage array (nr_caparray_stage) is laid out so far, so the clock's run holds the exported schematic to every row whose bench exists, in 30 mismatch samples where a row asks for them, and ends in SIGNOFF OPEN while the rows themselves wait on the layout in signoff/pending. Every bench runs its short form there. The run leaves its report (report.json) and the log of each tool in build/signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL and SIGNOFF ERROR are not.
 
-signoff's schematic items simulate the stage array's schematic, not our extraction of it, and that schematic lacks the array's wiring and bottom-plate capacitance, about 150 fF of the 1,270 fF of each stage capacitor at code 25. The clock is sized for the drawn array, so those items miss the trimmed frequency (the rows in signoff/pending whose reason starts with 'tool:'). `make mixed`, which `make test` runs after the sign-off, stands in for them: it runs the clock, tracking, trimsweep and linearity benches with our merged extraction of the array inside the schematic of the rest at the three locked corners, and holds every binding row of signoff/clock.limits.toml that they print (tools/mixed_sim.tcl, doc/clock.md, Mixed netlist). `make mixed-compare` then holds the clock bench at tt on the merged extraction against Magic's own, and `make array-compare` the sizing's model of the array against its capacitance bench in the primitives' run. The two-core CI time is in doc/clock.md (Run time).
+signoff's schematic items simulate the stage array's schematic, not our extraction of it, and that schematic lacks the array's wiring and bottom-plate capacitance, about 150 fF of the 1,270 fF of each stage capacitor at code 25. The clock is sized for the drawn array, so those items miss the trimmed frequency (the rows in signoff/pending whose reason starts with 'tool:'). `make mixed`, which `make test` runs after the sign-off, stands in for them: it runs the clock, tracking, trimsweep and linearity benches with our merged extraction of the array inside the schematic of the rest at the three locked corners, and holds every binding row of signoff/clock.limits.toml that they print (tools/mixed_sim.tcl, doc/clock.md, Mixed netlist). `make mixed-compare` then holds the clock bench at tt on the merged extraction against Magic's own, and `make array-compare` the sizing's model of the array against its capacitance bench in the primitives' run. `.ci/run` held to two cores took 84.7 minutes on commit d8d0ac0, on a day when the run of commit 3755c7e, 28.8 minutes in its own CI run, took 62.2 minutes on the same machine (doc/clock.md, Run time).
 
 Outside CI, `make long` runs the 30 clock samples and the 10 carry samples on the mixed netlist, the long form of every bench at the three locked corners and the carry bench's long form in its 10 samples, judges them all, and holds the full trim sweep against the short set that CI runs; `make -j6 long` runs six simulations at a time. `make prediction-compare` holds the short trim sweep against the sizing's prediction. `make clock-compare` holds the one-transient clock and tracking benches against the clock bench of commit 45f360c at tt on the schematic alone (signoff/study.toml), and `signoff sim signoff/study.toml period_study --schematic` measures how the period settles. `make plots` draws the trim and control curves from the logs of `make long`.
 

@@ -425,5 +425,5 @@ The whole `.ci/run` took 2,053 s (34.2 minutes) held to two cores, 1,974 s of it
 
 The rate, about 32 CPU s per us of transient with two runs at a time, is above the 25 to 30 s/us that ninramp architecture (Benches, CI budget) counts. At trtol 1, the first two-core run (commit 12f6990) went at 42 to 47 s/us and took 48.6 minutes, so the benches now integrate at trtol 2 (Clock bench), the carry bench measures one period a code and the linearity bench settles to 0.1%. The short forms came to 129 us against the 111 us that the plan counts for the same benches: the trim sweep holds two measured periods and a settling period a code and a start-up of about eight periods, 5.3 us a corner against 4.2, and the carry bench 3.7 us a sample against 2.5.
 
-The two-core CI time with the array in the clock, `make mixed` included, is given in the closing note of this change and will be written here from that run. The runs of that change named on this page were made on a loaded machine and give no CI time. The clock bench on the mixed netlist used 67 to 84 CPU s per us of transient at the three corners (`make -j3 mixed`) and 61 to 76 s/us in the 30 samples (`make -j6`). A scratch run of commit 3755c7e's clock bench deck at tt, on the earlier schematic, on the same machine at the same time used 72.65 CPU s for 0.997 us, 73 s/us, so the load on the machine, not the netlist, sets the rate of these runs. With Magic's own extraction of the array the clock bench took 112.4 CPU s for 0.876 us at tt, 128 s/us (Mixed netlist). The scratch sign-off run on the array's schematic took 44 minutes and 174 CPU minutes held to four cores on the same machine, 2,646 s of it in the spec check.
+With the array in the clock, `.ci/run` on a clean clone of commit d8d0ac0 held to two cores (empty HOME) passed in 5,084 s (84.7 minutes). The clock's spec check took 3,515 s of it, its benches used 6,847 CPU s for 124.6 us of transient on the array's schematic (54.9 s/us), and `make mixed` used 2,125 CPU s for 34.5 us on the mixed netlist (61.7 s/us). The machine ran slower that day than in the runs above: `.ci/run` of commit 3755c7e, run at the same time on a clean clone held to two other cores, took 3,731 s (62.2 minutes), 3,477 s of it in the spec check at 53.4 s/us, where its own CI run had taken 1,725 s. So the change adds about 1,350 s to a two-core run on that machine, most of it `make mixed` and `make mixed-compare`, and the whole run would come to about 39 minutes at the rate of that earlier run (5,084 s scaled by 1,725/3,731, an estimate). Measured as it ran, the two-core run is past the 60 minutes of the specification, and so is the run of commit 3755c7e on the same machine and day. The runs of this change named elsewhere on this page were made on a loaded machine and give no CI time. The clock bench on the mixed netlist used 67 to 84 CPU s per us of transient at the three corners (`make -j3 mixed`) and 61 to 76 s/us in the 30 samples (`make -j6`). A scratch run of commit 3755c7e's clock bench deck at tt, on the earlier schematic, on the same machine at the same time used 72.65 CPU s for 0.997 us, 73 s/us, so the load on the machine, not the netlist, sets the rate of these runs. With Magic's own extraction of the array the clock bench took 112.4 CPU s for 0.876 us at tt, 128 s/us (Mixed netlist), and in the CI run above 98.1 CPU s against 50.1 s on the merged extraction. The scratch sign-off run on the array's schematic took 44 minutes and 174 CPU minutes held to four cores on the same machine, 2,646 s of it in the spec check.
 
