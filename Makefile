@@ -250,7 +250,7 @@ LONG_RUNS = $(foreach bench,$(LONG_BENCHES),$(CORNERS:%=$(BUILD)/mixed/long/$(be
 # stem BENCH/POINT or long/BENCH/POINT, POINT a corner or seed_N at tt
 mixed_words = $(subst /, ,$1)
 mixed_point = $(lastword $(call mixed_words,$1))
-mixed_bench = $(word $(words $(wordlist 2,$(words $(call mixed_words,$1)),$(call mixed_words,$1))),$(call mixed_words,$1))
+mixed_bench = $(firstword $(call mixed_words,$(patsubst long/%,%,$1)))
 mixed_deck = $(firstword $(if $(filter long/%,$1),$(wildcard $(BUILD)/bench/tb_$(call mixed_bench,$1)_long.spice)) \
 	$(BUILD)/bench/tb_$(call mixed_bench,$1).spice)
 mixed_corner = $(if $(filter seed_%,$(call mixed_point,$1)),tt,$(call mixed_point,$1))

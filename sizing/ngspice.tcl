@@ -186,6 +186,12 @@ proc nr::spice::run {folder deck_path files names} {
 # figure such as error_pct is not one). A singular first step that gmin
 # stepping mends is normal; once the stepping fails, ngspice falls back to a
 # transient op, which can settle on nonsense.
+# A number that is neither nan nor inf, both of which Tcl's own test for a
+# double takes
+proc nr::spice::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} below] && $below}]
+}
+
 proc nr::spice::figures {output names where} {
     set figures {}
     foreach line [split $output \n] {
@@ -197,7 +203,7 @@ proc nr::spice::figures {output names where} {
         if {[dict exists $figures $name]} {
             error "ngspice: $where prints $name twice"
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![nr::spice::finite $value]} {
             error "ngspice: $where prints $name = $value, which is not a finite number"
         }
         dict set figures $name [expr {double($value)}]

@@ -73,12 +73,6 @@ proc nr::comparearray::read_benches {logs} {
             nr::comparearray::fail [regsub {^array table: } $message {}]
         }
 
-        # ngspice prints nan or inf for a failed measurement, and both read as doubles
-        dict for {name value} $values {
-            if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
-                nr::comparearray::fail "$path: '$name' reads '$value', not a number"
-            }
-        }
         dict set benches $corner $values
     }
     return $benches

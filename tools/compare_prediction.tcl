@@ -31,9 +31,8 @@ proc nr::prediction::read_table {path corners} {
                 nr::prediction::fail "$path has no trim $key at $corner"
             }
             set value [dict get $table corner $corner trim $key]
-            # Inf and NaN pass string is double, and an infinite step would
-            # let every figure through
-            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+            # an infinite step would let every figure through
+            if {![nr::spice::finite $value]} {
                 nr::prediction::fail "$path: trim $key at $corner is '$value'"
             }
             dict set predicted $corner $key $value

@@ -72,7 +72,7 @@ proc nr::mixed::figures {text where} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} continue
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![nr::spice::finite $value]} {
             nr::mixed::fail "$where prints $name = $value, which is not a finite number"
         }
         lappend figures $name [expr {double($value)}]
@@ -130,7 +130,7 @@ proc nr::mixed::read_run {folder} {
         }
         if {$key in {bench corner seed array wall_s}} {
             dict set record $key $value
-        } elseif {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
+        } elseif {[nr::spice::finite $value]} {
             dict lappend record figures $key $value
         } else {
             nr::mixed::fail "$path: $key reads '$value', not a finite number"
